@@ -1,0 +1,145 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import filter_ac  # noqa: E402
+import spice  # noqa: E402
+from measure.raw import read_raw, signal  # noqa: E402
+
+TONE_HZ = 8e9
+BIAS_A = 20e-6
+RESET_S = 20e-9
+STOP_S = 770e-9
+STEP_S = 3e-12
+SETTLE_AFTER_DONE_S = 10e-9
+CODE_BITS = ["code0", "code1", "code2", "code3", "code4"]
+
+TRANSIENT = """\
+* elliq calibration transient
+{header}
+{netlist}
+.include {root}/analog/elliq.spice
+
+vvdd vdd 0 {{vdd}}
+
+* bias current into the pin
+iibias 0 ibias {bias}
+
+* tone through the 100 ohm differential source
+vtone_p tone_p 0 dc 0.3 sin(0.3 {half} {freq})
+vtone_n tone_n 0 dc 0.3 sin(0.3 -{half} {freq})
+rsource_p tone_p ifp 50
+rsource_n tone_n ifn 50
+
+{mixers}
+
+* clock and reset through 50 ohm with 100 ps edges
+vclock clock_src 0 pulse(0 {{vdd}} 5n 100p 100p 4.9n 10n)
+rclock clock_src clk 50
+vreset reset_src 0 pwl(0 0 {reset} 0 {reset_edge} {{vdd}})
+rreset reset_src rst_n 50
+
+xelliq ifp ifn ip in qp qn ibias clk rst_n done code4 code3 code2 code1 code0 vdd 0 elliq
+
+.options method=trap
+.control
+set filetype=binary
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ibias) i(vvdd) v(vdd)
++ v(xelliq.hold_i) v(xelliq.hold_q) v(xelliq.cmp) v(xelliq.gate)
+tran {step} {stop} 0 {step}
+write calibration.raw
+.endc
+.end
+"""
+
+
+def mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise spice.SimulationError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def code_at(vectors, vdd, index):
+    bits = [signal(vectors, name).real[index] > vdd / 2 for name in CODE_BITS]
+    return sum(int(bit) << position for position, bit in enumerate(bits))
+
+
+def calibrate(folder, tone, vdd):
+    deck = TRANSIENT.format(header=spice.header(), netlist=spice.netlist(), root=ROOT,
+                            bias=BIAS_A, half=tone / 2, freq=TONE_HZ,
+                            mixers=filter_ac.MIXERS, reset=RESET_S,
+                            reset_edge=RESET_S + 100e-12, step=STEP_S, stop=STOP_S)
+    link = folder / "build"
+    if not link.exists():
+        link.symlink_to(ROOT / "build")
+    spice.run(deck, "calibration", folder, timeout=45 * 60)
+
+    vectors = read_raw(folder / "calibration.raw")
+    time = signal(vectors, "time").real
+    done = signal(vectors, "done").real
+    rising = np.nonzero((done[:-1] < vdd / 2) & (done[1:] >= vdd / 2))[0]
+    if rising.size == 0:
+        raise spice.SimulationError("done never rose within the calibration transient")
+    edge = rising[0]
+    fraction = (vdd / 2 - done[edge]) / (done[edge + 1] - done[edge])
+    done_time = time[edge] + fraction * (time[edge + 1] - time[edge])
+    reset_release = RESET_S + 50e-12
+
+    after = np.searchsorted(time, done_time + 1e-9)
+    final_code = code_at(vectors, vdd, after)
+    held = all(code_at(vectors, vdd, index) == final_code
+               for index in range(after, time.size, max(1, (time.size - after) // 50)))
+
+    supply = signal(vectors, "vdd").real * -vectors["i(vvdd)"].real
+    power = supply + signal(vectors, "ibias").real * BIAS_A
+    if done_time + SETTLE_AFTER_DONE_S > time[-1] - 5e-9:
+        raise spice.SimulationError("too little time after done to measure its power")
+    return {
+        "final_code": final_code,
+        "code_held": int(held),
+        "done_us": (done_time - reset_release) * 1e6,
+        "power_cal_mw": mean(time, power, reset_release, done_time) * 1e3,
+        "power_done_uw": mean(time, power, done_time + SETTLE_AFTER_DONE_S, time[-1]) * 1e6,
+    }
+
+
+def main():
+    folder = spice.workdir()
+    tone = float(os.environ["SIGNOFF_TONE"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    figures = calibrate(folder, tone, vdd)
+    code = figures["final_code"]
+
+    # residual Type-I imbalance at the final code, by tone analysis of a transient
+    figures["imbalance_db"] = abs(filter_ac.type1_transient_imbalance(folder, code, tone))
+
+    # Type-II image rejection at the final code, quadrature input
+    figures["irr_db"] = filter_ac.type2_irr_at_code(folder, code)
+
+    # code nearest balance from the AC sweep
+    sweep = filter_ac.type1_sweep(folder)
+    nearest = int(np.argmin(np.abs(sweep)))
+    figures["ac_code"] = nearest
+    figures["code_error"] = abs(code - nearest)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not figures["code_held"]:
+        print("the code moved after done", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
+        print(f"calibration failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it. Each finding was worked
+as a concrete case by hand or by nodal arithmetic, then the plan was changed.
+A second reading of the plan added cases 11 to 14. The table keeps the failing
+case, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The detector input loads only the pair being read. 20 to 35 fF on the
+       selected pair moves the Type-I balance by 0.009 dB/fF, so the residual
+       reaches 0.32 dB.
+     - fatal
+     - The mux is a 2x2 crossbar that parks the other pair on a dummy of the
+       detector input, matched within 4 fF.
+     - filter_ac prints the balance code with the mux in each state
+       (``code_muxi``, ``code_muxq``, ``mux_shift_db``). The
+       calibration_corners row holds the loop's code to the AC code.
+   * - 2
+     - A replica triode in series with each cmim adds more lag than it
+       removes. The uncompensated triode lag of 0.045 to 0.1 rad caps the
+       image rejection at 25 to 28 dB.
+     - fatal
+     - Fixed compensation sized from Type-II AC sweeps at the balance code of
+       every corner and both temperature ends. The triode takes most of the
+       branch resistance.
+     - filter_ac prints ``e_rad`` and ``irr_db`` at the balance code. Rows
+       image_rejection and image_rejection_mismatch.
+   * - 3
+     - Taps ratiometric to vdd need 34 to 115 codes to keep 0.2 dB steps over
+       the corners, against 26 between the spare codes.
+     - fatal
+     - The string is stacked on a diode-connected replica of the triode, so a
+       code sets overdrive.
+     - tuning prints ``spare_low``, ``spare_high`` and ``step_max_db`` at every
+       corner and both temperature ends (rows range_low and range_high).
+   * - 4
+     - The free-running bench clock keeps about 23 flip-flops drawing 70 to
+       120 uW after done, against 150 uW in all.
+     - fatal for power
+     - The logic gates its own clock with the kit's clock-gate cell once done
+       is set. rst_n reopens it.
+     - The Icarus logic testbench checks that no register toggles after done.
+       The flow's power estimate is not built yet and stands in the pending
+       list.
+   * - 5
+     - A hold capacitor connected for one cycle keeps 13 to 18 % of the
+       previous decision, so the search ends 1.1 to 1.4 codes off.
+     - serious
+     - Each hold capacitor tracks the detector through its whole select phase
+       and is the low-pass capacitor.
+     - The resolution bench makes each 0.1 dB decision right after a 3 dB
+       decision the other way.
+   * - 6
+     - The trapezoidal method with 6 ps steps warps every reactance at 8 GHz by
+       0.76 % and moves the transient balance by 0.066 dB.
+     - serious
+     - Every 8 GHz transient uses method=trap with a 3 ps maximum step.
+     - A Type-I transient at the typical balance code with 3 ps and 1.5 ps
+       steps, each compared with the AC imbalance (see Transient step check in
+       the datasheet).
+   * - 7
+     - Detector noise at the 50 mV tone is about 0.053 dB at 3 sigma on the
+       I-Q difference, against a 0.03 dB budget line.
+     - serious
+     - The last SAR decision and the rounding decision track for 7 cycles.
+     - The .noise estimate of the decision's input-referred noise, recorded as
+       an estimate.
+   * - 8
+     - With the balance above the range all decisions go up, c = 31, and
+       rounding to c + 1 wraps to code 0 with the triode off.
+     - serious
+     - At c = 31 the rounding decision keeps 31.
+     - Logic testbench cases with the comparator held high and held low.
+   * - 9
+     - Near threshold the balance moves 0.06 dB/mV of filter common mode and
+       0.03 dB/mV of supply after calibration.
+     - serious in use
+     - 0.05 dB of d is kept for the tone level, the threshold-referenced string
+       lowers the supply term, and the datasheet gives the allowed drift.
+     - tuning prints ``cm_db_per_5mv`` and ``vdd_db_per_5mv``.
+   * - 10
+     - A single triode instance has about 3 % on-resistance sigma because the
+       kit draws length mismatch per instance.
+     - serious
+     - Every triode is 8 or more separate instances.
+     - Row image_rejection_mismatch, 20 samples.
+   * - 11
+     - A fixed phase correction leaves e = 0.0275 rad at the corner ends when
+       the lag spans 0.045 to 0.1 rad, which gives 34 dB with the budgeted d.
+     - serious
+     - e is measured at the balance code of every corner and temperature end
+       before layout. Compensation switched by the upper code bits is the
+       fallback where a fixed one cannot hold 0.012 rad.
+     - filter_ac ``e_rad`` at every corner, tuning at both temperature ends.
+   * - 12
+     - The mismatch row at the ideal AC balance code hides the calibration
+       error, so it accepts twice the mismatch that the budget allows.
+     - serious
+     - filter_ac evaluates each sample's Type-II image rejection with the gate
+       set for 0.25 dB of Type-I imbalance to either side and reports the
+       worse.
+     - Row image_rejection_mismatch.
+   * - 13
+     - The mixers stay joined to the quadrature ports during calibration. A
+       low mixer output impedance lowers the pair level by up to 0.45 and
+       doubles the effect of comparator offset.
+     - serious
+     - The port table states the mixer output impedance during calibration.
+       The calibration, tuning and filter_ac benches keep it connected and
+       the resolution bench is driven at the lowest resulting pair level.
+     - Rows resolution and resolution_mismatch.
+   * - 14
+     - Warming after done detunes the held code, because the replica tracks
+       threshold but not mobility. No bench held the code while the
+       temperature moved.
+     - serious in use
+     - tuning holds the code and moves the temperature. The datasheet gives the
+       temperature change after which calibration must be restarted with
+       rst_n.
+     - tuning prints ``drift_db_per_10k``.
+
+The first plan asked for a dummy switch against the leak of an off switch from
+ifp into A2. A4 carries the opposite leak, so the Type-I balance does not move
+and the requirement was dropped.

@@ -1,0 +1,91 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests/cases/logic_cosim.sp"
+LIBRARY = ROOT / "build/logic/elliq_logic.so"
+FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.e]+)\s*$", re.IGNORECASE)
+
+PERIOD = 10e-9
+FIRST_RISE = 5.05e-9
+RELEASE = 22e-9
+SECOND_RELEASE = 822e-9
+EDGE_SLACK = 0.5e-9
+
+
+def rising_edge(index):
+    return FIRST_RISE + index * PERIOD
+
+
+def first_edge_after(time):
+    return math.ceil((time - FIRST_RISE) / PERIOD)
+
+
+@pytest.fixture(scope="module")
+def figures():
+    assert shutil.which("ngspice"), "ngspice is needed for the d_cosim check"
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing, build it with make logic"
+    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text
+    errors = [line for line in text.splitlines() if re.search(r"(?i)\berror\b", line)]
+    assert not errors, "\n".join(errors)
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def test_final_codes(figures):
+    assert figures["code_first"] == pytest.approx(12)
+    assert figures["code_second"] == pytest.approx(13)
+    assert figures["code_reset"] == pytest.approx(16)
+
+
+def test_select_is_one_hot_low(figures):
+    assert figures["select_count"] == pytest.approx(1)
+    assert figures["select_index"] == pytest.approx(12)
+    assert figures["select_index_second"] == pytest.approx(13)
+
+
+def test_done_timing(figures):
+    # done follows the 69th rising edge after each release
+    for done, release in ((figures["done_first"], RELEASE),
+                          (figures["done_second"], SECOND_RELEASE)):
+        edge = first_edge_after(release) + 68
+        assert rising_edge(edge) < done < rising_edge(edge) + EDGE_SLACK
+        assert done - release < 0.8e-6
+
+
+def test_state_after_done(figures):
+    assert figures["en_done"] == pytest.approx(0, abs=1e-3)
+    assert figures["type2_done"] == pytest.approx(1.2)
+    assert figures["type2_b_done"] == pytest.approx(0, abs=1e-3)
+    assert figures["en_b_done"] == pytest.approx(1.2)
+    assert figures["en_reset"] == pytest.approx(1.2)
+
+
+def test_first_decision_sequence(figures):
+    start = first_edge_after(RELEASE) + 2
+    assert rising_edge(start) < figures["az_first"] < rising_edge(start) + EDGE_SLACK
+    for name in ("mux_i_first", "samp_i_first", "samp_i_b_first", "az_b_first"):
+        assert rising_edge(start) < figures[name] < rising_edge(start) + EDGE_SLACK, name
+    for name in ("samp_q_first", "mux_q_first", "samp_q_b_first"):
+        assert rising_edge(start + 4) < figures[name] < rising_edge(start + 4) + EDGE_SLACK, name
+
+    # latch rises at the falling edge inside the compare cycle, falls at the next rising edge
+    falling = rising_edge(start + 8) + PERIOD / 2
+    assert falling < figures["latch_first"] < falling + EDGE_SLACK
+    assert rising_edge(start + 9) < figures["latch_first_fall"] < rising_edge(start + 9) + EDGE_SLACK
+    assert figures["latch_b_first"] == pytest.approx(figures["latch_first"], abs=50e-12)
+
+    last_compare = rising_edge(start + 65) + PERIOD / 2
+    assert last_compare < figures["latch_sixth"] < last_compare + EDGE_SLACK
