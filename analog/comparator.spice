@@ -3,7 +3,7 @@
 * bias
 xpd ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA pulled by the bias cell
 xpr vref ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA
-xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; latch common mode near 0.65 V
+xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and second stage bias
 
 * input switches
 * The detector output falls with amplitude, so hold_q (inn) drives the side that sets out high.
@@ -15,47 +15,73 @@ xsb2 inp az_b gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * preamp
 xpt ptail ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 200 uA
-xpa pre_a gate_a ptail vdd sg13_lv_pmos w=10u l=0.25u ng=4
-xpb pre_b gate_b ptail vdd sg13_lv_pmos w=10u l=0.25u ng=4
-xra pre_a vss vss rppd w=1u l=18.5u ; 5 kohm, gain near 9
-xrb pre_b vss vss rppd w=1u l=18.5u
+xpa pre_a gate_a ptail vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; weak inversion for gain
+xpb pre_b gate_b ptail vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xra pre_a vss vss rppd w=1u l=22.5u ; 6 kohm
+xrb pre_b vss vss rppd w=1u l=22.5u
 
-* output offset storage
-xcosp pre_b latch_p cap_cmim w=12u l=12u ; 216 fF, large against the latch gates
-xcosn pre_a latch_n cap_cmim w=12u l=12u
-xazp latch_p az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xazn latch_n az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* first offset storage
+xcos1p pre_b stage2_p cap_cmim w=14u l=14u ; 294 fF, keeps 90 % of the swing
+xcos1n pre_a stage2_n cap_cmim w=14u l=14u
+xaz1p stage2_p az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xaz1n stage2_n az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* second stage
+xnt ntail vref vss vss sg13_lv_nmos w=2u l=2u ng=1 ; 40 uA from the vref diode
+xna drain2_n stage2_p ntail vss sg13_lv_nmos w=10u l=0.13u ng=2 ; weak inversion
+xnb drain2_p stage2_n ntail vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrna vdd drain2_n vss rppd w=0.5u l=57.7u ; 30 kohm, gain near 7
+xrnb vdd drain2_p vss rppd w=0.5u l=57.7u
+
+* second offset storage
+xcos2p drain2_p latch_p cap_cmim w=14u l=14u ; 294 fF, large against the latch gates
+xcos2n drain2_n latch_n cap_cmim w=14u l=14u
+* The latch inputs hang on 30 kohm through the storage caps, so they get a fixed load to ground.
+* Without it the kickback of the input pair reversed a 5 mV input in the first 0.2 ns.
+xckp latch_p vss cap_cmim w=6.3u l=6.3u ; 60 fF
+xckn latch_n vss cap_cmim w=6.3u l=6.3u
+xaz2p latch_p az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xaz2n latch_n az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * strongarm latch
 xlt stail latch vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xl1 node_p latch_p stail vss sg13_lv_nmos w=4u l=0.5u ng=2 ; large for low offset
-xl2 node_n latch_n stail vss sg13_lv_nmos w=4u l=0.5u ng=2
-xl3 on op node_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-xl4 op on node_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-xl5 on op vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xl6 op on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1 node_p latch_p stail vss sg13_lv_nmos w=8u l=1u ng=2 ; large for low offset
+xl2 node_n latch_n stail vss sg13_lv_nmos w=8u l=1u ng=2
+xl3 on op node_p vss sg13_lv_nmos w=4u l=0.3u ng=2 ; long for matching
+xl4 op on node_n vss sg13_lv_nmos w=4u l=0.3u ng=2
+xl5 on op vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+xl6 op on vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
 xr1 on latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr2 op latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr3 node_p latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr4 node_n latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
+* output inverters
+* The latch outputs drive inverters, not the sr latch, because the sr latch gates load them by its previous state.
+xi1 set on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi2 set on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi3 reset op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi4 reset op vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * sr latch
-xs1 set_q on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs2 set_q reset_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs3 set_q on s_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs4 s_mid reset_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs5 reset_q op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs6 reset_q set_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs7 reset_q op r_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs8 r_mid set_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs1 q_mid reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs2 q q_b q_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs3 q reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs4 q q_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs5 qb_mid set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs6 q_b q qb_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xs7 q_b set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs8 q_b q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * output buffer
-xo1 out reset_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xo2 out reset_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xo1 out q_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xo2 out q_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire estimates
 cwp latch_p vss 2f
 cwn latch_n vss 2f
+cws2p stage2_p vss 2f
+cws2n stage2_n vss 2f
 cwo out vss 5f
 
 .ends comparator

@@ -66,15 +66,15 @@ xr1b stage1b vss vss rppd w=0.5u l=13.3u
 * output stage
 * The output falls as the amplitude rises, so the comparator takes hold_q on its positive side.
 xt2 tail2 pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; 200 uA
-xg2a drain2a stage1a tail2 vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; moderate inversion for range
-xg2b out stage1b tail2 vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xg2a drain2a stage1a tail2 vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xg2b out stage1b tail2 vdd sg13_lv_pmos w=40u l=0.13u ng=8
 xm2a drain2a drain2a vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xm2b out drain2a vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * output load
 * A divider sets the idle level, because a diode there would add its own 1/gm to the output resistance.
-xrtop vdd out vss rppd w=1u l=41.3u ; 10.8 kohm, with the lower leg 4.5 kohm and 0.5 V idle
-xrbot out vss vss rppd w=1u l=29.4u ; 7.7 kohm
+xrtop vdd out vss rppd w=1u l=29.1u ; 7.6 kohm, with the lower leg 3.5 kohm and 0.55 V idle
+xrbot out vss vss rppd w=1u l=24.6u ; 6.5 kohm
 
 * wire estimates
 cw1 col1 vss 3f

@@ -1,7 +1,7 @@
 .subckt elliq ifp ifn ip in qp qn ibias clk rst_n done code4 code3 code2 code1 code0 vdd vss
 
 * filter and tuning
-xfilter ifp ifn ip in qp qn gate type2 type2_b vss filter
+xfilter ifp ifn ip in qp qn gate type2 type2_b vss vdd filter
 xdac vdd vss gate
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11
 + sel_b12 sel_b13 sel_b14 sel_b15 sel_b16 sel_b17 sel_b18 sel_b19 sel_b20 sel_b21 sel_b22

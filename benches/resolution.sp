@@ -89,8 +89,15 @@ run
 meas tran supply find v(vdd) at=259.8n
 meas tran out_second find v(cmp_out) at=259.8n
 meas tran out_fourth find v(cmp_out) at=499.8n
-meas tran diff_second find v(xcomp.latch_p,xcomp.latch_n) at=255n
-meas tran diff_fourth find v(xcomp.latch_p,xcomp.latch_n) at=495n
+let latch_diff = v(xcomp.latch_p) - v(xcomp.latch_n)
+let hold_diff = v(hold_i) - v(hold_q)
+meas tran diff_second find latch_diff at=255n
+meas tran diff_fourth find latch_diff at=495n
+meas tran hold_first find hold_diff at=105n
+meas tran hold_second find hold_diff at=255n
+meas tran hold_third find hold_diff at=345n
+meas tran hold_fourth find hold_diff at=495n
+meas tran level_second find v(hold_q) at=255n
 let correct = (out_second > supply/2) + (out_fourth < supply/2)
 let margin_mv = 1000*diff_second
 if -diff_fourth < diff_second

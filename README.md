@@ -1,0 +1,88 @@
+# ELLIQ
+
+ELLIQ is a self-calibrating I/Q image-rejection block for the 8 GHz IF of a
+24 to 71 GHz phased-array receiver, designed at transistor level in IHP
+SG13G2. A one-stage RC polyphase filter joins the quadrature ports (from the I
+and Q mixers) to the differential IF port. Its resistors are rppd in series
+with triode NMOS devices whose gate is set by a 5-bit string DAC.
+
+At power-up the filter runs as Type-I and the IF port is driven with an 8 GHz
+tone through a 100 ohm differential source. Type-I outputs are in quadrature at
+every frequency and equal in magnitude only where wRC = 1, so a detector shared
+through a mux measures I, then Q, a two-capacitor sample-and-hold keeps both,
+and an auto-zeroed comparator tells the SAR which is larger. Once the code is
+found the filter switches to Type-II, whose quadrature is exact at the same
+wRC, and everything but the DAC string powers down.
+
+```
+ ifp ifn (tone in at calibration, IF out in use)
+     |
+ +---+----------------+  type2   +-----------------------------+
+ | filter             |<---------| logic: SAR, auto-zero, done |<-- clk, rst_n
+ | rppd+triode, cmim, |<--gate-+ | (SystemVerilog, d_cosim)    |--> done, code[4:0]
+ | mode switches      |        | +-----------------------------+
+ +--+--+---------+--+-+        |      ^cmp   |sel_b |mux, samp, az, latch, en
+  ip in          qp qn      +--+--+   |      v      v
+    |              |        | dac |<--(sel_b)
+ +--+--------------+--+     +-----+
+ | mux: selected pair to the detector, other pair to its dummy |<-- mux_i, mux_q
+ +---------+----------+
+ | detector: cmim coupling, npn13G2 gm, MOS full-wave rectifier, gain, low-pass
+ +---------+----------+
+ | samplehold: C_I, C_Q, tracking |<-- samp_i, samp_q
+ +---------+----------+
+ | comparator: preamp with output offset storage, StrongARM, SR latch |<-- az, latch
+ +--------------------+
+ bias: mirrors of ibias for the detector and comparator, off when en is low
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind
+(Debian with ngspice 45, Verilator, Icarus Verilog and the IHP SG13G2 PDK
+under `PDK_ROOT`):
+
+| Command | What it does |
+|---|---|
+| `make calibrate` | builds the logic and runs one whole calibration on transistors at the typical corner, printing its figures |
+| `make test` | builds everything from source, runs the logic testbench and the measurement tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+
+`.ci/run` installs the packages that these use and calls `make test`.
+
+The project needs the `signoff` command, the sign-off tool installed on this
+machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending with
+its reason.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ifp, ifn | analog | IF port, 0.3 V common mode. Calibration tone input, IF output in use |
+| ip, in, qp, qn | analog | quadrature ports, 0.3 V common mode |
+| ibias | input | bias current, 20 uA into the pin |
+| clk | input | 100 MHz |
+| rst_n | input | low resets, release starts calibration |
+| done | output | high once the final code is held and the filter is Type-II |
+| code[4:0] | output | final DAC code |
+| vdd, vss | supply | 1.2 V +/-10 %, -20 to 85 C |
+
+The mixers stay joined to the quadrature ports during calibration with their
+LO off. Their output must then be 1 kohm differential or more and 40 fF per pin
+or less. The benches load each quadrature pin with 500 ohm to 0.3 V and 40 fF.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| analog/ | one subcircuit a block, and the top subcircuit elliq |
+| logic/ | SAR and sequencer RTL, the d_cosim wrapper and the Icarus testbench |
+| benches/ | ngspice decks and the command benches' drivers |
+| measure/ | tone analysis of ngspice raw files |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design failure notes and device tables |
+| tests/ | measurement and co-simulation tests, test cases and planted faults |
