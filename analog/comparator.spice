@@ -1,4 +1,4 @@
-.subckt comparator vdd vss inp inn az az_b latch latch_b out ibias
+.subckt comparator vdd vss inp inn az az_b latch latch_b out ibias reference
 
 * bias
 xpd ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA pulled by the bias cell
@@ -7,10 +7,11 @@ xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and
 
 * input switches
 * The detector output falls with amplitude, so hold_q (inn) drives the side that sets out high.
-* Both gates swap between a pair of equal switches at the end of auto-zero, so each hold sees the same charge.
-xsa1 inn az gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* During auto-zero both gates sit on the detector output, and at its end each hold gets one
+* identical switch, so the two holds take the same charge.
+xsa1 reference az gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsb1 reference az gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsa2 inn az_b gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsb1 inn az gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb2 inp az_b gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * preamp
@@ -23,8 +24,11 @@ xrb pre_b vss vss rppd w=1u l=22.5u
 * first offset storage
 xcos1p pre_b stage2_p cap_cmim w=14u l=14u ; 294 fF, keeps 90 % of the swing
 xcos1n pre_a stage2_n cap_cmim w=14u l=14u
+* The reset level sits near 0.7 V, where an nmos alone barely conducts at 1.08 V, so the resets are transmission gates.
 xaz1p stage2_p az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xaz1n stage2_n az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xaz1pp stage2_p az_b vref vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xaz1np stage2_n az_b vref vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * second stage
 xnt ntail vref vss vss sg13_lv_nmos w=2u l=2u ng=1 ; 40 uA from the vref diode
@@ -42,6 +46,8 @@ xckp latch_p vss cap_cmim w=6.3u l=6.3u ; 60 fF
 xckn latch_n vss cap_cmim w=6.3u l=6.3u
 xaz2p latch_p az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xaz2n latch_n az vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xaz2pp latch_p az_b vref vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xaz2np latch_n az_b vref vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * strongarm latch
 xlt stail latch vss vss sg13_lv_nmos w=4u l=0.13u ng=2

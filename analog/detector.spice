@@ -1,4 +1,4 @@
-.subckt detector vdd vss inp inn dum_p dum_n out ibias
+.subckt detector vdd vss inp inn dum_p dum_n out ibias en_b
 
 * bias mirror
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 20 uA reference diode
@@ -10,14 +10,14 @@ xrbp vdd basep vss rppd w=0.5u l=9.6u ; 5 kohm, base sits a few mV below vdd
 xrbn vdd basen vss rppd w=0.5u l=9.6u
 xq1 col1 basep emit1 vss npn13G2 nx=1
 xq2 col2 basen emit2 vss npn13G2 nx=1
-xrde emit1 emit2 vss rppd w=2u l=0.64u ; 100 ohm, compression under 10 % at 45 mV
+xrde emit1 emit2 vss rppd w=2u l=0.64u ; 100 ohm, near 2 re, gain at 8 GHz against linearity
 xie1 emit1 ibias vss vss sg13_lv_nmos w=35u l=0.5u ng=7 ; 350 uA, 0.2 V headroom at slow
 xie2 emit2 ibias vss vss sg13_lv_nmos w=35u l=0.5u ng=7
 xrc1 vdd col1 vss rppd w=1u l=3.6u ; 1 kohm, vbc stays below 0.4 V forward
 xrc2 vdd col2 vss rppd w=1u l=3.6u
 
 * keep-alive current
-* A long always-on device holds about 1 uA through each pair while the mirror is off,
+* A long always-on device holds about 1.5 uA through each pair while the mirror is off,
 * because the HBT thermal node stalls the simulator at zero current.
 xka1 emit1 vdd vss vss sg13_lv_nmos w=0.15u l=20u
 xka2 demit1 vdd vss vss sg13_lv_nmos w=0.15u l=20u
@@ -73,7 +73,8 @@ xm2b out drain2a vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * output load
 * A divider sets the idle level, because a diode there would add its own 1/gm to the output resistance.
-xrtop vdd out vss rppd w=1u l=29.1u ; 7.6 kohm, with the lower leg 3.5 kohm and 0.55 V idle
+xrsw vdd en_b divider vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; opens the divider when disabled
+xrtop divider out vss rppd w=1u l=28.4u ; 7.4 kohm plus the switch, with the lower leg 3.5 kohm and 0.55 V idle
 xrbot out vss vss rppd w=1u l=24.6u ; 6.5 kohm
 
 * wire estimates

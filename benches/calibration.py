@@ -118,7 +118,9 @@ def main():
     code = figures["final_code"]
 
     # residual Type-I imbalance at the final code, by tone analysis of a transient
-    figures["imbalance_db"] = abs(filter_ac.type1_transient_imbalance(folder, code, tone))
+    # A 1.5 ps step here, because 3 ps moves the transient 0.02 dB from the AC balance.
+    imbalance = filter_ac.type1_transient_imbalance(folder, code, tone, step=1.5e-12)
+    figures["imbalance_db"] = abs(imbalance)
 
     # Type-II image rejection at the final code, quadrature input
     figures["irr_db"] = filter_ac.type2_irr_at_code(folder, code)

@@ -67,16 +67,16 @@ rload_n ifn ifcm 50
 
 READOUT = """\
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdetector vdd 0 det_p det_n dum_p dum_n det_out idet detector
+xdetector vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
 cdet_out det_out 0 1p
-xbias vdd 0 ibias en en_b idet icmp bias
+xbias vdd 0 vref en en_b idet icmp bias
 iibias 0 ibias {bias}
 ricmp vdd icmp 20k
 ven en 0 {{vdd}}
 ven_b en_b 0 0
 """.format(bias=BIAS_A)
 
-DAC = "xdac vdd 0 gate " + " ".join(f"sel{k}" for k in range(CODES)) + " dac\n"
+DAC = "xdac vdd 0 gate " + " ".join(f"sel{k}" for k in range(CODES)) + " ibias vref dac\n"
 
 
 def selects(code):
@@ -232,7 +232,7 @@ def type2_irr_at_code(folder, code):
     return type2_irr(int(code), folder, name=f"type2_irr_code{int(code)}")
 
 
-def type1_transient_imbalance(folder, code, tone, cycles=24, settle_cycles=16):
+def type1_transient_imbalance(folder, code, tone, cycles=24, settle_cycles=16, step=3e-12):
     """Type-I imbalance (dB) from transients at one code, |I| with mux_i on and |Q| with mux_q on."""
     period = 1 / FREQ
     start = settle_cycles * period
@@ -243,8 +243,8 @@ def type1_transient_imbalance(folder, code, tone, cycles=24, settle_cycles=16):
                 + selects(int(code)) + modes(type2=False, mux_i=state == "i", mux_q=state == "q")
                 + ".options method=trap\n")
         control = "\n".join(["set filetype=binary", "save v(ip) v(in) v(qp) v(qn)",
-                             f"tran 3p {stop:.6g} 0 3p", f"write transient_{state}.raw"])
-        name = f"type1_transient_{state}"
+                             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"write transient_{state}.raw"])
+        name = f"type1_transient_{state}_{step * 1e12:g}ps"
         spice.run(deck("Type-I transient", body, control), name, folder)
         vectors = read_raw(Path(folder or spice.workdir()) / f"transient_{state}.raw")
         time = signal(vectors, "time").real

@@ -16,11 +16,14 @@ ELLIQ decision noise estimate
 vsource_level source_level 0 {source}
 vstep_level step_level 0 {step}
 vpin_level pin_level 0 {pinlevel}
+btemperature temperature 0 v = temper
 
 * supplies and bias
 vsupply vdd 0 {vdd}
 vcm cm 0 0.3
-iref vdd ibias 20u
+* pin current into a copy of the dac's reference diode
+iref vdd vref 20u
+xreference vref vref 0 0 sg13_lv_nmos w=5u l=2.5u ng=1
 ven en 0 {vdd}
 venb en_b 0 0
 
@@ -59,9 +62,9 @@ vsampq samp_q 0 0
 vsampqb samp_q_b 0 {vdd}
 
 * blocks
-xbias vdd 0 ibias en en_b idet icmp bias
+xbias vdd 0 vref en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out idet detector
+xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
 xhold det_out samp_i samp_i_b samp_q samp_q_b hold_i hold_q vdd 0 samplehold
 
 * comparator in its compare phase, driven from an ideal source for the noise referral only
@@ -71,7 +74,12 @@ vaz az 0 0
 vazb az_b 0 {vdd}
 vlatch latch 0 0
 vlatchb latch_b 0 {vdd}
-xcomp vdd 0 cmp_p cmp_n az az_b latch latch_b cmp_out icmp comparator
+* resistor noise check, 20 kohm rppd into 1 pF
+vcheck check_in 0 dc 0 ac 1
+xrcheck check_in check 0 rppd w=1u l=38.5u
+xccheck check 0 cap_cmim w=25.8u l=25.8u
+
+xcomp vdd 0 cmp_p cmp_n az az_b latch latch_b cmp_out icmp cmp_n comparator
 
 .option method=trap
 .tran 3p 120n 0 3p
@@ -93,34 +101,58 @@ let tau = crossing - 60.05e-9
 
 * rf noise at the collectors, referred to the source
 noise v(xdet.col1,xdet.col2) vin lin 1 8e9 8e9
+let rf_density = inoise_spectrum
+set rf_plot = "$curplot"
 
 * baseband noise on the hold
+* Only noise that differs between the i and q samples, taken seven cycles apart, enters the
+* decision, so the spectrum is weighted by 4 sin^2(pi f dt) before integration.
 noise v(hold_i) vin dec 20 1k 20G
+setplot previous
+let weighted = onoise_spectrum^2*4*sin(3.14159265*frequency*70e-9)^2
+let cumulative = integ(weighted)
+let hold_difference = sqrt(cumulative[length(cumulative)-1])
+set hold_plot = "$curplot"
 
 * comparator preamp noise, referred to its input
+* Offset storage subtracts the noise at the end of auto-zero from the noise 5 ns later.
 ac lin 1 1e6 1e6
 let preamp_gain = mag(v(xcomp.pre_b) - v(xcomp.pre_a))
+set ac_plot = "$curplot"
 noise v(xcomp.pre_b,xcomp.pre_a) vcmp_in dec 20 1k 20G
+setplot previous
+let weighted = onoise_spectrum^2*4*sin(3.14159265*frequency*5e-9)^2
+let cumulative = integ(weighted)
+let preamp_difference = sqrt(cumulative[length(cumulative)-1])
+set preamp_plot = "$curplot"
+
+* rppd against kT/C
+noise v(check) vcheck dec 20 1k 100G
+let rppd_noise_uv = 1e6*onoise_total
+set check_plot = "$curplot"
 
 * decision noise in db
 * The amplitude noise of a narrow band around the tone has twice the rf density in each
-* quadrature, and the hold sees it through one pole of time constant tau.
+* quadrature, and each hold sees it through one pole of time constant tau.
 setplot tran1
-let rf_density = noise1.inoise_spectrum
-let hold_rms = noise4.onoise_total
-let preamp_rms = noise6.onoise_total
+let gain_magnitude = abs(gain_source)
 let bandwidth = 1/(4*tau)
-let amplitude_rms = sqrt(2*rf_density^2*bandwidth)
-let per_hold = sqrt(hold_rms^2 + (gain_source*amplitude_rms)^2)
-let comparator_rms = sqrt(2)*preamp_rms/ac1.preamp_gain
-let decision_rms = sqrt(2*per_hold^2 + comparator_rms^2)
-let noise_db = 20*log10(1 + decision_rms/(gain_source*source_amplitude))
+let amplitude_rms = sqrt(2*{$rf_plot}.rf_density^2*bandwidth)
+let rf_difference = sqrt(2)*gain_magnitude*amplitude_rms
+let comparator_difference = {$preamp_plot}.preamp_difference/{$ac_plot}.preamp_gain
+let detector_difference = sqrt({$hold_plot}.hold_difference^2 + rf_difference^2)
+let decision_rms = sqrt(detector_difference^2 + comparator_difference^2)
+let noise_db = 20*log10(1 + decision_rms/(gain_magnitude*source_amplitude))
 let noise_db_3sigma = 3*noise_db
+let gain_v_per_v = abs(gain_pins)
 let tau_ns = 1e9*tau
-let rf_nv = 1e9*rf_density
-let hold_uv = 1e6*hold_rms
-let comparator_uv = 1e6*comparator_rms
+let rf_nv = 1e9*{$rf_plot}.rf_density
+let hold_uv = 1e6*{$hold_plot}.hold_difference
+let rf_uv = 1e6*rf_difference
+let comparator_uv = 1e6*comparator_difference
 let decision_uv = 1e6*decision_rms
-print gain_pins tau_ns rf_nv hold_uv comparator_uv decision_uv noise_db noise_db_3sigma
+let kelvin = v(temperature)[0] + 273.15
+let rppd_noise_ratio = {$check_plot}.rppd_noise_uv/(1e6*sqrt(1.380649e-23*kelvin/1e-12))
+print rppd_noise_ratio gain_v_per_v tau_ns rf_nv hold_uv rf_uv comparator_uv decision_uv noise_db noise_db_3sigma
 .endc
 .end

@@ -16,7 +16,9 @@ ELLIQ resolution testbench
 * supplies and bias
 vsupply vdd 0 {vdd}
 vcm cm 0 0.3
-iref vdd ibias 20u
+* pin current into a copy of the dac's reference diode
+iref vdd vref 20u
+xreference vref vref 0 0 sg13_lv_nmos w=5u l=2.5u ng=1
 ven en_drive 0 {vdd}
 ren en_drive en 100
 venb en_b_drive 0 0
@@ -74,11 +76,11 @@ vlatch_b latch_b_drive 0 pwl(0n {vdd} 105n {vdd} 105.1n 0 110n 0 110.1n {vdd} 25
 rlatch_b latch_b_drive latch_b 100
 
 * blocks
-xbias vdd 0 ibias en en_b idet icmp bias
+xbias vdd 0 vref en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out idet detector
+xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
 xhold det_out samp_i samp_i_b samp_q samp_q_b hold_i hold_q vdd 0 samplehold
-xcomp vdd 0 hold_i hold_q az az_b latch latch_b cmp_out icmp comparator
+xcomp vdd 0 hold_i hold_q az az_b latch latch_b cmp_out icmp det_out comparator
 cload cmp_out 0 5f
 
 .option method=trap
@@ -98,9 +100,9 @@ meas tran hold_second find hold_diff at=255n
 meas tran hold_third find hold_diff at=345n
 meas tran hold_fourth find hold_diff at=495n
 meas tran level_second find v(hold_q) at=255n
-let correct = (out_second > supply/2) + (out_fourth < supply/2)
+let correct = (out_second gt supply/2) + (out_fourth lt supply/2)
 let margin_mv = 1000*diff_second
-if -diff_fourth < diff_second
+if -diff_fourth lt diff_second
   let margin_mv = -1000*diff_fourth
 end
 print correct margin_mv

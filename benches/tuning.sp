@@ -9,7 +9,11 @@ vtn tn cm dc 0 ac 0.5 180
 rsp tp ifp 50
 rsn tn ifn 50
 
-xdac vdd 0 gate sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 dac
+xdac vdd 0 gate sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 iref vref dac
+
+* bias pin current through the string, and the bias block's mirror gates on vref
+iibias 0 iref 20u
+cvref vref 0 100f
 xfilter ifp ifn ip in qp qn gate type2 type2_b 0 vdd filter
 
 * Type-I

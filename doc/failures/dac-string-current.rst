@@ -11,10 +11,9 @@ resistor above the string, a geometric string and a PMOS mirror from an rppd
 reference were all tried in sweeps at the seven cases, and none fitted 26
 codes.
 
-The committed string is graded. Segments of 0.14 kohm give steps under
-0.2 dB across the typical corner from -20 to 85 C, and coarser segments toward
-both ends keep two spare codes at the slow and fast corners. The tuning bench
-on the schematic gives steps of 0.18 to 0.2 dB at typical and 0.9 to 1.1 dB at
-the slow and fast corners. Even 0.2 dB steps at every corner need a string
-current that does not follow vdd, for example a supply-independent reference
-that stays powered with the string.
+The graded string that came out of these sweeps gave steps of 0.18 to
+0.2 dB at typical and 0.9 to 1.1 dB at the slow and fast corners (tuning bench,
+schematic). It was replaced by a string that carries the ibias pin current
+itself, on a stack of two diode-connected devices, so no tap follows vdd. The
+tuning bench on the schematic then gives steps of 0.15 to 0.19 dB and balance
+codes from 5.1 to 24.9 in all seven cases.

@@ -1,0 +1,34 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import filter_ac  # noqa: E402
+import spice  # noqa: E402
+
+TONE = 0.05
+
+
+def main():
+    folder = spice.workdir()
+    sweep = filter_ac.type1_sweep(folder)
+    code = int(np.argmin(np.abs(sweep)))
+    figures = {"code": code, "ac_imbalance_db": sweep[code]}
+    for label, step in (("3ps", 3e-12), ("1p5ps", 1.5e-12)):
+        value = filter_ac.type1_transient_imbalance(folder, code, TONE, step=step)
+        figures[f"tran_{label}_db"] = value
+        figures[f"error_{label}_db"] = abs(value - sweep[code])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
+        print(f"step_check failed: {error}", file=sys.stderr)
+        sys.exit(1)
