@@ -46,7 +46,8 @@ rreset reset_src rst_n 50
 
 xelliq ifp ifn ip in qp qn ibias clk rst_n done code4 code3 code2 code1 code0 vdd 0 elliq
 
-.options method=trap
+* With the default reltol the detector's npn13G2 stops the step at a clock edge (timestep too small).
+.options method=trap reltol=1e-4
 .control
 set filetype=binary
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ibias) i(vvdd) v(vdd)

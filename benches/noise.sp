@@ -2,7 +2,7 @@ ELLIQ decision noise estimate
 
 * tone and level
 .param tone = 0.05
-.param pair = {0.28*tone}
+.param pair = {0.155*tone}
 .param freq = 8e9
 .param rfilter = 100
 .param cfilter = 200f

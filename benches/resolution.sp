@@ -1,8 +1,9 @@
 ELLIQ resolution testbench
 
 * tone and level
-* The quadrature pair sits at its lowest level near balance, 0.28 of the tone.
-.param pair = {0.28*tone}
+* The quadrature pair sits at its lowest level near balance at the slow corner, 0.155 of the tone
+* (Type-I code sweep with the mixer and detector loads).
+.param pair = {0.155*tone}
 .param freq = 8e9
 .param rfilter = 100
 .param cfilter = 200f

@@ -74,7 +74,9 @@ case, its severity, the fix and the run that covers it.
      - serious
      - The last SAR decision and the rounding decision track for 7 cycles.
      - The .noise estimate of the decision's input-referred noise, recorded as
-       an estimate.
+       an estimate. At the lowest pair level it gives 0.91 dB one sigma
+       (noise testbench, typical, schematic), so this finding is still open and
+       stands in the pending list.
    * - 8
      - With the balance above the range all decisions go up, c = 31, and
        rounding to c + 1 wraps to code 0 with the triode off.
@@ -101,7 +103,10 @@ case, its severity, the fix and the run that covers it.
      - e is measured at the balance code of every corner and temperature end
        before layout. Compensation switched by the upper code bits is the
        fallback where a fixed one cannot hold 0.012 rad.
-     - filter_ac ``e_rad`` at every corner, tuning at both temperature ends.
+     - filter_ac ``e_rad``. With a fixed 12 fF bypass cmim across each resistor
+       branch, e stayed within 0.006 rad at the balance code of all seven
+       tuning cases (filter_ac decks at each case, schematic), so no switched
+       compensation was needed.
    * - 12
      - The mismatch row at the ideal AC balance code hides the calibration
        error, so it accepts twice the mismatch that the budget allows.
@@ -118,15 +123,20 @@ case, its severity, the fix and the run that covers it.
      - The port table states the mixer output impedance during calibration.
        The calibration, tuning and filter_ac benches keep it connected and
        the resolution bench is driven at the lowest resulting pair level.
-     - Rows resolution and resolution_mismatch.
+     - Rows resolution and resolution_mismatch. The lowest pair level near
+       balance is 0.155 of the tone (Type-I code sweep at the slow corner with
+       the mixer and detector loads), and at that level the resolution row
+       fails at typical with the 50 mV tone. It stands in the pending list.
    * - 14
      - Warming after done detunes the held code, because the replica tracks
        threshold but not mobility. No bench held the code while the
        temperature moved.
      - serious in use
-     - tuning holds the code and moves the temperature. The datasheet gives the
-       temperature change after which calibration must be restarted with
-       rst_n.
+     - The DAC string carries the bias pin current on a stack of two
+       diode-connected devices that follows the triode over temperature.
+       tuning holds the code and moves the temperature, and the datasheet
+       gives the temperature change after which calibration must be restarted
+       with rst_n.
      - tuning prints ``drift_db_per_10k``.
 
 The first plan asked for a dummy switch against the leak of an off switch from

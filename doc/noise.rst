@@ -7,7 +7,9 @@ are silent in transient, so the resolution testbench, which is a transient,
 sees no noise at all. The estimate below comes from the noise testbench, run
 on the schematic at typical with
 ``signoff sim signoff/elliq.toml noise --corner tt`` at the 50 mV tone
-(0.28 of the tone, 14 mV differential peak, at each quadrature pair).
+(0.155 of the tone, 7.8 mV differential peak, at each quadrature pair, the
+lowest pair level near balance, which the Type-I code sweep gives at the slow
+corner with the mixer and detector loads).
 
 Method
 ------
@@ -53,21 +55,21 @@ Results
    * - rppd noise against kT/C
      - 1.008
    * - Detector gain at the pins
-     - 6.6 V/V
+     - 3.8 V/V
    * - Hold step response to 63 %
      - 5.1 ns
    * - RF noise density at the source, 8 GHz
-     - 7.7 nV/sqrt(Hz)
+     - 7.6 nV/sqrt(Hz)
    * - Detector baseband noise, I-Q difference
      - 3.2 mV rms
    * - RF amplitude noise at the holds, I-Q difference
-     - 0.42 mV rms
+     - 0.24 mV rms
    * - Comparator noise, input referred
      - 0.37 mV rms
    * - Decision noise
      - 3.3 mV rms
    * - Equivalent I-Q error
-     - 0.30 dB (one sigma), 0.90 dB (three sigma)
+     - 0.91 dB (one sigma), 2.7 dB (three sigma)
 
 The estimate is far above the 0.1 dB that a decision must resolve, so the
 resolution row, which passes in the noiseless transient, does not yet show
