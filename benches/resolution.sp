@@ -27,8 +27,9 @@ renb en_b_drive en_b 100
 
 * amplitude schedule
 * 3 dB Q above I, 0.1 dB I above Q, 3 dB I above Q, 0.1 dB Q above I
-bgain_i gain_i 0 v = pwl(time, 0, 1, 110n, 1, 110.1n, {small}, 260n, {small}, 260.1n, {large}, 350n, {large}, 350.1n, 1)
-bgain_q gain_q 0 v = pwl(time, 0, {large}, 110n, {large}, 110.1n, 1, 260n, 1, 260.1n, 1, 350n, 1, 350.1n, {small})
+* A B-source pwl extends its last segment, so each table ends on a flat segment past the run.
+bgain_i gain_i 0 v = pwl(time, 0, 1, 110n, 1, 110.1n, {small}, 260n, {small}, 260.1n, {large}, 350n, {large}, 350.1n, 1, 600n, 1)
+bgain_q gain_q 0 v = pwl(time, 0, {large}, 110n, {large}, 110.1n, 1, 260n, 1, 260.1n, 1, 350n, 1, 350.1n, {small}, 600n, {small})
 
 * filter outputs as thevenin sources
 bip src_ip 0 v = 0.3 + {drive}*v(gain_i)*sin(2*3.14159265*{freq}*time)
