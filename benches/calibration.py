@@ -132,8 +132,7 @@ def main():
     figures["ac_code"] = nearest
     figures["code_error"] = abs(code - nearest)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     if not figures["code_held"]:
         print("the code moved after done", file=sys.stderr)
         return 1
@@ -141,8 +140,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
-        print(f"calibration failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "calibration")

@@ -277,14 +277,9 @@ def main():
         "e_rad": error,
         "il_gain_db": gain,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
-        print(f"filter_ac failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "filter_ac")

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -71,3 +72,17 @@ def one(figures, key):
     if not values:
         raise SimulationError(f"figure {key} missing from the simulation output")
     return values[-1]
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def command(main, name):
+    """Run a command bench's main and exit non-zero on any failed simulation."""
+    try:
+        sys.exit(main())
+    except (SimulationError, KeyError, ValueError, OSError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

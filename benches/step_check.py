@@ -21,14 +21,9 @@ def main():
         value = filter_ac.type1_transient_imbalance(folder, code, TONE, step=step)
         figures[f"tran_{label}_db"] = value
         figures[f"error_{label}_db"] = abs(value - sweep[code])
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
-        print(f"step_check failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "step_check")

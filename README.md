@@ -40,6 +40,22 @@ wRC, and everything but the DAC string powers down.
 
 RESULTS_TABLE
 
+## Departures from the plan
+
+The DAC string carries the ibias pin current itself, on a stack of two
+diode-connected NMOS devices that stands in for the triode, and the bias block
+mirrors its currents from the lower device. A string hung from vdd followed the
+supply headroom, which spread the balance codes of the seven tuning cases over
+about 90 steps of 0.18 dB. The pin-fed string is about 6 kohm, not the 20 kohm
+of the first plan, because it carries 20 uA and draws nothing from vdd after
+done. Its balance code moves by about 1.1 codes for 1 % of pin current, so the
+bias current must be held within 0.5 % after calibration.
+
+The quadrature pair near balance is 0.155 to 0.20 of the tone, not the 0.28
+to 0.4 that the plan assumed, because the mixers' load and the mode and mux
+switches are in the path. The resolution and noise testbenches are driven at
+0.155 of the tone.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind
