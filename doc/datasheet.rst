@@ -67,7 +67,68 @@ pin or less. Every bench loads each quadrature pin with 500 ohm to 0.3 V and
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures from ``make test`` on a clean clone (``signoff run
+signoff/elliq.toml``), schematic, at tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-20 C) and fast (ff, 1.32 V, 85 C), with the 50 mV and 100 mV tones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Final code (50 / 100 mV tone)
+     -
+     - 15 / 15
+     - 5 / 5
+     - 22 / 22
+   * - Code nearest the AC balance
+     -
+     - 15
+     - 5
+     - 22
+   * - Residual Type-I imbalance (dB, 50 / 100 mV)
+     - 0.2 max
+     - 0.037 / 0.052
+     - 0.022 / 0.004
+     - 0.020 / 0.045
+   * - Type-II image rejection, calibrated code (dB)
+     - 35 min
+     - 54.2
+     - 53.9
+     - 61.1
+   * - Done after reset release (us)
+     - 0.8 max
+     - 0.685
+     - 0.685
+     - 0.685
+   * - Power while calibrating (mW)
+     - 4.5 max at tt
+     - 2.72 / 2.74
+     - 2.05 / 2.09
+     - 3.34 / 3.35
+   * - Power after done (uW)
+     - 150 max at tt
+     - 28.3
+     - 28.0
+     - 32.1
+
+Image rejection over 20 mismatch samples at tt, with the gate set for
+0.25 dB of Type-I imbalance to either side of each sample's balance, is
+35.9 dB at worst (filter_ac). The balance code of those samples spans 14.1
+to 16.4. With a fixed 12 fF bypass cmim across each resistor branch the phase
+error e stays within 0.006 rad at the balance code of all seven tuning cases.
+The Type-I and Type-II insertion losses per phase differ by only 0.02 dB at tt,
+against the 1.5 dB of the stretch row, because in Type-II the 50 ohm source
+drives twice as many branches.
+
+Power is the mean of vdd times its current plus the ibias pin's power, from
+the calibration transient. After done the supply draws only leakage and the
+detector's keep-alive current, and most of the 28 uW is the pin (20 uA at
+about 0.95 V).
+
 
 Conditions after calibration
 ----------------------------
@@ -102,11 +163,37 @@ or the bias current has moved by more than the values above.
 Transient step check
 --------------------
 
-STEP_CHECK
+The 8 GHz transients use method=trap. At the typical balance code (15) with
+the 50 mV tone, a Type-I transient gives these imbalances against the AC
+sweep of the same circuit (``signoff sim signoff/elliq.toml step_check
+--corner tt``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - Imbalance (dB)
+     - Difference from AC (dB)
+   * - AC
+     - -0.028
+     -
+   * - Transient, 3 ps maximum step
+     - -0.050
+     - 0.022
+   * - Transient, 1.5 ps maximum step
+     - -0.037
+     - 0.009
+
+The 3 ps step misses the 0.02 dB allowance by 0.002 dB. The whole-circuit
+calibration transient keeps the 3 ps step for its CPU time, and the residual
+imbalance after calibration is measured by a separate Type-I transient at the
+final code with a 1.5 ps step.
+
 
 Noise
 -----
 
 The decision's input-referred noise is an estimate from .noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
-transient. The estimate and the run that made it are in the noise note.
+transient. The estimate and the run that made it are in the document Decision
+noise. At the lowest pair level it is 0.91 dB one sigma.

@@ -11,6 +11,6 @@ length) and the triode was given the rest of the branch, with two fingers per
 instance so the shared drain faces the midpoint. The remaining lag, 0.06 rad,
 varies by about 0.008 rad over the seven tuning cases, so a fixed 12 fF
 cmim across each resistor branch cancels it. Because the bypass and the main
-capacitor are both cmim, the lead they give stays constant over the capacitor
+capacitor are both cmim, the phase lead they give stays constant over the capacitor
 corners. The filter_ac bench, run on the schematic at each corner and at both
 temperature ends, gives a phase error at balance between -0.006 and 0 rad.

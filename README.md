@@ -38,7 +38,32 @@ wRC, and everything but the DAC string powers down.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (transistors with estimated wire loads,
+no layout yet) and was made by `make test` on a clean clone, whose
+`signoff run signoff/elliq.toml` runs each bench at the typical, slow and
+fast corners (tt 1.2 V 27 C, ss 1.08 V -20 C, ff 1.32 V 85 C). The whole
+calibration runs on transistors with the logic in d_cosim.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| residual Type-I imbalance after calibration | at most 0.2 dB | 0.004 to 0.052 dB | every corner, 50 and 100 mV tones |
+| Type-II image rejection, calibrated code | at least 35 dB | 53.9 to 61.1 dB | every corner, both tones |
+| Type-II image rejection, mismatch | at least 35 dB | 35.9 dB, worst of 20 samples | tt |
+| final code against the AC balance code | at most 1 code | 0 codes | every corner, both tones |
+| done after reset release | at most 0.8 us | 0.685 us | every corner, both tones |
+| power while calibrating | at most 4.5 mW | 2.74 mW | tt |
+| power after done | at most 150 uW | 28.3 uW | tt |
+| spare codes below and above balance | at least 2 | 5 below (slow), 6 above (fast, -20 C); steps 0.19 dB or less | every corner at -20 and 85 C |
+| 0.1 dB decisions right, of 2 | 2 | 2, with 0.16 mV (fast, 50 mV tone) to 22 mV at the latch inputs | every corner, both tones |
+| 0.1 dB decisions right, mismatch | 2 | MISMATCH | tt, 10 samples a tone |
+| Type-I minus Type-II insertion loss (stretch) | at least 1.5 dB | -0.02 dB | tt |
+| model, logic bench and flow rows | | not built yet | |
+
+Rows that are not met, and parts that are not built, stand in
+signoff/pending with their reasons. The decision noise is an estimate from
+.noise, 0.91 dB one sigma at the lowest pair level, which is far above the
+0.1 dB that a decision must resolve (see the Decision noise document). The resolution rows pass
+only because a transient is noiseless.
 
 ## Departures from the plan
 
