@@ -125,8 +125,10 @@ case, its severity, the fix and the run that covers it.
        the resolution bench is driven at the lowest resulting pair level.
      - Rows resolution and resolution_mismatch. The lowest pair level near
        balance is 0.155 of the tone (Type-I code sweep at the slow corner with
-       the mixer and detector loads), and at that level the resolution row
-       fails at typical with the 50 mV tone. It stands in the pending list.
+       the mixer and detector loads). At that level a hold offset from charge
+       injection first failed the resolution row. With the sample-and-hold's
+       dummy switches the nominal decisions come out right at every corner,
+       and resolution_mismatch stands in the pending list.
    * - 14
      - Warming after done detunes the held code, because the replica tracks
        threshold but not mobility. No bench held the code while the
