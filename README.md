@@ -55,7 +55,7 @@ calibration runs on transistors with the logic in d_cosim.
 | power after done | at most 150 uW | 28.3 uW | tt |
 | spare codes below and above balance | at least 2 | 5 below (slow), 6 above (fast, -20 C); steps 0.19 dB or less | every corner at -20 and 85 C |
 | 0.1 dB decisions right, of 2 | 2 | 2, with 0.16 mV (fast, 50 mV tone) to 22 mV at the latch inputs | every corner, both tones |
-| 0.1 dB decisions right, mismatch | 2 | 1 in 4 of the first 6 samples at the 50 mV tone, not met | tt, 10 samples a tone |
+| 0.1 dB decisions right, mismatch | 2 | 1 in 8 of 10 samples at the 50 mV tone, not met | tt, 10 samples a tone |
 | Type-I minus Type-II insertion loss (stretch) | at least 1.5 dB | -0.02 dB | tt |
 | model, logic bench and flow rows | | not built yet | |
 
