@@ -92,7 +92,9 @@ under `PDK_ROOT`):
 | `make calibrate` | builds the logic and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make test` | builds everything from source, runs the logic testbench and the measurement tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`.ci/run` installs the packages that these use and calls `make test`.
+`.ci/run` installs the packages that these use and calls `make test`. A whole
+`make test` took 70 minutes on 8 cores, most of it the six calibration
+transients (about 31 CPU minutes each) and the resolution mismatch samples.
 
 The project needs the `signoff` command, the sign-off tool installed on this
 machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
