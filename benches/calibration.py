@@ -128,7 +128,7 @@ def main():
 
     # code nearest balance from the AC sweep
     sweep = filter_ac.type1_sweep(folder)
-    nearest = int(np.argmin(np.abs(sweep)))
+    nearest = filter_ac.nearest_code(sweep)
     figures["ac_code"] = nearest
     figures["code_error"] = abs(code - nearest)
 

@@ -144,6 +144,11 @@ def type1_sweep(folder=None):
     return sweep["i"][0] - sweep["q"][1]
 
 
+def nearest_code(sweep):
+    """Code whose Type-I imbalance is nearest 0 dB."""
+    return int(np.argmin(np.abs(sweep)))
+
+
 def type1_balance(folder=None):
     """Balance code with the mux in each state, and the imbalance moved by the mux."""
     sweep = type1_code_sweep(folder)

@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
@@ -15,7 +13,7 @@ TONE = 0.05
 def main():
     folder = spice.workdir()
     sweep = filter_ac.type1_sweep(folder)
-    code = int(np.argmin(np.abs(sweep)))
+    code = filter_ac.nearest_code(sweep)
     figures = {"code": code, "ac_imbalance_db": sweep[code]}
     for label, step in (("3ps", 3e-12), ("1p5ps", 1.5e-12)):
         value = filter_ac.type1_transient_imbalance(folder, code, TONE, step=step)
@@ -23,7 +21,6 @@ def main():
         figures[f"error_{label}_db"] = abs(value - sweep[code])
     spice.print_figures(figures)
     return 0
-
 
 if __name__ == "__main__":
     spice.command(main, "step_check")
