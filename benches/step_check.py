@@ -22,5 +22,6 @@ def main():
     spice.print_figures(figures)
     return 0
 
+
 if __name__ == "__main__":
     spice.command(main, "step_check")
