@@ -67,7 +67,7 @@ pin or less. Every bench loads each quadrature pin with 500 ohm to 0.3 V and
 Performance
 -----------
 
-Figures from ``make test`` on a clean clone (``signoff run
+Figures from ``make test`` on a clean clone of commit b178459 (``signoff run
 signoff/elliq.toml``), schematic, at tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -20 C) and fast (ff, 1.32 V, 85 C), with the 50 mV and 100 mV tones.
 

@@ -39,7 +39,8 @@ wRC, and everything but the DAC string powers down.
 ## Results
 
 Every figure is from the schematic (transistors with estimated wire loads,
-no layout yet) and was made by `make test` on a clean clone, whose
+no layout yet) and was made by `make test` on a clean clone of commit b178459
+(2026-12-20), whose
 `signoff run signoff/elliq.toml` runs each bench at the typical, slow and
 fast corners (tt 1.2 V 27 C, ss 1.08 V -20 C, ff 1.32 V 85 C). The whole
 calibration runs on transistors with the logic in d_cosim.
