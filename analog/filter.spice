@@ -69,14 +69,4 @@ xrcn ifn centre vss rppd w=0.5u l=38u
 * gate decoupling
 xcg gate vss cap_cmim w=6u l=6u
 
-* wire estimates
-cwg gate vss 15f
-cwa1 a1 vss 4f
-cwa2 a2 vss 4f
-cwa3 a3 vss 4f
-cwa4 a4 vss 4f
-cwip ip vss 4f
-cwqp qp vss 4f
-cwin in vss 4f
-cwqn qn vss 4f
 .ends filter

@@ -12,10 +12,5 @@ xqn qn mux_q det_n vss sg13_lv_nmos w=10u l=0.13u ng=4
 xip_dummy ip mux_q dum_p vss sg13_lv_nmos w=10u l=0.13u ng=4
 xin_dummy in mux_q dum_n vss sg13_lv_nmos w=10u l=0.13u ng=4
 
-* wire estimates
-cwdp det_p vss 2f
-cwdn det_n vss 2f
-cwmp dum_p vss 2f
-cwmn dum_n vss 2f
 
 .ends mux

@@ -1,0 +1,372 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+PCELLS = BUILD / "pcells"
+
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
+
+TRACK = 0.29
+SPINE = 0.29
+
+# device variants, one klayout run each because the kit's PCells misbehave when run together
+DEVICES = {
+    "nmos_triode": ("nmos", "w=8u l=0.13u ng=2"),
+    "nmos_switch": ("nmos", "w=40u l=0.13u ng=8"),
+    "nmos_mux": ("nmos", "w=10u l=0.13u ng=4"),
+    "rppd_branch": ("rppd", "w=12u l=0.5u b=0"),
+    "rppd_centre": ("rppd", "w=0.5u l=38u b=0"),
+    "cmim_main": ("cmim", "w=11.5u l=11.5u"),
+    "cmim_bypass": ("cmim", "w=2.85u l=2.85u"),
+    "cmim_gate": ("cmim", "w=6u l=6u"),
+    "ptap_strip": ("ptap1", "w=10u l=0.5u"),
+}
+
+
+def generate_pcells():
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
+    for name, (device, params) in DEVICES.items():
+        target = PCELLS / f"{name}.gds"
+        if target.exists():
+            continue
+        subprocess.run(["klayout", "-zz", "-rd", f"device={device}", "-rd", f"name={name}",
+                        "-rd", f"params={params}", "-rd", f"out={target}",
+                        "-r", str(ROOT / "layout" / "pcell.py")], check=True, env=environment)
+
+
+def load_pcells(library):
+    cells = {}
+    for name in DEVICES:
+        source = gdstk.read_gds(str(PCELLS / f"{name}.gds"))
+        cell = [c for c in source.cells if c.name == name][0]
+        cell = cell.copy(name)
+        cell.remove(*cell.labels)
+        library.add(cell)
+        cells[name] = cell
+    return cells
+
+
+class Drawing:
+    def __init__(self, library, name, spines):
+        self.cell = library.new_cell(name)
+        self.spine_x = dict(spines)
+        self.spine_y = {net: [] for net in spines}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, device, x, y, rotation=0, x_reflection=False):
+        self.cell.add(gdstk.Reference(device, (x, y), rotation=rotation, x_reflection=x_reflection))
+
+    def via(self, lower, x, y, pads=(0.29, 0.29)):
+        if lower == 5:
+            self.square(CUT[5], x, y, 0.42)
+            self.square(METAL[5], x, y, 1.0)
+            self.square(METAL[6], x, y, 1.7)
+            return
+        self.square(CUT[lower], x, y, 0.19)
+        self.square(METAL[lower], x, y, pads[0])
+        self.square(METAL[lower + 1], x, y, pads[1])
+
+    def stack(self, x, y, low, high):
+        for level in range(low, high):
+            self.via(level, x, y, pads=(0.29 if level == 1 else 0.39, 0.39))
+
+    def track(self, net, y, xs, pins=()):
+        """M2 from the pins at xs to the net's spine, with a via1 at each of pins."""
+        spine = self.spine_x[net]
+        left, right = min(list(xs) + [spine]), max(list(xs) + [spine])
+        right = max(right, left + 0.3)
+        self.rect(METAL[2], left - TRACK / 2, y - TRACK / 2, right + TRACK / 2, y + TRACK / 2)
+        for x in pins:
+            self.via(1, x, y)
+        self.via(2, spine, y)
+        self.spine_y[net].append(y)
+
+    def finish(self, labels):
+        for net, ys in self.spine_y.items():
+            if not ys:
+                continue
+            x = self.spine_x[net]
+            bottom, top = min(ys) - 0.2, max(ys) + 0.2
+            if net in labels:
+                top = max(top, labels[net])
+            self.rect(METAL[3], x - SPINE / 2, bottom, x + SPINE / 2, top)
+        for net, y in labels.items():
+            x = self.spine_x[net]
+            self.rect(PIN[3], x - SPINE / 2, y - 0.6, x + SPINE / 2, y)
+            self.cell.add(gdstk.Label(net, (x, y - 0.3), layer=PIN[3][0], texttype=PIN[3][1]))
+
+
+def strips(fingers):
+    return [0.15 + 0.51 * k for k in range(fingers + 1)]
+
+
+def mos(drawing, device, x, y, fingers, height, nets, tracks, gate_bar=True):
+    """Place one nmos and tie its strips to the row tracks; nets = (even strips, odd strips)."""
+    drawing.place(device, x, y)
+    for index, sx in enumerate(strips(fingers)):
+        net = nets[index % 2]
+        drawing.via(1, x + sx, tracks[net])
+    if gate_bar:
+        gate_bar_draw(drawing, x + 0.34, x + 0.34 + 0.51 * (fingers - 1) + 0.13, y + height)
+    return [x + sx for sx in strips(fingers)]
+
+
+def gate_bar_draw(drawing, x0, x1, top):
+    """Poly bar over the finger ends with contacts and a Metal1 bar above the strips."""
+    drawing.rect(GATPOLY, x0, top + 0.10, x1, top + 0.50)
+    count = max(1, int((x1 - x0 - 0.30) / 0.36) + 1)
+    span = (count - 1) * 0.36
+    start = (x0 + x1) / 2 - span / 2
+    for k in range(count):
+        drawing.square(CONT, start + 0.36 * k, top + 0.35, 0.16)
+    drawing.rect(METAL[1], x0, top + 0.22, x1, top + 0.48)
+
+
+def row_tracks(base, nets, pitch=0.5):
+    return {net: base + 0.25 + pitch * k for k, net in enumerate(nets)}
+
+
+def ptap(drawing, device, x, y, net="vss"):
+    drawing.place(device, x, y)
+    drawing.track(net, y + 0.25, [x + 0.5], pins=[x + 0.5])
+
+
+def cap_stacks(drawing, x_plate, y_centre, top_net, bottom_net, top_side, bottom_side, size,
+               top_y=None, bottom_y=None):
+    """Top plate out on top_side through TopVia1, bottom plate out on bottom_side, both to M2."""
+    enclosure = 0.6
+    half = size / 2 + enclosure
+    centre = x_plate + size / 2
+    top_y = y_centre if top_y is None else top_y
+    bottom_y = y_centre if bottom_y is None else bottom_y
+
+    # top plate: TopMetal1 tab over a Metal5 island clear of the bottom plate
+    island = centre + top_side * (half + 1.8)
+    edge = centre + top_side * (size / 2 - 0.5)
+    drawing.rect(METAL[6], edge, top_y - 0.85, island + top_side * 0.85, top_y + 0.85)
+    drawing.via(5, island, top_y)
+    drawing.stack(island, top_y, 2, 5)
+    drawing.track(top_net, top_y, [island])
+
+    # bottom plate: Metal5 tab
+    tab = centre + bottom_side * (half + 0.6)
+    drawing.rect(METAL[5], centre + bottom_side * (half - 0.2), bottom_y - 0.5,
+                 tab + bottom_side * 0.5, bottom_y + 0.5)
+    drawing.stack(tab, bottom_y, 2, 5)
+    drawing.track(bottom_net, bottom_y, [tab])
+
+
+def dummy_cap(drawing, device, x, y, size, side):
+    """Shorted dummy on vss, top plate tied down onto its own bottom plate's tab."""
+    drawing.place(device, x, y)
+    centre_x, centre_y = x + size / 2, y + size / 2
+    half = size / 2 + 0.6
+    tab = centre_x + side * (half + 1.4)
+    drawing.rect(METAL[5], centre_x + side * (half - 0.2), centre_y - 0.9, tab + side * 0.9,
+                 centre_y + 0.9)
+    drawing.rect(METAL[6], centre_x + side * (size / 2 - 0.5), centre_y - 0.85,
+                 tab + side * 0.85, centre_y + 0.85)
+    drawing.via(5, tab, centre_y)
+    drawing.stack(tab, centre_y, 2, 5)
+    drawing.track("vss", centre_y, [tab])
+
+
+def draw_filter(library, devices):
+    left = ["vss", "vdd", "gate", "ifp", "centre", "a3", "a1", "t3", "t1", "in", "ip"]
+    right = ["type2", "type2_b", "ifn", "a2", "a4", "t2", "t4", "qn", "qp"]
+    pitch = 0.6
+    width = 70.0
+    core_left = len(left) * pitch + 1.5
+    spines = {net: 0.5 + pitch * k for k, net in enumerate(left)}
+    right_edge = core_left + width + 1.5 + len(right) * pitch
+    spines.update({net: right_edge - 0.5 - pitch * k for k, net in enumerate(right)})
+    drawing = Drawing(library, "filter", spines)
+    middle = core_left + width / 2
+
+    # mode switches, mirrored about the middle
+    order = [("sa1", "a1", "ifp", "vdd"), ("ka1", "a1", "centre", "vss"),
+             ("sa3", "a3", "ifn", "vdd"), ("ka3", "a3", "centre", "vss"),
+             ("ka4", "a4", "centre", "type2_b"), ("sa4", "a4", "ifn", "type2"),
+             ("ka2", "a2", "centre", "type2_b"), ("sa2", "a2", "ifp", "type2")]
+    y = 2.0
+    ptap(drawing, devices["ptap_strip"], middle - 5.0, y - 1.5)
+    tracks = row_tracks(y, ["a1", "a3", "ifp", "centre", "ifn", "a4", "a2"])
+    gate_tracks = {net: y + 5.0 + 0.9 + 0.5 * k for k, net in enumerate(["vdd", "vss", "type2", "type2_b"])}
+    switch_pitch = 5.4
+    start = middle - 4 * switch_pitch + (switch_pitch - 4.38) / 2
+    pins = {}
+    gate_pins = {}
+    for index, (name, node, side, gate) in enumerate(order):
+        x = start + switch_pitch * index
+        xs = mos(drawing, devices["nmos_switch"], x, y, 8, 5.0, (side, node), tracks)
+        pins.setdefault(side, []).extend(xs[0::2])
+        pins.setdefault(node, []).extend(xs[1::2])
+        connector = x + 4.38 / 2
+        drawing.rect(METAL[1], connector - 0.13, y + 5.22, connector + 0.13, gate_tracks[gate] + 0.15)
+        gate_pins.setdefault(gate, []).append(connector)
+    for net, y_track in tracks.items():
+        drawing.track(net, y_track, pins[net])
+    for net, y_track in gate_tracks.items():
+        drawing.track(net, y_track, gate_pins[net], pins=gate_pins[net])
+
+    # branch resistors, i side on the left
+    y = 12.0
+    for upper, lower, offset in (("a1", "t1", 0.0), ("a3", "t3", 3.0)):
+        for node, tap, side in ((upper, lower, -1), (upper.replace("1", "2").replace("3", "4"),
+                                                    lower.replace("1", "2").replace("3", "4"), 1)):
+            x = middle - 13.0 if side < 0 else middle + 1.0
+            base = y + offset
+            drawing.place(devices["rppd_branch"], x, base)
+            drawing.track(tap, base - 0.28, [x + 0.5, x + 11.5], pins=[x + 0.5 + 1.1 * k for k in range(11)])
+            drawing.track(node, base + 0.78, [x + 0.5, x + 11.5], pins=[x + 0.5 + 1.1 * k for k in range(11)])
+
+    # triode array, every branch centred on the array's middle
+    pattern = [1, 3, 2, 4, 3, 1, 4, 2]
+    rows = [pattern, pattern[::-1], pattern[::-1], pattern]
+    port = {1: "ip", 2: "qp", 3: "in", 4: "qn"}
+    y = 19.0
+    ptap(drawing, devices["ptap_strip"], middle - 5.0, y - 1.2)
+    triode_pitch = 1.92
+    start = middle - 4 * triode_pitch + (triode_pitch - 1.32) / 2
+    for row_index, row in enumerate(rows):
+        base = y + row_index * 5.6
+        tracks = row_tracks(base, ["ip", "t1", "in", "t3", "t4", "qn", "t2", "qp"])
+        pins = {}
+        for column, branch in enumerate(row):
+            x = start + column * triode_pitch
+            xs = mos(drawing, devices["nmos_triode"], x, base, 2, 4.0,
+                     (port[branch], f"t{branch}"), tracks, gate_bar=False)
+            pins.setdefault(port[branch], []).extend([xs[0], xs[2]])
+            pins.setdefault(f"t{branch}", []).append(xs[1])
+        gate_bar_draw(drawing, start + 0.34, start + 7 * triode_pitch + 0.98, base + 4.0)
+        gate_x = spines["gate"]
+        drawing.rect(METAL[1], gate_x, base + 4.22, start + 0.5, base + 4.48)
+        drawing.track("gate", base + 4.35, [gate_x], pins=[gate_x])
+        for net, y_track in tracks.items():
+            drawing.track(net, y_track, pins[net])
+    y = 19.0 + 4 * 5.6
+
+    # main capacitors, 2x2 with a dummy row above and below
+    size = 11.5
+    cap_pitch = 15.0
+    columns = (middle - 2.6 - size - 0.6, middle + 2.6 + 0.6)
+    y0 = y + 2.0
+    main = {"c1": ("a1", "qp"), "c2": ("a2", "in"), "c3": ("a3", "qn"), "c4": ("a4", "ip")}
+    grid = [["dummy", "dummy"], ["c1", "c2"], ["c3", "c4"], ["dummy", "dummy"]]
+    for row_index, row in enumerate(grid):
+        for column, name in enumerate(row):
+            x = columns[column]
+            base = y0 + 0.6 + row_index * cap_pitch
+            outer = -1 if column == 0 else 1
+            if name == "dummy":
+                dummy_cap(drawing, devices["cmim_main"], x, base, size, outer)
+                continue
+            drawing.place(devices["cmim_main"], x, base)
+            top_net, bottom_net = main[name]
+            cap_stacks(drawing, x, base + size / 2, top_net, bottom_net, outer, -outer, size,
+                       top_y=base + size / 2 + 3.0, bottom_y=base + size / 2 - outer)
+    cap_top = y0 + 4 * cap_pitch
+
+    # bypass and gate capacitors beside the array
+    small = 2.85
+    for name, (top_net, bottom_net), column, row_y in (
+            ("cb1", ("a1", "ip"), 0, 1), ("cb3", ("a3", "in"), 0, 2),
+            ("cb2", ("a2", "qp"), 1, 1), ("cb4", ("a4", "qn"), 1, 2)):
+        outer = -1 if column == 0 else 1
+        x = columns[column] + (-10.0 - small if column == 0 else size + 10.0)
+        base = y0 + 0.6 + row_y * cap_pitch + 2.0
+        drawing.place(devices["cmim_bypass"], x, base)
+        cap_stacks(drawing, x, base + small / 2, top_net, bottom_net, outer, -outer, small,
+                   top_y=base + small / 2, bottom_y=base + small / 2 - 1.0)
+    gate_size = 6.0
+    x = columns[0] - 10.0 - gate_size
+    base = y0 + 0.6 + 3 * cap_pitch + 6.5
+    drawing.place(devices["cmim_gate"], x, base)
+    cap_stacks(drawing, x, base + gate_size / 2, "gate", "vss", -1, 1, gate_size,
+               top_y=base + gate_size / 2 + 1.0, bottom_y=base + gate_size / 2 - 1.0)
+
+    # centre bias resistors, one each side of the array
+    for net, column in (("ifp", 0), ("ifn", 1)):
+        x = core_left + 0.5 if column == 0 else core_left + width - 1.0
+        base = y0 + 3.0
+        drawing.place(devices["rppd_centre"], x, base)
+        drawing.track(net, base - 0.28, [x + 0.25], pins=[x + 0.25])
+        drawing.track("centre", base + 38.28, [x + 0.25], pins=[x + 0.25])
+
+    top = cap_top + 12.0
+    drawing.finish({net: top for net in ["ip", "in", "qp", "qn", "ifp", "ifn", "gate", "type2",
+                                         "type2_b", "vss", "vdd"]})
+    return drawing.cell
+
+
+def draw_mux(library, devices):
+    left = ["vss", "mux_i", "in", "ip"]
+    right = ["mux_q", "qn", "qp"]
+    centre = ["det_p", "dum_p", "dum_n", "det_n"]
+    pitch = 0.6
+    x_left = 0.5 + pitch * len(left) + 1.0
+    x_centre = x_left + 2.34 + 1.2
+    x_right = x_centre + pitch * len(centre) + 0.8
+    spines = {net: 0.5 + pitch * k for k, net in enumerate(left)}
+    spines.update({net: x_centre + 0.3 + pitch * k for k, net in enumerate(centre)})
+    right_edge = x_right + 2.34 + 1.0 + pitch * len(right)
+    spines.update({net: right_edge - pitch * k for k, net in enumerate(right)})
+    drawing = Drawing(library, "mux", spines)
+
+    # each row holds one output, so the selected and the parked pair meet the same shapes
+    rows = [("det_p", ("ip", "mux_i"), ("qp", "mux_q")),
+            ("dum_p", ("ip", "mux_q"), ("qp", "mux_i")),
+            ("dum_n", ("in", "mux_q"), ("qn", "mux_i")),
+            ("det_n", ("in", "mux_i"), ("qn", "mux_q"))]
+    y = 2.0
+    ptap(drawing, devices["ptap_strip"], x_left, y - 1.5)
+    for index, (output, (left_input, left_gate), (right_input, right_gate)) in enumerate(rows):
+        base = y + index * 5.0
+        tracks = {left_input: base + 0.45, output: base + 1.25, right_input: base + 2.05}
+        gate_y = {"mux_i": base + 3.35, "mux_q": base + 3.9}
+        pins = {}
+        for x, input_net, gate in ((x_left, left_input, left_gate), (x_right, right_input, right_gate)):
+            xs = mos(drawing, devices["nmos_mux"], x, base, 4, 2.5, (input_net, output), tracks)
+            pins.setdefault(input_net, []).extend(xs[0::2])
+            pins.setdefault(output, []).extend(xs[1::2])
+            connector = x + 2.34 / 2
+            drawing.rect(METAL[1], connector - 0.13, base + 2.72, connector + 0.13, gate_y[gate] + 0.15)
+            drawing.track(gate, gate_y[gate], [connector], pins=[connector])
+        for net, y_track in tracks.items():
+            drawing.track(net, y_track, pins[net])
+    top = y + 4 * 5.0 + 1.0
+    drawing.finish({net: top for net in spines if net != "vss"} | {"vss": top})
+    return drawing.cell
+
+
+def main():
+    generate_pcells()
+    library = gdstk.Library("elliq_core", unit=1e-6, precision=1e-9)
+    devices = load_pcells(library)
+    for name, draw in (("filter", draw_filter), ("mux", draw_mux)):
+        cell = draw(library, devices)
+        out = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        for dependency in [cell] + cell.dependencies(True):
+            out.add(dependency)
+        out.write_gds(str(BUILD / f"{name}.gds"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
