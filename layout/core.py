@@ -102,14 +102,14 @@ class Drawing:
             if not ys:
                 continue
             x = self.spine_x[net]
-            bottom, top = min(ys) - 0.2, max(ys) + 0.2
+            ends = list(ys)
             if net in labels:
-                top = max(top, labels[net])
-            self.rect(METAL[3], x - SPINE / 2, bottom, x + SPINE / 2, top)
-        for net, y in labels.items():
+                ends += [labels[net][1] - 0.2, labels[net][1] + 0.6]
+            self.rect(METAL[3], x - SPINE / 2, min(ends) - 0.2, x + SPINE / 2, max(ends) + 0.2)
+        for net, (end, y) in labels.items():
             x = self.spine_x[net]
-            self.rect(PIN[3], x - SPINE / 2, y - 0.6, x + SPINE / 2, y)
-            self.cell.add(gdstk.Label(net, (x, y - 0.3), layer=PIN[3][0], texttype=PIN[3][1]))
+            self.rect(PIN[3], x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.4)
+            self.cell.add(gdstk.Label(net, (x, y + 0.1), layer=PIN[3][0], texttype=PIN[3][1]))
 
 
 def strips(fingers):
@@ -188,16 +188,15 @@ def dummy_cap(drawing, device, x, y, size, side):
 
 
 def draw_filter(library, devices):
-    left = ["vss", "vdd", "gate", "ifp", "centre", "a3", "a1", "t3", "t1", "in", "ip"]
-    right = ["type2", "type2_b", "ifn", "a2", "a4", "t2", "t4", "qn", "qp"]
-    pitch = 0.6
-    width = 70.0
-    core_left = len(left) * pitch + 1.5
-    spines = {net: 0.5 + pitch * k for k, net in enumerate(left)}
-    right_edge = core_left + width + 1.5 + len(right) * pitch
-    spines.update({net: right_edge - 0.5 - pitch * k for k, net in enumerate(right)})
-    drawing = Drawing(library, "filter", spines)
-    middle = core_left + width / 2
+    middle = 45.0
+    offsets = {
+        "t1": -10.0, "t3": -11.3, "ip": -12.6, "in": -13.9, "a3": -23.5, "a1": -25.0,
+        "gate": -27.0, "ifp": -28.5, "centre": -30.0, "vdd": -31.5, "vss": -33.0,
+        "t2": 10.0, "t4": 11.3, "qp": 12.6, "qn": 13.9, "a4": 23.5, "a2": 25.0,
+        "type2": 27.0, "ifn": 28.5, "centre_right": 30.0, "type2_b": 31.5,
+        "in_cap": -1.2, "ip_cap": -0.4, "qp_cap": 0.4, "qn_cap": 1.2,
+    }
+    drawing = Drawing(library, "filter", {net: middle + x for net, x in offsets.items()})
 
     # mode switches, mirrored about the middle
     order = [("sa1", "a1", "ifp", "vdd"), ("ka1", "a1", "centre", "vss"),
@@ -207,11 +206,10 @@ def draw_filter(library, devices):
     y = 2.0
     ptap(drawing, devices["ptap_strip"], middle - 5.0, y - 1.5)
     tracks = row_tracks(y, ["a1", "a3", "ifp", "centre", "ifn", "a4", "a2"])
-    gate_tracks = {net: y + 5.0 + 0.9 + 0.5 * k for k, net in enumerate(["vdd", "vss", "type2", "type2_b"])}
+    gate_tracks = {net: y + 5.9 + 0.5 * k for k, net in enumerate(["vdd", "vss", "type2", "type2_b"])}
     switch_pitch = 5.4
     start = middle - 4 * switch_pitch + (switch_pitch - 4.38) / 2
-    pins = {}
-    gate_pins = {}
+    pins, gate_pins = {}, {}
     for index, (name, node, side, gate) in enumerate(order):
         x = start + switch_pitch * index
         xs = mos(drawing, devices["nmos_switch"], x, y, 8, 5.0, (side, node), tracks)
@@ -222,52 +220,69 @@ def draw_filter(library, devices):
         gate_pins.setdefault(gate, []).append(connector)
     for net, y_track in tracks.items():
         drawing.track(net, y_track, pins[net])
+    drawing.track("centre_right", tracks["centre"], pins["centre"])
     for net, y_track in gate_tracks.items():
         drawing.track(net, y_track, gate_pins[net], pins=gate_pins[net])
 
-    # branch resistors, i side on the left
-    y = 12.0
-    for upper, lower, offset in (("a1", "t1", 0.0), ("a3", "t3", 3.0)):
-        for node, tap, side in ((upper, lower, -1), (upper.replace("1", "2").replace("3", "4"),
-                                                    lower.replace("1", "2").replace("3", "4"), 1)):
-            x = middle - 13.0 if side < 0 else middle + 1.0
-            base = y + offset
-            drawing.place(devices["rppd_branch"], x, base)
-            drawing.track(tap, base - 0.28, [x + 0.5, x + 11.5], pins=[x + 0.5 + 1.1 * k for k in range(11)])
-            drawing.track(node, base + 0.78, [x + 0.5, x + 11.5], pins=[x + 0.5 + 1.1 * k for k in range(11)])
-
     # triode array, every branch centred on the array's middle
+    # The t strips drop below the devices to their own tracks, so that no t track runs
+    # beside a port track and adds lead across the triode.
     pattern = [1, 3, 2, 4, 3, 1, 4, 2]
     rows = [pattern, pattern[::-1], pattern[::-1], pattern]
     port = {1: "ip", 2: "qp", 3: "in", 4: "qn"}
-    y = 19.0
-    ptap(drawing, devices["ptap_strip"], middle - 5.0, y - 1.2)
+    y = 14.5
+    row_pitch = 9.0
+    ptap(drawing, devices["ptap_strip"], middle - 5.0, y - 3.8)
     triode_pitch = 1.92
     start = middle - 4 * triode_pitch + (triode_pitch - 1.32) / 2
     for row_index, row in enumerate(rows):
-        base = y + row_index * 5.6
-        tracks = row_tracks(base, ["ip", "t1", "in", "t3", "t4", "qn", "t2", "qp"])
+        base = y + row_index * row_pitch
+        port_tracks = {net: base + 0.35 + 1.0 * k for k, net in enumerate(["ip", "in", "qp", "qn"])}
+        tap_tracks = {net: base - 0.6 - 0.5 * k for k, net in enumerate(["t1", "t3", "t2", "t4"])}
         pins = {}
         for column, branch in enumerate(row):
             x = start + column * triode_pitch
-            xs = mos(drawing, devices["nmos_triode"], x, base, 2, 4.0,
-                     (port[branch], f"t{branch}"), tracks, gate_bar=False)
-            pins.setdefault(port[branch], []).extend([xs[0], xs[2]])
-            pins.setdefault(f"t{branch}", []).append(xs[1])
+            drawing.place(devices["nmos_triode"], x, base)
+            xs = [x + sx for sx in strips(2)]
+            tap, net = f"t{branch}", port[branch]
+            for strip in (xs[0], xs[2]):
+                drawing.via(1, strip, port_tracks[net])
+            drawing.rect(METAL[1], xs[1] - 0.08, tap_tracks[tap], xs[1] + 0.08, base)
+            drawing.via(1, xs[1], tap_tracks[tap])
+            pins.setdefault(net, []).extend([xs[0], xs[2]])
+            pins.setdefault(tap, []).append(xs[1])
         gate_bar_draw(drawing, start + 0.34, start + 7 * triode_pitch + 0.98, base + 4.0)
-        gate_x = spines["gate"]
-        drawing.rect(METAL[1], gate_x, base + 4.22, start + 0.5, base + 4.48)
-        drawing.track("gate", base + 4.35, [gate_x], pins=[gate_x])
-        for net, y_track in tracks.items():
+        drawing.track("gate", base + 4.35, [start + 0.5], pins=[start + 0.5])
+        for net, y_track in list(port_tracks.items()) + list(tap_tracks.items()):
             drawing.track(net, y_track, pins[net])
-    y = 19.0 + 4 * 5.6
+
+    # branch resistors in the row gaps, t strips dropped onto their spines
+    for gap, (left_pair, right_pair) in ((0, (("t1", "a1"), ("t2", "a2"))),
+                                         (2, (("t3", "a3"), ("t4", "a4")))):
+        base = y + gap * row_pitch + 5.35
+        for (tap, node), x in ((left_pair, middle - 21.8), (right_pair, middle + 9.8)):
+            drawing.place(devices["rppd_branch"], x, base)
+            spine = drawing.spine_x[tap]
+            drawing.via(1, spine, base - 0.28)
+            drawing.via(2, spine, base - 0.28, pads=(0.39, 0.29))
+            drawing.spine_y[tap].append(base - 0.28)
+            strip = [x + 0.5 + 1.1 * k for k in range(11)]
+            drawing.track(node, base + 0.78, strip, pins=strip)
+
+    # ports climb to the capacitors through the central channel
+    top = y + 3 * row_pitch + 4.5
+    ptap(drawing, devices["ptap_strip"], middle - 5.0, top + 0.3)
+    for net, jog in (("ip", top + 1.5), ("in", top + 2.3), ("qp", top + 1.5), ("qn", top + 2.3)):
+        drawing.track(net, jog, [drawing.spine_x[net + "_cap"]])
+        drawing.track(net + "_cap", jog, [drawing.spine_x[net]])
 
     # main capacitors, 2x2 with a dummy row above and below
     size = 11.5
     cap_pitch = 15.0
     columns = (middle - 2.6 - size - 0.6, middle + 2.6 + 0.6)
-    y0 = y + 2.0
-    main = {"c1": ("a1", "qp"), "c2": ("a2", "in"), "c3": ("a3", "qn"), "c4": ("a4", "ip")}
+    y0 = top + 4.0
+    main = {"c1": ("a1", "qp_cap"), "c2": ("a2", "in_cap"), "c3": ("a3", "qn_cap"),
+            "c4": ("a4", "ip_cap")}
     grid = [["dummy", "dummy"], ["c1", "c2"], ["c3", "c4"], ["dummy", "dummy"]]
     for row_index, row in enumerate(grid):
         for column, name in enumerate(row):
@@ -283,35 +298,38 @@ def draw_filter(library, devices):
                        top_y=base + size / 2 + 3.0, bottom_y=base + size / 2 - outer)
     cap_top = y0 + 4 * cap_pitch
 
-    # bypass and gate capacitors beside the array
+    # bypass capacitors above the array, top plates out, bottom plates to the central channel
     small = 2.85
-    for name, (top_net, bottom_net), column, row_y in (
-            ("cb1", ("a1", "ip"), 0, 1), ("cb3", ("a3", "in"), 0, 2),
-            ("cb2", ("a2", "qp"), 1, 1), ("cb4", ("a4", "qn"), 1, 2)):
-        outer = -1 if column == 0 else 1
-        x = columns[column] + (-10.0 - small if column == 0 else size + 10.0)
-        base = y0 + 0.6 + row_y * cap_pitch + 2.0
+    for name, (top_net, bottom_net), side, row_index in (
+            ("cb1", ("a1", "ip_cap"), -1, 0), ("cb2", ("a2", "qp_cap"), 1, 0),
+            ("cb3", ("a3", "in_cap"), -1, 1), ("cb4", ("a4", "qn_cap"), 1, 1)):
+        x = middle - 5.575 - small / 2 if side < 0 else middle + 5.575 - small / 2
+        base = cap_top + 1.5 + row_index * 6.0
         drawing.place(devices["cmim_bypass"], x, base)
-        cap_stacks(drawing, x, base + small / 2, top_net, bottom_net, outer, -outer, small,
+        cap_stacks(drawing, x, base + small / 2, top_net, bottom_net, side, -side, small,
                    top_y=base + small / 2, bottom_y=base + small / 2 - 1.0)
+
+    # gate decoupling on top
     gate_size = 6.0
-    x = columns[0] - 10.0 - gate_size
-    base = y0 + 0.6 + 3 * cap_pitch + 6.5
+    x = middle - gate_size / 2
+    base = cap_top + 14.0
     drawing.place(devices["cmim_gate"], x, base)
     cap_stacks(drawing, x, base + gate_size / 2, "gate", "vss", -1, 1, gate_size,
                top_y=base + gate_size / 2 + 1.0, bottom_y=base + gate_size / 2 - 1.0)
 
-    # centre bias resistors, one each side of the array
-    for net, column in (("ifp", 0), ("ifn", 1)):
-        x = core_left + 0.5 if column == 0 else core_left + width - 1.0
-        base = y0 + 3.0
-        drawing.place(devices["rppd_centre"], x, base)
-        drawing.track(net, base - 0.28, [x + 0.25], pins=[x + 0.25])
-        drawing.track("centre", base + 38.28, [x + 0.25], pins=[x + 0.25])
+    # centre bias resistors outside the spines
+    for net, link, x in (("ifp", "centre", middle - 36.0), ("ifn", "centre_right", middle + 36.0)):
+        base = 16.0
+        drawing.place(devices["rppd_centre"], x - 0.25, base)
+        drawing.track(net, base - 0.28, [x], pins=[x])
+        drawing.track(link, base + 38.28, [x], pins=[x])
 
-    top = cap_top + 12.0
-    drawing.finish({net: top for net in ["ip", "in", "qp", "qn", "ifp", "ifn", "gate", "type2",
-                                         "type2_b", "vss", "vdd"]})
+    labels = {}
+    for net in ["ip", "in", "qp", "qn"]:
+        labels[net] = ("bottom", min(drawing.spine_y[net]))
+    for net in ["ifp", "ifn", "gate", "type2", "type2_b", "vss", "vdd"]:
+        labels[net] = ("bottom", min(drawing.spine_y[net]))
+    drawing.finish(labels)
     return drawing.cell
 
 
@@ -319,7 +337,7 @@ def draw_mux(library, devices):
     left = ["vss", "mux_i", "in", "ip"]
     right = ["mux_q", "qn", "qp"]
     centre = ["det_p", "dum_p", "dum_n", "det_n"]
-    pitch = 0.6
+    pitch = 1.2
     x_left = 0.5 + pitch * len(left) + 1.0
     x_centre = x_left + 2.34 + 1.2
     x_right = x_centre + pitch * len(centre) + 0.8
@@ -350,8 +368,7 @@ def draw_mux(library, devices):
             drawing.track(gate, gate_y[gate], [connector], pins=[connector])
         for net, y_track in tracks.items():
             drawing.track(net, y_track, pins[net])
-    top = y + 4 * 5.0 + 1.0
-    drawing.finish({net: top for net in spines if net != "vss"} | {"vss": top})
+    drawing.finish({net: ("top", max(ys) - 0.3) for net, ys in drawing.spine_y.items()})
     return drawing.cell
 
 
