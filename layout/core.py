@@ -347,7 +347,10 @@ def draw_mux(library, devices):
     spines.update({net: right_edge - pitch * k for k, net in enumerate(right)})
     drawing = Drawing(library, "mux", spines)
 
-    # each row holds one output, so the selected and the parked pair meet the same shapes
+    # Each row holds one output, so the selected and the parked pair meet the same shapes.
+    # The input of opposite polarity runs beside each output as an open stub, so that the
+    # output couples to both phases of the pair that is not read and the two leaks cancel.
+    opposite = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
     rows = [("det_p", ("ip", "mux_i"), ("qp", "mux_q")),
             ("dum_p", ("ip", "mux_q"), ("qp", "mux_i")),
             ("dum_n", ("in", "mux_q"), ("qn", "mux_i")),
@@ -356,18 +359,20 @@ def draw_mux(library, devices):
     ptap(drawing, devices["ptap_strip"], x_left, y - 1.5)
     for index, (output, (left_input, left_gate), (right_input, right_gate)) in enumerate(rows):
         base = y + index * 5.0
-        tracks = {left_input: base + 0.45, output: base + 1.25, right_input: base + 2.05}
         gate_y = {"mux_i": base + 3.35, "mux_q": base + 3.9}
-        pins = {}
+        outputs = []
+        middle = (x_left + x_right + 2.34) / 2
         for x, input_net, gate in ((x_left, left_input, left_gate), (x_right, right_input, right_gate)):
+            tracks = {input_net: base + 0.3, output: base + 1.25}
             xs = mos(drawing, devices["nmos_mux"], x, base, 4, 2.5, (input_net, output), tracks)
-            pins.setdefault(input_net, []).extend(xs[0::2])
-            pins.setdefault(output, []).extend(xs[1::2])
+            drawing.track(input_net, base + 0.3, xs[0::2])
+            end = middle - 0.3 if x < middle else middle + 0.3
+            drawing.track(opposite[input_net], base + 1.75, [xs[0], xs[-1], end])
+            outputs.extend(xs[1::2])
             connector = x + 2.34 / 2
             drawing.rect(METAL[1], connector - 0.13, base + 2.72, connector + 0.13, gate_y[gate] + 0.15)
             drawing.track(gate, gate_y[gate], [connector], pins=[connector])
-        for net, y_track in tracks.items():
-            drawing.track(net, y_track, pins[net])
+        drawing.track(output, base + 1.25, outputs)
     drawing.finish({net: ("top", max(ys) - 0.3) for net, ys in drawing.spine_y.items()})
     return drawing.cell
 
