@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic logic-test tables test-measure calibrate signoff test clean
+.PHONY: all logic logic-test layout tables test-measure calibrate signoff test clean
 
 all: logic
 
@@ -40,6 +40,10 @@ logic-test:
 	@vvp -n $(LOGIC_BUILD)/tb_elliq_sar.vvp | tee $(LOGIC_BUILD)/tb_elliq_sar.log
 	@tail -n 1 $(LOGIC_BUILD)/tb_elliq_sar.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
 
+# layout: filter and mux GDS from the kit's PCells, placed and wired by gdstk
+layout:
+	$(PYTHON) layout/core.py
+
 # tables: gm/ID and delay tables at the three corners
 tables:
 	$(PYTHON) benches/tables.py
@@ -50,10 +54,10 @@ test-measure:
 calibrate: logic
 	signoff sim signoff/elliq.toml calibration --corner tt
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: logic logic-test test-measure signoff
+test: layout logic logic-test test-measure signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
