@@ -191,9 +191,9 @@ def draw_filter(library, devices):
     middle = 45.0
     offsets = {
         "t1": -10.0, "t3": -11.3, "ip": -12.6, "in": -13.9, "a3": -23.5, "a1": -25.0,
-        "gate": -27.0, "ifp": -28.5, "centre": -30.0, "vdd": -31.5, "vss": -33.0,
+        "ifp": -27.0, "gate": -28.5, "centre": -30.0, "vdd": -31.5, "vss": -33.0,
         "t2": 10.0, "t4": 11.3, "qp": 12.6, "qn": 13.9, "a4": 23.5, "a2": 25.0,
-        "type2": 27.0, "ifn": 28.5, "centre_right": 30.0, "type2_b": 31.5,
+        "ifn": 27.0, "type2": 28.5, "centre_right": 30.0, "type2_b": 31.5,
         "in_cap": -1.2, "ip_cap": -0.4, "qp_cap": 0.4, "qn_cap": 1.2,
     }
     drawing = Drawing(library, "filter", {net: middle + x for net, x in offsets.items()})
@@ -205,7 +205,7 @@ def draw_filter(library, devices):
              ("ka2", "a2", "centre", "type2_b"), ("sa2", "a2", "ifp", "type2")]
     y = 2.0
     ptap(drawing, devices["ptap_strip"], middle - 5.0, y - 1.5)
-    tracks = row_tracks(y, ["a1", "a3", "ifp", "centre", "ifn", "a4", "a2"])
+    tracks = row_tracks(y, ["a2", "ifp", "a1", "centre", "a3", "ifn", "a4"], pitch=0.7)
     gate_tracks = {net: y + 5.9 + 0.5 * k for k, net in enumerate(["vdd", "vss", "type2", "type2_b"])}
     switch_pitch = 5.4
     start = middle - 4 * switch_pitch + (switch_pitch - 4.38) / 2
@@ -237,8 +237,11 @@ def draw_filter(library, devices):
     start = middle - 4 * triode_pitch + (triode_pitch - 1.32) / 2
     for row_index, row in enumerate(rows):
         base = y + row_index * row_pitch
-        port_tracks = {net: base + 0.35 + 1.0 * k for k, net in enumerate(["ip", "in", "qp", "qn"])}
-        tap_tracks = {net: base - 0.6 - 0.5 * k for k, net in enumerate(["t1", "t3", "t2", "t4"])}
+        # each row turns the track order by one, so every net takes every track once
+        ports = ["ip", "in", "qp", "qn"][row_index:] + ["ip", "in", "qp", "qn"][:row_index]
+        taps = ["t1", "t3", "t2", "t4"][row_index:] + ["t1", "t3", "t2", "t4"][:row_index]
+        port_tracks = {net: base + 0.8 + 0.9 * k for k, net in enumerate(ports)}
+        tap_tracks = {net: base - 0.6 - 0.5 * k for k, net in enumerate(taps)}
         pins = {}
         for column, branch in enumerate(row):
             x = start + column * triode_pitch
