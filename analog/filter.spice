@@ -11,7 +11,7 @@ xm15 t1 gate ip vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm16 t1 gate ip vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm17 t1 gate ip vss sg13_lv_nmos w=8u l=0.13u ng=2
 xc1 a1 qp cap_cmim w=11.5u l=11.5u ; 198 fF, wrc = 1 at 8 ghz near 100 ohm
-xcb1 a1 ip cap_cmim w=2.85u l=2.85u ; 12 fF lead cancels the triode lag
+xcb1 a1 ip cap_cmim w=2.58u l=2.58u ; 10 fF, with the drawn port to tap coupling its lead cancels the triode lag
 
 * branch 2
 xr2 a2 t2 vss rppd w=12u l=0.5u
@@ -24,7 +24,7 @@ xm25 t2 gate qp vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm26 t2 gate qp vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm27 t2 gate qp vss sg13_lv_nmos w=8u l=0.13u ng=2
 xc2 a2 in cap_cmim w=11.5u l=11.5u
-xcb2 a2 qp cap_cmim w=2.85u l=2.85u
+xcb2 a2 qp cap_cmim w=2.58u l=2.58u
 
 * branch 3
 xr3 a3 t3 vss rppd w=12u l=0.5u
@@ -37,7 +37,7 @@ xm35 t3 gate in vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm36 t3 gate in vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm37 t3 gate in vss sg13_lv_nmos w=8u l=0.13u ng=2
 xc3 a3 qn cap_cmim w=11.5u l=11.5u
-xcb3 a3 in cap_cmim w=2.85u l=2.85u
+xcb3 a3 in cap_cmim w=2.58u l=2.58u
 
 * branch 4
 xr4 a4 t4 vss rppd w=12u l=0.5u
@@ -50,7 +50,7 @@ xm45 t4 gate qn vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm46 t4 gate qn vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm47 t4 gate qn vss sg13_lv_nmos w=8u l=0.13u ng=2
 xc4 a4 ip cap_cmim w=11.5u l=11.5u
-xcb4 a4 qn cap_cmim w=2.85u l=2.85u
+xcb4 a4 qn cap_cmim w=2.58u l=2.58u
 
 * mode switches
 xsa1 a1 vdd ifp vss sg13_lv_nmos w=40u l=0.13u ng=8 ; tied on, matches the a2 and a4 loading

@@ -25,7 +25,7 @@ DEVICES = {
     "rppd_branch": ("rppd", "w=12u l=0.5u b=0"),
     "rppd_centre": ("rppd", "w=0.5u l=38u b=0"),
     "cmim_main": ("cmim", "w=11.5u l=11.5u"),
-    "cmim_bypass": ("cmim", "w=2.85u l=2.85u"),
+    "cmim_bypass": ("cmim", "w=2.58u l=2.58u"),
     "cmim_gate": ("cmim", "w=6u l=6u"),
     "ptap_strip": ("ptap1", "w=10u l=0.5u"),
 }
@@ -302,7 +302,7 @@ def draw_filter(library, devices):
     cap_top = y0 + 4 * cap_pitch
 
     # bypass capacitors above the array, top plates out, bottom plates to the central channel
-    small = 2.85
+    small = 2.58
     for name, (top_net, bottom_net), side, row_index in (
             ("cb1", ("a1", "ip_cap"), -1, 0), ("cb2", ("a2", "qp_cap"), 1, 0),
             ("cb3", ("a3", "in_cap"), -1, 1), ("cb4", ("a4", "qn_cap"), 1, 1)):
