@@ -1,0 +1,235 @@
+Drawn core
+==========
+
+The filter with its mode switches and the mux are drawn by ``layout/core.py``,
+a gdstk script that places and wires devices from the kit's PCell library
+SG13_dev (nmos, rppd, cmim and ptap1). Each device variant is generated once,
+in its own KLayout run of ``layout/pcell.py``, and written as GDS under
+``build/layout/pcells``. ``make layout`` writes ``build/layout/filter.gds`` and
+``build/layout/mux.gds``, which the core and elliq configurations simulate
+after extraction. ``layout/picture.py`` draws the pictures below from the same
+GDS with KLayout's layout view.
+
+Every net is routed the same way. A device pin is taken up from Metal1 to a
+horizontal Metal2 track, and the track runs to a vertical Metal3 spine that
+collects the net. The cmim plates come down through via stacks beside each
+capacitor (a TopMetal1 tab over a Metal5 island for the top plate, a Metal5
+tab for the bottom plate). Ports are labelled on their Metal3 spines.
+
+.. figure:: layout_filter.png
+   :width: 60%
+
+   Filter, 72.9 um by 130.3 um. Mode switches at the bottom, then the triode
+   array with the branch resistors in its row gaps, the 2x2 main cmim array
+   with a dummy row above and below, the bypass cmims and the gate cmim.
+
+Filter floorplan
+----------------
+
+The I branches (1 and 3) are routed on the left and the Q branches (2 and 4)
+on the right, as mirror images about the vertical centre line. The port
+spines of ip and in therefore leave the array at the same distance as those
+of qp and qn, which keeps the I and Q routes to the mux equal.
+
+.. list-table:: Filter rows, bottom to top
+   :header-rows: 1
+
+   * - Row
+     - Content
+   * - mode switches
+     - sa1, ka1, sa3, ka3, ka4, sa4, ka2, sa2 in one row, mirrored about the
+       middle, with a substrate tie below
+   * - triode array
+     - 32 triode instances in 4 rows of 8, substrate ties above and below
+   * - branch resistors
+     - r1 and r2 in the gap above the first triode row, r3 and r4 above the
+       third, each rppd crossing the spine of its own tap node
+   * - main cmims
+     - c1 and c2 in the second row, c3 and c4 in the third, dummy cmims in
+       the first and fourth rows
+   * - bypass and gate cmims
+     - cb1 and cb2, then cb3 and cb4, then the gate decoupling cmim
+
+Common-centroid triode array
+----------------------------
+
+Each branch has eight triode instances (w = 8 um, l = 0.13 um, ng = 2). They
+are interleaved so that every branch has two instances in every row and its
+instances balance about the centre column, which gives all four branches the
+same centroid, the centre of the array. Rows 1 and 4 use one pattern and rows
+2 and 3 its reverse.
+
+.. list-table:: Branch of each triode instance, columns left to right
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - 4 (top)
+     - 1
+     - 3
+     - 2
+     - 4
+     - 3
+     - 1
+     - 4
+     - 2
+   * - 3
+     - 2
+     - 4
+     - 1
+     - 3
+     - 4
+     - 2
+     - 3
+     - 1
+   * - 2
+     - 2
+     - 4
+     - 1
+     - 3
+     - 4
+     - 2
+     - 3
+     - 1
+   * - 1 (bottom)
+     - 1
+     - 3
+     - 2
+     - 4
+     - 3
+     - 1
+     - 4
+     - 2
+
+The outer strips of each instance carry the port and the shared middle strip
+carries the tap node between triode and rppd. The ports are tracked over the
+devices, 0.9 um apart, while each tap strip is extended below the device to
+its own track under the row, so no tap track runs beside a port track. Every
+row turns both track orders by one place, so each net takes each track height
+once. The gate is one poly bar with contacts across the top of each row.
+
+Mux
+---
+
+.. figure:: layout_mux.png
+   :width: 40%
+
+   Mux, 22.2 um by 21.4 um. Rows from the bottom: det_p, dum_p, dum_n, det_n.
+
+The eight switches (w = 10 um, ng = 4) form four rows, one for each output.
+Every row holds the I-side switch on the left and the Q-side switch on the
+right, with the output track between them and its spine in the middle. The
+rows of det_p and dum_p (and of det_n and dum_n) draw their inputs and outputs
+with the same shapes and differ only in which gate track each switch takes,
+so the pair that is read and the pair that is parked meet the same wire. Each output runs beside an open stub of the opposite phase of
+the input on the same side, which cancels the leak of the parked pair into the
+output that is read.
+
+Verification
+------------
+
+DRC (the kit's KLayout deck on one thread) and LVS (Magic and netgen) were run
+with ``signoff run signoff/core.toml --only drc,lvs``, and the extracted
+netlists were written with ``signoff extract signoff/core.toml filter mux``.
+Extraction is capacitance only.
+
+.. list-table:: Checks on the final layout
+   :header-rows: 1
+
+   * - Check
+     - filter
+     - mux
+   * - DRC errors
+     - 0
+     - 0
+   * - LVS
+     - match
+     - match
+   * - Extracted wiring capacitance, all nets
+     - 377 fF
+     - 49 fF
+   * - Area
+     - 9495 um2
+     - 473 um2
+
+Magic extracts every gate finger as its own transistor, so the filter netlist
+holds 128 MOS instances (64 triode fingers and 64 switch fingers) and the mux
+netlist 32, against 40 and 8 in the schematics. Each finger then draws its
+own mismatch, and every bench that holds the core costs more CPU time. The
+filter_ac bench took 86 CPU seconds at typical with the drawn core.
+
+Schematic changes
+-----------------
+
+The wire-estimate capacitors were removed from both schematics, because LVS
+refuses ideal elements and the extracted netlist carries the wiring. The
+bypass cmims were cut from 12 fF to 10 fF (w = l = 2.58 um), because the
+drawn capacitance between each port and its tap node adds lead across the
+triode (about 7.7 fF a branch).
+
+Core testbench
+--------------
+
+``benches/core.sp`` holds the drawn filter and mux with the detector
+schematic on the mux outputs. The IF port sees 50 ohm a side to 0.3 V, each
+quadrature pin 500 ohm to 0.3 V and 40 fF (the mixers during calibration),
+and the gate is set through 10 kohm. The testbench first bisects the gate
+voltage for the filter's own Type-I balance with the mux open, then reads
+the detector input with mux_i and then mux_q asserted, and last switches the
+filter to Type-II and drives the quadrature pins in both phase orders at the
+same gate.
+
+.. list-table:: Core rows, extracted layout, ``signoff sim signoff/core.toml core --corner C``
+   :header-rows: 1
+
+   * - Corner
+     - Balance gate
+     - Type-II image rejection
+     - Mux imbalance
+   * - tt, 1.2 V, 27 C
+     - 0.908 V
+     - 58.7 dB
+     - 0.009 dB
+   * - slow, ss, 1.08 V, -20 C, res and cap wcs
+     - 0.987 V
+     - 47.8 dB
+     - 0.017 dB
+   * - fast, ff, 1.32 V, 85 C, res and cap bcs
+     - 0.815 V
+     - 51.6 dB
+     - 0.007 dB
+
+The limits are at least 35 dB and at most 0.2 dB. Four crossings of the
+locked corners were run once on the same layout, with the same testbench and
+a configuration of those corners under build/. None of them is part of CI.
+
+.. list-table:: Core testbench at crossings, extracted layout
+   :header-rows: 1
+
+   * - Process, supply, temperature, passives
+     - Type-II image rejection
+     - Mux imbalance
+   * - ss, 1.08 V, 85 C, res wcs, cap bcs
+     - 55.1 dB
+     - 0.016 dB
+   * - ff, 1.32 V, -20 C, res bcs, cap wcs
+     - 62.5 dB
+     - 0.007 dB
+   * - sf, 1.2 V, 85 C, res and cap bcs
+     - 51.7 dB
+     - 0.010 dB
+   * - fs, 1.2 V, -20 C, res and cap wcs
+     - 47.8 dB
+     - 0.008 dB
+
+The core testbench takes about 10 to 13 CPU seconds a corner. The planted
+layout fault (the mux stubs drawn on the switched input instead of its
+opposite phase) keeps LVS matching and raises the mux imbalance to 0.32,
+0.58 and 0.26 dB at typical, slow and fast.
