@@ -1,6 +1,5 @@
 import pya
 
-# klayout -zz -rd device=nmos -rd params="w=8u l=0.13u ng=2" -rd out=FILE -r layout/pcell.py
 device = globals()["device"]
 params = dict(item.split("=", 1) for item in globals()["params"].split())
 

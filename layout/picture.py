@@ -1,6 +1,5 @@
 import pya
 
-# klayout -zz -rd gds=FILE -rd png=FILE -r layout/picture.py
 technology = pya.Technology.technology_by_name("sg13g2")
 view = pya.LayoutView()
 view.load_layout(globals()["gds"], True)
