@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 PCELLS = BUILD / "pcells"
 
-ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+GATPOLY, CONT = (5, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
@@ -17,7 +17,7 @@ PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
 TRACK = 0.29
 SPINE = 0.29
 
-# device variants, one klayout run each because the kit's PCells misbehave when run together
+# device variants, each generated in its own klayout run
 DEVICES = {
     "nmos_triode": ("nmos", "w=8u l=0.13u ng=2"),
     "nmos_switch": ("nmos", "w=40u l=0.13u ng=8"),
@@ -69,8 +69,8 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, device, x, y, rotation=0, x_reflection=False):
-        self.cell.add(gdstk.Reference(device, (x, y), rotation=rotation, x_reflection=x_reflection))
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (x, y)))
 
     def via(self, lower, x, y, pads=(0.29, 0.29)):
         if lower == 5:
@@ -104,9 +104,9 @@ class Drawing:
             x = self.spine_x[net]
             ends = list(ys)
             if net in labels:
-                ends += [labels[net][1] - 0.2, labels[net][1] + 0.6]
+                ends += [labels[net] - 0.2, labels[net] + 0.6]
             self.rect(METAL[3], x - SPINE / 2, min(ends) - 0.2, x + SPINE / 2, max(ends) + 0.2)
-        for net, (end, y) in labels.items():
+        for net, y in labels.items():
             x = self.spine_x[net]
             self.rect(PIN[3], x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.4)
             self.cell.add(gdstk.Label(net, (x, y + 0.1), layer=PIN[3][0], texttype=PIN[3][1]))
@@ -225,7 +225,7 @@ def draw_filter(library, devices):
         drawing.track(net, y_track, gate_pins[net], pins=gate_pins[net])
 
     # triode array, every branch centred on the array's middle
-    # The t strips drop below the devices to their own tracks, so that no t track runs
+    # The tap strips drop below the devices to their own tracks, so that no tap track runs
     # beside a port track and adds lead across the triode.
     pattern = [1, 3, 2, 4, 3, 1, 4, 2]
     rows = [pattern, pattern[::-1], pattern[::-1], pattern]
@@ -259,7 +259,7 @@ def draw_filter(library, devices):
         for net, y_track in list(port_tracks.items()) + list(tap_tracks.items()):
             drawing.track(net, y_track, pins[net])
 
-    # branch resistors in the row gaps, t strips dropped onto their spines
+    # branch resistors in the row gaps, tap strips dropped onto their spines
     for gap, (left_pair, right_pair) in ((0, (("t1", "a1"), ("t2", "a2"))),
                                          (2, (("t3", "a3"), ("t4", "a4")))):
         base = y + gap * row_pitch + 5.35
@@ -269,8 +269,8 @@ def draw_filter(library, devices):
             drawing.via(1, spine, base - 0.28)
             drawing.via(2, spine, base - 0.28, pads=(0.39, 0.29))
             drawing.spine_y[tap].append(base - 0.28)
-            strip = [x + 0.5 + 1.1 * k for k in range(11)]
-            drawing.track(node, base + 0.78, strip, pins=strip)
+            contacts = [x + 0.5 + 1.1 * k for k in range(11)]
+            drawing.track(node, base + 0.78, contacts, pins=contacts)
 
     # ports climb to the capacitors through the central channel
     top = y + 3 * row_pitch + 4.5
@@ -327,12 +327,8 @@ def draw_filter(library, devices):
         drawing.track(net, base - 0.28, [x], pins=[x])
         drawing.track(link, base + 38.28, [x], pins=[x])
 
-    labels = {}
-    for net in ["ip", "in", "qp", "qn"]:
-        labels[net] = ("bottom", min(drawing.spine_y[net]))
-    for net in ["ifp", "ifn", "gate", "type2", "type2_b", "vss", "vdd"]:
-        labels[net] = ("bottom", min(drawing.spine_y[net]))
-    drawing.finish(labels)
+    ports = ["ip", "in", "qp", "qn", "ifp", "ifn", "gate", "type2", "type2_b", "vss", "vdd"]
+    drawing.finish({net: min(drawing.spine_y[net]) for net in ports})
     return drawing.cell
 
 
@@ -376,7 +372,7 @@ def draw_mux(library, devices):
             drawing.rect(METAL[1], connector - 0.13, base + 2.72, connector + 0.13, gate_y[gate] + 0.15)
             drawing.track(gate, gate_y[gate], [connector], pins=[connector])
         drawing.track(output, base + 1.25, outputs)
-    drawing.finish({net: ("top", max(ys) - 0.3) for net, ys in drawing.spine_y.items()})
+    drawing.finish({net: max(ys) - 0.3 for net, ys in drawing.spine_y.items()})
     return drawing.cell
 
 
