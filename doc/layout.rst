@@ -7,8 +7,10 @@ SG13_dev (nmos, rppd, cmim and ptap1). Each device variant is generated once,
 in its own KLayout run of ``layout/pcell.py``, and written as GDS under
 ``build/layout/pcells``. ``make layout`` writes ``build/layout/filter.gds`` and
 ``build/layout/mux.gds``, which the core and elliq configurations simulate
-after extraction. ``layout/picture.py`` draws the pictures below from the same
-GDS with KLayout's layout view.
+after extraction. The pictures below come from the same GDS through KLayout's
+layout view, with
+``klayout -zz -rd gds=build/layout/filter.gds -rd png=doc/layout_filter.png -r layout/picture.py``
+and the same for the mux (``KLAYOUT_PATH`` set to the kit's klayout folder).
 
 Every net is routed the same way. A device pin is taken up from Metal1 to a
 horizontal Metal2 track, and the track runs to a vertical Metal3 spine that
