@@ -164,8 +164,26 @@ Extraction is capacitance only.
 Magic extracts every gate finger as its own transistor, so the filter netlist
 holds 128 MOS instances (64 triode fingers and 64 switch fingers) and the mux
 netlist 32, against 40 and 8 in the schematics. Each finger then draws its
-own mismatch, and every bench that holds the core costs more CPU time. The
-filter_ac bench took 86 CPU seconds at typical with the drawn core.
+own mismatch, and every bench that holds the core costs more CPU time.
+
+.. list-table:: Project benches at typical with the drawn core, one run each
+   :header-rows: 1
+
+   * - Bench
+     - Result
+     - CPU time
+   * - filter_ac
+     - balance code 15.37 (mux_i) and 15.37 (mux_q), image rejection 58.7 dB
+       at balance and 36.4 dB at 0.25 dB of residual, phase error 0.0004 rad
+     - 86 s
+   * - calibration, 50 and 100 mV tones
+     - final code 16 against AC code 15, residual 0.098 and 0.089 dB, image
+       rejection 45.0 dB, done at 0.685 us
+     - 26.6 min a tone
+
+The calibration runs were made with ``signoff sim signoff/elliq.toml
+calibration --corner tt --samples 0``, both tones at once on a shared
+machine, against about 16 CPU minutes a run on the schematic.
 
 Schematic changes
 -----------------
