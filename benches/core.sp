@@ -22,14 +22,14 @@ rmux_i mux_i_drive mux_i 100
 vmux_q mux_q_drive 0 0
 rmux_q mux_q_drive mux_q 100
 
-* IF port: tone through the 100 ohm differential source, or the 100 ohm load
+* tone or load at the IF port, 50 ohm a side
 vifcm ifcm 0 0.3
 vtone_p tone_p ifcm dc 0 ac 0.5
 vtone_n tone_n ifcm dc 0 ac 0.5 180
 rsource_p tone_p ifp 50
 rsource_n tone_n ifn 50
 
-* mixers: 500 ohm to 0.3 V and 40 fF a pin, or the quadrature drive behind them
+* mixers as 500 ohm to 0.3 V and 40 fF a pin, with the quadrature drive behind them
 vquadcm quadcm 0 0.3
 vdrive_ip drive_ip quadcm dc 0 ac 0 0
 vdrive_in drive_in quadcm dc 0 ac 0 180
