@@ -176,14 +176,18 @@ own mismatch, and every bench that holds the core costs more CPU time.
      - balance code 15.37 (mux_i) and 15.37 (mux_q), image rejection 58.7 dB
        at balance and 36.4 dB at 0.25 dB of residual, phase error 0.0004 rad
      - 86 s
+   * - filter_ac, 20 mismatch samples
+     - image rejection 35.9 to 36.6 dB at 0.25 dB of residual, balance code
+       14.1 to 16.1 (0.57 code sigma), phase error sigma 0.004 rad
+     - 73 s a sample
    * - calibration, 50 and 100 mV tones
      - final code 16 against AC code 15, residual 0.098 and 0.089 dB, image
        rejection 45.0 dB, done at 0.685 us
      - 26.6 min a tone
 
-The calibration runs were made with ``signoff sim signoff/elliq.toml
-calibration --corner tt --samples 0``, both tones at once on a shared
-machine, against about 16 CPU minutes a run on the schematic.
+The runs were made with ``signoff sim signoff/elliq.toml BENCH --corner tt``
+(``--samples 0`` for the nominal runs), on a shared machine. A calibration run
+took about 16 CPU minutes on the schematic.
 
 Schematic changes
 -----------------
