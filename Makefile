@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic logic-test tables test-measure calibrate signoff test clean
+.PHONY: all logic logic-test tables test-measure calibrate step-check signoff run-times test clean
 
 all: logic
 
@@ -50,10 +50,18 @@ test-measure:
 calibrate: logic
 	signoff sim signoff/elliq.toml calibration --corner tt
 
+# one-time checks, recorded in doc/ and kept out of make test
+step-check: logic
+	signoff sim signoff/elliq.toml step_check --corner tt
+
 signoff: logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+run-times:
+	$(PYTHON) benches/run_times.py build/signoff
+
 test: logic logic-test test-measure signoff
+	@$(MAKE) --no-print-directory run-times
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
