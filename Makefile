@@ -51,11 +51,11 @@ tables:
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
-calibrate: logic
+calibrate: logic layout
 	signoff sim signoff/elliq.toml calibration --corner tt
 
 # one-time checks, recorded in doc/ and kept out of make test
-step-check: logic
+step-check: logic layout
 	signoff sim signoff/elliq.toml step_check --corner tt
 
 signoff: logic layout
