@@ -3,8 +3,11 @@ Design review
 
 The plan was read by reviewers who had no part in it. Each finding was worked
 as a concrete case by hand or by nodal arithmetic, then the plan was changed.
-A second reading of the plan added cases 11 to 14. The table keeps the failing
-case, its severity, the fix and the run that covers it.
+A second reading of the plan added cases 11 to 14. The first landed circuit
+was then read as netlists and measured in review runs on the schematic, which
+added cases 15 to 20, and a reading of the revised plan added cases 21 to 25.
+The table keeps the failing case, its severity, the fix and the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +143,97 @@ case, its severity, the fix and the run that covers it.
        gives the temperature change after which calibration must be restarted
        with rst_n.
      - tuning prints ``drift_db_per_10k``.
+
+   * - 15
+     - At the lowest pair level (7.75 mV differential peak) a 0.1 dB step
+       reaches the holds as 0.22 mV against 3.2 mV rms of detector baseband
+       noise, 0.91 dB one sigma per decision. The resolution rows passed only
+       because the transient is noiseless.
+     - fatal in silicon
+     - RF gain ahead of the rectifier, holds that integrate over the whole
+       track phase and are cleared before each decision, and a quieter input
+       stage.
+     - The noise testbench prints ``noise_db`` at every corner (project row
+       decision_noise). The resolution testbench runs ``.noise`` first and adds
+       seeded noise of that size to its transient, so rows resolution and
+       resolution_mismatch judge a noisy decision.
+   * - 16
+     - The string sits on two stacked diode-connected devices, so a code follows
+       the threshold twice. Crossed corners calibrate to code 0 or 31 with 0.6
+       to 0.9 dB of residual and 25 to 29 dB of image rejection.
+     - fatal
+     - One replica of the triode with its source at a common-mode sense of the
+       quadrature ports, at many times the string current.
+     - signoff/crossed.toml (tuning and filter_ac at the crossings that bound
+       the range, rows range_low, range_high, tuning_step and
+       image_rejection), and the sweep of every crossing in the Tuning DAC and
+       bias document.
+   * - 17
+     - The tuning gate is referenced to vss while the triode source sits at the
+       mixers' common mode, so 5 mV of common mode moves the calibrated balance
+       by 0.43 dB.
+     - serious in use
+     - The replica source follows the ports' common mode, so every tap does.
+     - Row common_mode_tolerance (tuning ``cm_mv_for_0p1db``, 10 mV or more).
+   * - 18
+     - The string was about 6 kohm against the 20 kohm that the specification
+       asks.
+     - specification
+     - A string of 20 kohm or more carrying only the current that its span
+       needs.
+     - Row string_resistance (tuning ``string_kohm``).
+   * - 19
+     - CI took 63 minutes on 8 cores, more than a 2-core machine can finish in
+       120 minutes.
+     - serious for the project
+     - Each bench runs at the step that its accuracy needs, and one-time
+       checks (the transient step check, calibrations at the crossings) are
+       make targets with recorded results.
+     - The README's table of run times, from ``benches/run_times.py`` after
+       the clean-clone run.
+   * - 20
+     - Type-I and Type-II lose the same between the mixers and a 100 ohm IF
+       termination. Type-II gains only into an IF load that is small against
+       the filter impedance.
+     - stretch
+     - None. The datasheet states the terminations.
+     - filter_ac ``il_gain_db`` (stretch row insertion_loss_gain).
+   * - 21
+     - A replica at the string current is either too narrow for its mismatch
+       or so wide that it runs in weak inversion and spreads the crossed
+       balance over more codes than the range holds.
+     - fatal
+     - The replica carries many times the string current and a matched sink
+       at the sense node takes it back.
+     - Row code_spread (20 mismatch samples, one sigma) and the crossed rows.
+       tuning prints ``drift_db_per_10k``.
+   * - 22
+     - Mirrors taken from a replica whose source sits at the common mode carry
+       58 to 116 uA and follow the mixers' common mode.
+     - fatal
+     - The ibias pin feeds an NMOS reference diode to vss, the reference of
+       every mirror.
+     - Rows detector_bias, comparator_bias and bias_off_after_done (bias
+       operating point at every corner, common mode 0.25, 0.30 and 0.35 V).
+   * - 23
+     - A 20 kohm string driving 0.7 pF of triode gates settles a jump of 8
+       codes in about 55 ns, after the 40 ns I phase.
+     - serious
+     - A low-impedance string feed and a bench on the real gate load.
+     - Row gate_settling (DAC testbench on the filter's gates, start-up, the
+       largest jumps and one-code steps, at every corner).
+   * - 24
+     - Even an ideal integrate-and-reset over 70 ns leaves 0.027 to 0.042 dB
+       of RF noise, so the decision target needs a quieter RF input as well.
+     - fatal as planned
+     - Integration over the whole track phase and RF input noise near
+       4.5 nV/sqrt(Hz) referred to the tone source.
+     - The noise testbench prints the RF part and the total at every corner.
+   * - 25
+     - The plan's own CI budget came to 221 CPU minutes against 200.
+     - serious
+     - The budget is rebuilt from measured run times.
+     - The README's table of run times.
 
 The first plan asked for a dummy switch against the leak of an off switch from
 ifp into A2. A4 carries the opposite leak, so the Type-I balance does not move
