@@ -5,11 +5,11 @@ xfilter ifp ifn ip in qp qn gate type2 type2_b vss vdd filter
 xdac vdd vss gate
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11
 + sel_b12 sel_b13 sel_b14 sel_b15 sel_b16 sel_b17 sel_b18 sel_b19 sel_b20 sel_b21 sel_b22
-+ sel_b23 sel_b24 sel_b25 sel_b26 sel_b27 sel_b28 sel_b29 sel_b30 sel_b31 ibias vref dac
++ sel_b23 sel_b24 sel_b25 sel_b26 sel_b27 sel_b28 sel_b29 sel_b30 sel_b31 ip in qp qn ibias dac
 
 * detector chain
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n vss mux
-xbias vdd vss vref en en_b idet icmp bias
+xbias vdd vss ibias en en_b idet icmp bias
 xdetector vdd vss det_p det_n dum_p dum_n det_out idet en_b detector
 xsamplehold det_out samp_i samp_i_b samp_q samp_q_b hold_i hold_q vdd vss samplehold
 xcomparator vdd vss hold_i hold_q az az_b latch latch_b cmp icmp det_out comparator

@@ -27,8 +27,11 @@ TRANSIENT = """\
 
 vvdd vdd 0 {{vdd}}
 
-* bias current into the pin
-iibias 0 ibias {bias}
+* bias pin source, a pmos mirror of the bench reference
+ireference pin_reference 0 {bias}
+vpin_supply pin_supply 0 {{vdd}}
+xpin_reference pin_reference pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
+xpin_source ibias pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
 
 * tone through the 100 ohm differential source
 vtone_p tone_p 0 dc 0.3 sin(0.3 {half} {freq})

@@ -69,14 +69,17 @@ READOUT = """\
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
 xdetector vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
 cdet_out det_out 0 1p
-xbias vdd 0 vref en en_b idet icmp bias
-iibias 0 ibias {bias}
+xbias vdd 0 ibias en en_b idet icmp bias
+ireference pin_reference 0 {bias}
+vpin_supply pin_supply 0 {{vdd}}
+xpin_reference pin_reference pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
+xpin_source ibias pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
 ricmp vdd icmp 20k
 ven en 0 {{vdd}}
 ven_b en_b 0 0
 """.format(bias=BIAS_A)
 
-DAC = "xdac vdd 0 gate " + " ".join(f"sel{k}" for k in range(CODES)) + " ibias vref dac\n"
+DAC = "xdac vdd 0 gate " + " ".join(f"sel{k}" for k in range(CODES)) + " ip in qp qn ibias dac\n"
 
 
 def selects(code):

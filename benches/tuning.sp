@@ -9,12 +9,21 @@ vtn tn cm dc 0 ac 0.5 180
 rsp tp ifp 50
 rsn tn ifn 50
 
-xdac vdd 0 gate sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 iref vref dac
-
-* bias pin current through the string, and the bias block's mirror gates on vref
-iibias 0 iref 20u
-cvref vref 0 100f
 xfilter ifp ifn ip in qp qn gate type2 type2_b 0 vdd filter
+xdac vdd 0 gate sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 ip in qp qn ibias dac
+xbias vdd 0 ibias en en_b idet icmp bias
+ven en 0 {vdd}
+ven_b en_b 0 0
+
+* detector and comparator bias loads
+xdetdiode idet idet 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xcmpdiode icmp icmp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+
+* bias pin source, a pmos mirror of the bench reference on its own supply
+vpin_supply pin_supply 0 {vdd}
+ireference pin_reference 0 20u
+xpin_reference pin_reference pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
+xpin_source ibias pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
 
 * Type-I
 vtype2 type2 0 0
@@ -80,6 +89,45 @@ let temp_now = v(tsense)
 let vdd_now = @vvdd[dc]
 set temp_case = "$&temp_now"
 set vdd_case = "$&vdd_now"
+
+* string from the replica to its top
+let string_ohm = @n.xdac.xroff.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs1.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs2.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs3.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs4.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs5.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs6.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs7.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs8.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs9.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs10.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs11.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs12.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs13.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs14.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs15.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs16.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs17.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs18.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs19.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs20.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs21.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs22.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs23.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs24.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs25.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs26.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs27.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs28.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs29.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs30.nr1[r0]
+let string_ohm = string_ohm + @n.xdac.xrs31.nr1[r0]
+let string_kohm = string_ohm / 1000
+let tap_bottom_v = v(xdac.tap0)
+let tap_top_v = v(xdac.top)
+let sense_offset_mv = (v(xdac.sense) - v(mixcm)) * 1000
+print string_kohm tap_bottom_v tap_top_v sense_offset_mv
 setplot new
 set results = $curplot
 
@@ -193,7 +241,8 @@ while case < 5
 end
 let drift_db_per_10k = changes[0]
 let cm_db_per_5mv = max(abs(changes[1]), abs(changes[2]))
+let cm_mv_for_0p1db = 0.5 / max(cm_db_per_5mv, 1e-6)
 let vdd_db_per_5mv = max(abs(changes[3]), abs(changes[4]))
-print drift_db_per_10k cm_db_per_5mv vdd_db_per_5mv
+print drift_db_per_10k cm_db_per_5mv cm_mv_for_0p1db vdd_db_per_5mv
 .endc
 .end
