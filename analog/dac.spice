@@ -8,8 +8,9 @@ xsense_qn qn sense vss rppd w=0.5u l=9.6u
 xcsense sense vss cap_cmim w=26u l=26u ; 1 pf holds the replica source while the gate charges
 
 * replica of the triode
-xrep0 base base sense vss sg13_lv_nmos w=4u l=0.13u ng=1 ; triode finger, 10 ua/um follows its mobility over temperature
+xrep0 base base sense vss sg13_lv_nmos w=4u l=0.13u ng=1 ; triode finger, 7.3 ua/um follows its mobility over temperature
 xrep1 base base sense vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrep2 base base sense vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * sink returns the replica and string current
 xsink0 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 ; 10 ua a unit, like the reference diode
@@ -20,11 +21,14 @@ xsink4 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 xsink5 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 xsink6 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 xsink7 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
+xsink8 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 
 * replica feed
-xnfeed feedgate nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 5 ua
+xnfeed0 feedcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; narrow, so the feed rises with temperature
+xnfeed1 feedcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
+xcfeed feedgate base feedcas vss sg13_lv_nmos w=8u l=0.5u ng=1 ; cascode on the replica gate holds the mirror off the supply
 xpfeedref feedgate feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed0 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; 16 x 5 ua, saturated with 0.15 v at the slow corner
+xpfeed0 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; 10 x 8.8 ua, saturated with 0.15 v at the slow corner
 xpfeed1 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xpfeed2 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xpfeed3 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
@@ -34,22 +38,20 @@ xpfeed6 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xpfeed7 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xpfeed8 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xpfeed9 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed10 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed11 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed12 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed13 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed14 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed15 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 
 * string feed
 * Wide devices in weak inversion keep the string current within 0.2 %/mV with 70 mV
 * across the feed, which is all that the slow corner at -20 C leaves above the top tap.
-xnstring stringgate nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 5 ua
-xpstringref stringgate stringgate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
-xpstring top stringgate vdd vdd sg13_lv_pmos w=200u l=1u ng=20
+xnstring0 stringcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 8.8 ua
+xnstring1 stringcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
+xcstring stringgate base stringcas vss sg13_lv_nmos w=8u l=0.5u ng=1
+* The cascodes take their gate from the replica, so a weak pull-up starts the feeds.
+xstart base vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ; 0.1 to 0.3 ua
+xpstringref stringgate stringgate vdd vdd sg13_lv_pmos w=400u l=1u ng=40
+xpstring top stringgate vdd vdd sg13_lv_pmos w=200u l=1u ng=20 ; 4.4 ua
 
 * string
-xroff tap0 base vss rppd w=1u l=12.00u ; puts the lowest crossing near code 2
+xroff tap0 base vss rppd w=1u l=27.00u ; puts the lowest crossing near code 3
 xrs1 tap1 tap0 vss rppd w=2u l=3.23u ; steps grow toward the top, where the balance slope is lowest
 xrs2 tap2 tap1 vss rppd w=2u l=3.26u
 xrs3 tap3 tap2 vss rppd w=2u l=3.29u
