@@ -23,21 +23,21 @@ xsink6 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 xsink7 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 xsink8 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 
-* replica feed
+* replica feed, through the offset resistor
 xnfeed0 feedcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; narrow, so the feed rises with temperature
 xnfeed1 feedcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
 xcfeed feedgate base feedcas vss sg13_lv_nmos w=8u l=0.5u ng=1 ; cascode on the replica gate holds the mirror off the supply
 xpfeedref feedgate feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed0 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; 10 x 8.8 ua, saturated with 0.15 v at the slow corner
-xpfeed1 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed2 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed3 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed4 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed5 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed6 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed7 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed8 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed9 base feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed0 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; 10 x 8.8 ua, saturated with 0.15 v at the slow corner
+xpfeed1 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed2 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed3 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed4 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed5 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed6 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed7 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed8 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeed9 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 
 * string feed
 * Wide devices in weak inversion keep the string current within 0.2 %/mV with 70 mV
@@ -48,41 +48,41 @@ xcstring stringgate base stringcas vss sg13_lv_nmos w=8u l=0.5u ng=1
 * The cascodes take their gate from the replica, so a weak pull-up starts the feeds.
 xstart base vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ; 0.1 to 0.3 ua
 xpstringref stringgate stringgate vdd vdd sg13_lv_pmos w=400u l=1u ng=40
-xpstring top stringgate vdd vdd sg13_lv_pmos w=200u l=1u ng=20 ; 4.4 ua
+xpstring top stringgate vdd vdd sg13_lv_pmos w=150u l=1u ng=15 ; 3.3 ua keeps 20 kohm at res bcs
 
 * string
-xroff tap0 base vss rppd w=1u l=27.00u ; puts the lowest crossing near code 3
-xrs1 tap1 tap0 vss rppd w=2u l=3.23u ; steps grow toward the top, where the balance slope is lowest
-xrs2 tap2 tap1 vss rppd w=2u l=3.26u
-xrs3 tap3 tap2 vss rppd w=2u l=3.29u
-xrs4 tap4 tap3 vss rppd w=2u l=3.31u
-xrs5 tap5 tap4 vss rppd w=2u l=3.34u
-xrs6 tap6 tap5 vss rppd w=2u l=3.37u
-xrs7 tap7 tap6 vss rppd w=2u l=3.40u
-xrs8 tap8 tap7 vss rppd w=2u l=3.44u
-xrs9 tap9 tap8 vss rppd w=2u l=3.47u
-xrs10 tap10 tap9 vss rppd w=2u l=3.51u
-xrs11 tap11 tap10 vss rppd w=2u l=3.55u
-xrs12 tap12 tap11 vss rppd w=2u l=3.60u
-xrs13 tap13 tap12 vss rppd w=2u l=3.65u
-xrs14 tap14 tap13 vss rppd w=2u l=3.71u
-xrs15 tap15 tap14 vss rppd w=2u l=3.77u
-xrs16 tap16 tap15 vss rppd w=2u l=3.88u
-xrs17 tap17 tap16 vss rppd w=2u l=4.01u
-xrs18 tap18 tap17 vss rppd w=2u l=4.14u
-xrs19 tap19 tap18 vss rppd w=2u l=4.27u
-xrs20 tap20 tap19 vss rppd w=2u l=4.42u
-xrs21 tap21 tap20 vss rppd w=2u l=4.58u
-xrs22 tap22 tap21 vss rppd w=2u l=4.75u
-xrs23 tap23 tap22 vss rppd w=2u l=4.93u
-xrs24 tap24 tap23 vss rppd w=2u l=5.07u
-xrs25 tap25 tap24 vss rppd w=2u l=5.21u
-xrs26 tap26 tap25 vss rppd w=2u l=5.37u
-xrs27 tap27 tap26 vss rppd w=2u l=5.53u
-xrs28 tap28 tap27 vss rppd w=2u l=5.71u
-xrs29 tap29 tap28 vss rppd w=2u l=5.90u
-xrs30 tap30 tap29 vss rppd w=2u l=6.10u
-xrs31 top tap30 vss rppd w=2u l=6.31u
+xroff tap0 base vss rppd w=4u l=5.7u ; 370 ohm on the feed current lifts tap0 30 mv at low impedance
+xrs1 tap1 tap0 vss rppd w=2u l=4.27u ; steps grow toward the top, where the balance slope is lowest
+xrs2 tap2 tap1 vss rppd w=2u l=4.32u
+xrs3 tap3 tap2 vss rppd w=2u l=4.35u
+xrs4 tap4 tap3 vss rppd w=2u l=4.38u
+xrs5 tap5 tap4 vss rppd w=2u l=4.42u
+xrs6 tap6 tap5 vss rppd w=2u l=4.46u
+xrs7 tap7 tap6 vss rppd w=2u l=4.50u
+xrs8 tap8 tap7 vss rppd w=2u l=4.55u
+xrs9 tap9 tap8 vss rppd w=2u l=4.58u
+xrs10 tap10 tap9 vss rppd w=2u l=4.64u
+xrs11 tap11 tap10 vss rppd w=2u l=4.70u
+xrs12 tap12 tap11 vss rppd w=2u l=4.76u
+xrs13 tap13 tap12 vss rppd w=2u l=4.83u
+xrs14 tap14 tap13 vss rppd w=2u l=4.91u
+xrs15 tap15 tap14 vss rppd w=2u l=4.99u
+xrs16 tap16 tap15 vss rppd w=2u l=5.13u
+xrs17 tap17 tap16 vss rppd w=2u l=5.30u
+xrs18 tap18 tap17 vss rppd w=2u l=5.48u
+xrs19 tap19 tap18 vss rppd w=2u l=5.65u
+xrs20 tap20 tap19 vss rppd w=2u l=5.85u
+xrs21 tap21 tap20 vss rppd w=2u l=6.05u
+xrs22 tap22 tap21 vss rppd w=2u l=6.28u
+xrs23 tap23 tap22 vss rppd w=2u l=6.52u
+xrs24 tap24 tap23 vss rppd w=2u l=6.70u
+xrs25 tap25 tap24 vss rppd w=2u l=6.89u
+xrs26 tap26 tap25 vss rppd w=2u l=7.11u
+xrs27 tap27 tap26 vss rppd w=2u l=7.32u
+xrs28 tap28 tap27 vss rppd w=2u l=7.56u
+xrs29 tap29 tap28 vss rppd w=2u l=7.80u
+xrs30 tap30 tap29 vss rppd w=2u l=8.07u
+xrs31 top tap30 vss rppd w=2u l=8.35u
 
 * one-hot select
 xsel0 tap0 sel_b0 gate vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; taps sit above 0.75 v, so pmos alone passes them
