@@ -27,17 +27,17 @@ xsink8 sense nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 xnfeed0 feedcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; narrow, so the feed rises with temperature
 xnfeed1 feedcas nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
 xcfeed feedgate base feedcas vss sg13_lv_nmos w=8u l=0.5u ng=1 ; cascode on the replica gate holds the mirror off the supply
-xpfeedref feedgate feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed0 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; 10 x 8.8 ua, saturated with 0.15 v at the slow corner
-xpfeed1 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed2 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed3 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed4 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed5 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed6 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed7 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed8 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xpfeed9 tap0 feedgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xpfeedref feedgate feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed0 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10 ; 10 x 8.8 ua, weak inversion keeps it saturated with 0.15 v at the slow corner
+xpfeed1 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed2 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed3 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed4 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed5 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed6 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed7 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed8 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+xpfeed9 tap0 feedgate vdd vdd sg13_lv_pmos w=100u l=4u ng=10
 
 * string feed
 * Wide devices in weak inversion keep the string current within 0.2 %/mV with 70 mV
@@ -51,7 +51,7 @@ xpstringref stringgate stringgate vdd vdd sg13_lv_pmos w=400u l=1u ng=40
 xpstring top stringgate vdd vdd sg13_lv_pmos w=150u l=1u ng=15 ; 3.3 ua keeps 20 kohm at res bcs
 
 * string
-xroff tap0 base vss rppd w=4u l=5.7u ; 370 ohm on the feed current lifts tap0 30 mv at low impedance
+xroff tap0 base vss rppd w=4u l=5.55u ; 370 ohm on the feed current lifts tap0 30 mv at low impedance
 xrs1 tap1 tap0 vss rppd w=2u l=4.27u ; steps grow toward the top, where the balance slope is lowest
 xrs2 tap2 tap1 vss rppd w=2u l=4.32u
 xrs3 tap3 tap2 vss rppd w=2u l=4.35u
