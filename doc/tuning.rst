@@ -55,8 +55,9 @@ two quadrature pairs, the sense node is a virtual ground for the signal, and
 the resistors load each port with a tenth of the mixer load. The replica is
 three 4 um by 0.13 um instances, the finger of the triode, diode-connected
 from the sense node. It carries 88 uA at typical, 7.3 uA/um, a density at
-which its overdrive follows the triode's mobility over temperature and the
-NMOS corners move the balance by under a code. Nine NMOS units of 10 uA at
+which its overdrive follows the triode's mobility over temperature. Between
+the ss and ff corners the balance moves by 5 to 6 codes, against about 24
+codes with the two stacked diodes of the first landing. Nine NMOS units of 10 uA at
 the sense node return the replica and string current, so the net current into
 the ports is a few microamps and the sense node sits within -4.5 to +10.6 mV
 of the ports' common mode.
@@ -93,6 +94,18 @@ output gates are switched by en, and the comparator current from an NMOS unit
 whose gate is switched from the reference. Clamps hold the idet and icmp
 nets at their off rails when en is low. The reference diode, the DAC's
 mirrors, the replica, the sink and the string stay on after done.
+
+Start-up
+--------
+
+The feed mirrors' cascodes take their gate from the replica, which the feeds
+supply, so the DAC has a second state with every feed off. The pull-up on the
+replica gate leaves that state. From a 100 ns supply ramp with every node at
+0 V, the replica gate is within 1 mV of its final value after 1.72 us at tt,
+1.75 us at the slow corner and 1.68 us at the fast corner (DAC start-up
+testbench, schematic), and the final value is the operating point that ngspice
+finds. The reset must therefore be held for 2 us after the supply is up. The
+cascodes add no loop gain to the feeds, so no stability row applies.
 
 Gate settling
 -------------
@@ -828,6 +841,9 @@ Testbenches
    * - bias_op
      - operating points at the mixers' common mode of 0.25, 0.30 and 0.35 V, then with en low
      - 2 s
+   * - dac_startup
+     - transient from a supply ramp with every node at 0 V
+     - 3 s
    * - filter_ac
      - Type-I balance and Type-II image rejection with the DAC on the pin source
      - 35 s at tt, 150 s at the slow corner
