@@ -3,7 +3,7 @@
 * reference diode
 * Every mirror of the IP takes its gate from this diode, the DAC's too, so it
 * stays on after done and its gate is never switched here.
-xref0 ibias ibias vss vss sg13_lv_nmos w=8u l=4u ng=1 ; 10 uA a unit, 0.15 V overdrive keeps the sink saturated at 0.25 V
+xref0 ibias ibias vss vss sg13_lv_nmos w=8u l=4u ng=1 ; 10 uA a unit, moderate inversion keeps the DAC sink saturated at 0.25 V
 xref1 ibias ibias vss vss sg13_lv_nmos w=8u l=4u ng=1
 
 * mirror gates, open when en is low

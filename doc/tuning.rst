@@ -87,7 +87,7 @@ at or under 0.18 dB within two codes of every balance. Every tap sits above
 Bias cell
 ~~~~~~~~~
 
-The reference diode is two 8 um by 4 um NMOS units with 0.15 V of overdrive,
+The reference diode is two 8 um by 4 um NMOS units in moderate inversion,
 so the sink at the sense node stays saturated down to a common mode of
 0.25 V. The detector current comes from a PMOS mirror whose reference and
 output gates are switched by en, and the comparator current from an NMOS unit
