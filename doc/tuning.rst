@@ -191,6 +191,12 @@ CORNER`` for the crossings.
      - 36.7 dB
      - 36.8 dB
 
+The whole calibration on transistors at tt with the 50 mV tone (``signoff sim
+signoff/elliq.toml calibration --corner tt --at tone=0.05``, schematic, 19 CPU
+minutes) ends at code 16, the AC balance code, with 0.011 dB of residual
+imbalance and 57.9 dB of image rejection, and reads 147.9 uW after done against
+150 uW. That run uses the SAR as it stands, without the spare cycles above.
+
 The detector and comparator currents do not move by 0.01 uA between a
 common mode of 0.25 V and 0.35 V. Over 20 mismatch samples at typical the
 balance code has a sigma of 1.41 codes (tuning testbench with the kit's
