@@ -40,9 +40,17 @@ logic-test:
 	@vvp -n $(LOGIC_BUILD)/tb_elliq_sar.vvp | tee $(LOGIC_BUILD)/tb_elliq_sar.log
 	@tail -n 1 $(LOGIC_BUILD)/tb_elliq_sar.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
 
-# layout: filter and mux GDS from the kit's PCells, placed and wired by gdstk
+# layout: filter and mux GDS from the kit's PCells, placed and wired by gdstk,
+# then Magic's extraction with the gate fingers merged back into the schematic's
+# devices, which is what signoff/elliq.toml simulates
+DRAWN := filter mux
+
 layout:
 	$(PYTHON) layout/core.py
+	signoff extract signoff/core.toml $(DRAWN)
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/merge.py build/extracted/$$cell.spice analog/$$cell.spice build/layout/$$cell.spice || exit 1; \
+	done
 
 # tables: gm/ID and delay tables at the three corners
 tables:
