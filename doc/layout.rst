@@ -161,12 +161,13 @@ Extraction is capacitance only.
      - 9495 um2
      - 473 um2
 
-Magic extracts every gate finger as its own transistor, so the filter netlist
-holds 128 MOS instances (64 triode fingers and 64 switch fingers) and the mux
-netlist 32, against 40 and 8 in the schematics. Each finger then draws its
-own mismatch, and every bench that holds the core costs more CPU time.
+Magic extracts every gate finger as its own transistor, so its filter netlist
+holds 128 MOS instances (64 triode fingers and 64 switch fingers) and its mux
+netlist 32, against 40 and 8 in the schematics. The runs below simulated
+that netlist, before the merged netlist of the next section replaced it in
+the elliq configuration.
 
-.. list-table:: Project benches at typical with the drawn core, one run each
+.. list-table:: Project benches at typical on Magic's netlist, one run each
    :header-rows: 1
 
    * - Bench
@@ -188,6 +189,117 @@ own mismatch, and every bench that holds the core costs more CPU time.
 The runs were made with ``signoff sim signoff/elliq.toml BENCH --corner tt``
 (``--samples 0`` for the nominal runs), on a shared machine. A calibration run
 took about 16 CPU minutes on the schematic.
+
+Simulated netlist
+-----------------
+
+The benches of the elliq configuration simulate the drawn filter and mux
+from a netlist in which the gate fingers of every drawn device are one
+instance again. ``make layout`` draws the GDS, writes Magic's netlists with
+``signoff extract signoff/core.toml filter mux`` under ``build/extracted``,
+and then runs ``layout/merge.py`` on each, which writes
+``build/layout/filter.spice`` and ``build/layout/mux.spice``. The
+``extracted`` keys of the filter and mux cells in ``signoff/elliq.toml`` name
+these files. signoff checks at every run that such a netlist matches the
+schematic and holds at least half of Magic's wiring capacitance. The core
+configuration keeps Magic's own netlist, so its LVS and its rows still judge
+the extraction itself.
+
+The script groups the MOS fingers that share gate, bulk, model and length and
+join the same two nets, whichever way round Magic wrote drain and source.
+Each group is shared out in order over the schematic's devices on the same
+nets, each device taking as many fingers as its ng, and takes the device's
+instance name. Widths, junction areas and perimeters are summed, with each
+finger's drain and source values turned to the schematic's orientation.
+Every other line (cmims, rppd resistors and all of Magic's wiring
+capacitors) is copied unchanged. The script stops on a line it cannot read,
+on fingers with no device in the schematic, and on a finger count or width
+that differs from the schematic's.
+
+A group is shared out rather than merged into one device to keep the
+mismatch of the schematic. The kit draws each instance's length with an
+absolute spread of 2 nm, so the eight triodes of a branch merged into one
+device would draw a single length error where the schematic draws eight.
+
+The two netlists are not the same circuit to the kit's model. The PSP card
+divides the outer fringe capacitance per width by ng, so two separate fingers
+carry more capacitance from gate to source and drain than one device of
+ng = 2 with the same junctions. On one triode at typical (gate at 0.9 V,
+both ends at 0.3 V, AC at 8 GHz) the source side sees 7.0 fF as one device
+and 7.8 fF as two fingers, while the conductance agrees within 0.02 %. The
+merged netlist simulates a drawn multi-finger device the way the kit's
+model and the schematic do. With about 6 fF less on the ports of every
+branch, the lead of the bypass cmims no longer cancels the triode lag as
+closely. The Type-II image rejection at balance falls by about 2 dB at
+typical, while the figure that the specification judges (at 0.25 dB of
+residual) moves by 0.1 dB.
+
+.. list-table:: Magic's netlist against the merged netlist, extracted layout, one run each
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Magic's netlist
+     - Merged netlist
+   * - filter_ac, tt
+     - balance code (mux_i, mux_q)
+     - 16.22, 16.23
+     - 16.18, 16.19
+   * -
+     - image rejection at 0.25 dB of residual
+     - 36.41 dB
+     - 36.32 dB
+   * -
+     - image rejection at balance
+     - 58.65 dB
+     - 56.84 dB
+   * -
+     - phase error
+     - 0.0004 rad
+     - 0.0048 rad
+   * -
+     - Type-I minus Type-II insertion loss
+     - -0.17 dB
+     - -0.13 dB
+   * -
+     - CPU time
+     - 112 s
+     - 31 s
+   * - filter_ac, tt, 20 mismatch samples
+     - image rejection at 0.25 dB of residual
+     - not rerun
+     - 35.84 to 36.77 dB
+   * -
+     - CPU time
+     - not rerun
+     - 31 s a sample
+   * - core, tt
+     - image rejection, mux imbalance
+     - 58.69 dB, 0.0090 dB
+     - 56.82 dB, 0.0089 dB
+   * -
+     - CPU time
+     - 28 s
+     - 7 s
+   * - core, slow
+     - image rejection, mux imbalance
+     - 47.8 dB, 0.017 dB
+     - 54.3 dB, 0.018 dB
+   * - core, fast
+     - image rejection, mux imbalance
+     - 51.6 dB, 0.007 dB
+     - 46.4 dB, 0.007 dB
+
+The filter and mux hold 48 MOS instances in the merged netlist against 160 in
+Magic's. filter_ac was run with
+``/usr/bin/time signoff sim signoff/elliq.toml filter_ac --corner tt --samples 0``
+on commit 0d70098 (Magic's netlist) and with the ``extracted`` keys set, and
+the mismatch samples with ``--samples 20``. The core rows on Magic's netlist
+are from ``signoff sim signoff/core.toml core --corner C`` (slow and fast from
+the core testbench table below), and those on the merged netlist from a copy
+of ``signoff/core.toml`` under ``build/`` that adds the same ``extracted``
+keys. CPU times are user and system time on a shared machine. The
+calibration transient was not rerun on the merged netlist.
 
 Schematic changes
 -----------------

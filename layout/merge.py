@@ -38,7 +38,7 @@ def split_instance(line):
     tokens = line.split(";")[0].split()
     positional = [token for token in tokens if "=" not in token]
     pairs = tokens[len(positional):]
-    if any("=" not in token for token in pairs) or tokens[: len(positional)] != positional:
+    if tokens[: len(positional)] != positional:
         raise NetlistError(f"parameter before a node: {line}")
     params = {}
     for pair in pairs:
@@ -121,7 +121,7 @@ def fingers_of(device):
     return int(number(device["params"].get("ng", "1")))
 
 
-def fmt(value, unit):
+def scaled(value, unit):
     scale = {"u": 1e-6, "p": 1e-12}[unit]
     return f"{value / scale:.6g}{unit}"
 
@@ -148,7 +148,7 @@ def merged_line(target, fingers):
         extra = rest
     finger_count = sum(fingers_of(finger) for finger in fingers)
     if abs(totals["w"] / number(target["params"]["w"]) - 1) > 0.01:
-        raise NetlistError(f"fingers of {target['name']} add up to w={fmt(totals['w'], 'u')}")
+        raise NetlistError(f"fingers of {target['name']} add up to w={scaled(totals['w'], 'u')}")
     words = [
         target["name"],
         target["drain"],
@@ -156,13 +156,13 @@ def merged_line(target, fingers):
         target["source"],
         target["bulk"],
         target["model"],
-        f"w={fmt(totals['w'], 'u')}",
+        f"w={scaled(totals['w'], 'u')}",
         f"l={extra.pop('l')}",
         f"ng={finger_count}",
-        f"ad={fmt(totals['ad'], 'p')}",
-        f"as={fmt(totals['as'], 'p')}",
-        f"pd={fmt(totals['pd'], 'u')}",
-        f"ps={fmt(totals['ps'], 'u')}",
+        f"ad={scaled(totals['ad'], 'p')}",
+        f"as={scaled(totals['as'], 'p')}",
+        f"pd={scaled(totals['pd'], 'u')}",
+        f"ps={scaled(totals['ps'], 'u')}",
     ]
     words += [f"{key}={value}" for key, value in extra.items()]
     return " ".join(words)
