@@ -11,8 +11,12 @@ xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and
 * identical switch, so the two holds take the same charge.
 xsa1 reference az gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb1 reference az gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsa2 inn az_b gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsb2 inp az_b gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The hold switches are transmission gates wide enough that their kT/C on the preamp
+* gates stays well under the signal, because at 0.5 um they were the largest decision noise.
+xsa2 inn az_b gate_a vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsb2 inp az_b gate_b vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsa2p inn az gate_a vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsb2p inp az gate_b vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * preamp
 xpt ptail ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 200 uA

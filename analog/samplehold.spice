@@ -1,4 +1,9 @@
-.subckt samplehold in samp_i samp_i_b samp_q samp_q_b hold_i hold_q vdd vss
+.subckt samplehold in level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd vss
+
+* integrating resistor
+* With the detector's 5 kohm and the 2 pF hold it gives a 41 ns time constant, so each hold
+* weights its whole phase nearly evenly and still reaches 0.82 of a step in a 70 ns phase.
+xrint in integ vss rppd w=1u l=57.7u ; 15 kohm
 
 * switch gate drive
 * The select edges of the two holds coincide, so each switch turns on through
@@ -9,19 +14,28 @@ xrgq samp_q gate_q vss rppd w=0.5u l=19.2u
 xdgq gate_q samp_q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * i sample
-xni in gate_i hold_i vss sg13_lv_nmos w=16u l=0.13u ng=4 ; wide because vgs is only 0.7 V at slow
-xpi in samp_i_b hold_i vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xni integ gate_i hold_i vss sg13_lv_nmos w=16u l=0.13u ng=4 ; wide because vgs is only 0.7 V at slow
+xpi integ samp_i_b hold_i vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdi hold_i samp_i_b hold_i vss sg13_lv_nmos w=8u l=0.13u ng=2 ; half-size dummy takes back the channel charge
-xci hold_i vss cap_cmim w=25.8u l=25.8u ; 1 pF
+xci hold_i vss cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * q sample
-xnq in gate_q hold_q vss sg13_lv_nmos w=16u l=0.13u ng=4
-xpq in samp_q_b hold_q vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnq integ gate_q hold_q vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpq integ samp_q_b hold_q vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdq hold_q samp_q_b hold_q vss sg13_lv_nmos w=8u l=0.13u ng=2
-xcq hold_q vss cap_cmim w=25.8u l=25.8u
+xcq hold_q vss cap_cmim w=36.5u l=36.5u
+
+* clear
+* Both holds are cleared together onto one node, so they start every decision equal
+* and keep nothing of the previous one.
+xki level clear hold_i vss sg13_lv_nmos w=16u l=0.13u ng=4 ; under 1.5 ns against 2 pF at slow, mid-rail
+xkip level clear_b hold_i vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xkq level clear hold_q vss sg13_lv_nmos w=16u l=0.13u ng=4
+xkqp level clear_b hold_q vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * wire estimates
 cwi hold_i vss 5f
 cwq hold_q vss 5f
+cwint integ vss 3f
 
 .ends samplehold

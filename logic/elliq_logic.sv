@@ -2,7 +2,7 @@
 // packed into one input and one output vector with a fixed bit map.
 module elliq_logic (
     input  logic [2:0]  din,
-    output logic [51:0] dout
+    output logic [53:0] dout
 );
 
     elliq_sar sar (
@@ -25,7 +25,9 @@ module elliq_logic (
         .latch    (dout[48]),
         .latch_b  (dout[49]),
         .en       (dout[50]),
-        .en_b     (dout[51])
+        .en_b     (dout[51]),
+        .clear    (dout[52]),
+        .clear_b  (dout[53])
     );
 
 endmodule

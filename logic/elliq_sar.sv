@@ -17,6 +17,8 @@ module elliq_sar (
     output logic        az_b,
     output logic        latch,
     output logic        latch_b,
+    output logic        clear,
+    output logic        clear_b,
     output logic        en,
     output logic        en_b
 );
@@ -37,6 +39,7 @@ module elliq_sar (
         logic       samp_i;
         logic       samp_q;
         logic       az;
+        logic       clear;
         logic       compare;
     } drive_t;
 
@@ -82,7 +85,7 @@ module elliq_sar (
                 trial_next    = START_CODE;
             end
             SEARCH: begin
-                if (cycle == 2 * track_length(decision)) begin
+                if (cycle == 2 * track_length(decision) + 4'd1) begin
                     cycle_next    = 4'd0;
                     decision_next = decision + 3'd1;
                     if (decision <= LAST_BIT) begin
@@ -107,16 +110,19 @@ module elliq_sar (
         drive_next = '0;
         drive_next.code = (phase_next == IDLE) ? START_CODE : trial_next;
         drive_next.done = (phase_next == FINISHED);
+        // Cycle 0 clears both holds with the new code already applied, so the
+        // gate has one more cycle to settle before the I phase integrates.
         if (phase_next == SEARCH) begin
-            drive_next.mux_i   = cycle_next < track;
-            drive_next.samp_i  = cycle_next < track;
-            drive_next.mux_q   = cycle_next >= track;
-            drive_next.samp_q  = cycle_next >= track && cycle_next < 2 * track;
-            drive_next.az      = cycle_next < 2 * track;
-            drive_next.compare = cycle_next == 2 * track;
+            drive_next.clear   = cycle_next == 4'd0;
+            drive_next.mux_i   = cycle_next <= track;
+            drive_next.samp_i  = cycle_next >= 4'd1 && cycle_next <= track;
+            drive_next.mux_q   = cycle_next > track;
+            drive_next.samp_q  = cycle_next > track && cycle_next <= 2 * track;
+            drive_next.az      = cycle_next <= 2 * track;
+            drive_next.compare = cycle_next == 2 * track + 4'd1;
 
             // rounding tracks q one code above i
-            if (decision_next == ROUNDING && cycle_next >= track && trial_next != 5'd31)
+            if (decision_next == ROUNDING && cycle_next > track && trial_next != 5'd31)
                 drive_next.code = trial_next + 5'd1;
         end
     end
@@ -141,6 +147,8 @@ module elliq_sar (
             samp_q_b <= 1'b1;
             az       <= 1'b0;
             az_b     <= 1'b1;
+            clear    <= 1'b0;
+            clear_b  <= 1'b1;
             en       <= 1'b1;
             en_b     <= 1'b0;
             compare  <= 1'b0;
@@ -162,6 +170,8 @@ module elliq_sar (
             samp_q_b <= !drive_next.samp_q;
             az       <= drive_next.az;
             az_b     <= !drive_next.az;
+            clear    <= drive_next.clear;
+            clear_b  <= !drive_next.clear;
             en       <= !drive_next.done;
             en_b     <= drive_next.done;
             compare  <= drive_next.compare;

@@ -3,7 +3,7 @@
 module tb_elliq_sar;
 
     localparam realtime PERIOD     = 10ns;
-    localparam int      DONE_EDGE  = 69;
+    localparam int      DONE_EDGE  = 75;
     localparam realtime DONE_LIMIT = 800ns;
     localparam int      QUIET      = 50;
 
@@ -16,7 +16,7 @@ module tb_elliq_sar;
     logic [4:0]  code;
     logic        done, type2, type2_b, mux_i, mux_q;
     logic        samp_i, samp_i_b, samp_q, samp_q_b;
-    logic        az, az_b, latch, latch_b, en, en_b;
+    logic        az, az_b, latch, latch_b, clear, clear_b, en, en_b;
 
     comparator_t mode = HELD_LOW;
     real         balance = 0.0;
@@ -59,7 +59,7 @@ module tb_elliq_sar;
 
     always @(dut.reset_sync or dut.phase or dut.decision or dut.cycle or dut.trial
              or dut.compare or dut.latch_rise or dut.latch_fall or sel_b or code or done
-             or type2 or mux_i or mux_q or samp_i or samp_q or az or latch or en)
+             or type2 or mux_i or mux_q or samp_i or samp_q or az or latch or clear or en)
         register_changes++;
 
     task automatic fail(input string message);
@@ -69,8 +69,8 @@ module tb_elliq_sar;
 
     // Icarus reports a concatenation wider than 32 bits as unknown when it is
     // not, so the outputs are gathered into one vector before the check.
-    logic [51:0] observed;
-    assign observed = {en_b, en, latch_b, latch, az_b, az, samp_q_b, samp_q, samp_i_b, samp_i,
+    logic [53:0] observed;
+    assign observed = {clear_b, clear, en_b, en, latch_b, latch, az_b, az, samp_q_b, samp_q, samp_i_b, samp_i,
                        mux_q, mux_i, type2_b, type2, done, code, sel_b};
 
     // invariants checked shortly after every clock edge
@@ -84,6 +84,8 @@ module tb_elliq_sar;
                 if (samp_i_b !== !samp_i) fail("samp_i_b is not the complement of samp_i");
                 if (samp_q_b !== !samp_q) fail("samp_q_b is not the complement of samp_q");
                 if (az_b !== !az)         fail("az_b is not the complement of az");
+                if (clear_b !== !clear)   fail("clear_b is not the complement of clear");
+                if (clear && (samp_i || samp_q)) fail("a hold integrates while cleared");
                 if (latch_b !== !latch)   fail("latch_b is not the complement of latch");
                 if (en_b !== !en)         fail("en_b is not the complement of en");
                 if (en !== !done)         fail("en is not the complement of done");
@@ -107,6 +109,7 @@ module tb_elliq_sar;
 
     task automatic expect_reset(input string where);
         expect_state(where, 16, 0, 0, 0, 0, 0, 0, 0);
+        if (clear !== 1'b0) fail($sformatf("%s: clear %b", where, clear));
         if (en !== 1'b1 || type2 !== 1'b0) fail($sformatf("%s: en %b type2 %b", where, en, type2));
     endtask
 
@@ -145,7 +148,7 @@ module tb_elliq_sar;
         trial = 16;
         for (int decision = 0; decision < 6; decision++) begin
             track = decision < 4 ? 4 : 7;
-            for (int cycle = 0; cycle <= 2 * track; cycle++) begin
+            for (int cycle = 0; cycle <= 2 * track + 1; cycle++) begin
                 @(posedge clk);
                 #1ns;
                 edge_count++;
@@ -156,13 +159,15 @@ module tb_elliq_sar;
                 end
 
                 want_code = trial;
-                if (decision == 5 && cycle >= track && trial < 31) want_code = trial + 1;
+                if (decision == 5 && cycle > track && trial < 31) want_code = trial + 1;
                 expect_state($sformatf("decision %0d cycle %0d", decision, cycle), want_code,
-                             cycle < track, cycle >= track, cycle < track,
-                             cycle >= track && cycle < 2 * track, cycle < 2 * track, 1'b0, 1'b0);
+                             cycle <= track, cycle > track, cycle >= 1 && cycle <= track,
+                             cycle > track && cycle <= 2 * track, cycle <= 2 * track, 1'b0, 1'b0);
+                if (clear !== (cycle == 0))
+                    fail($sformatf("decision %0d cycle %0d: clear %b", decision, cycle, clear));
 
                 // latch strobe over the compare cycle
-                if (cycle == 2 * track) begin
+                if (cycle == 2 * track + 1) begin
                     @(negedge clk);
                     #1ns;
                     if (latch !== 1'b1) fail($sformatf("decision %0d: no latch strobe", decision));

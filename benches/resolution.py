@@ -1,0 +1,221 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import noise  # noqa: E402
+import spice  # noqa: E402
+
+LARGE_STEP = 1.412538
+CYCLE_S = 10e-9
+EDGE_S = 100e-12
+NOISE_STEP_S = 6e-12
+
+# Four decisions, each a clear cycle, an I phase, a Q phase and a compare cycle:
+# 3 dB Q above I, 0.1 dB I above Q, 3 dB I above Q, 0.1 dB Q above I. The 0.1 dB
+# decisions use the 7-cycle phases of the decisions near balance.
+DECISIONS = [(4, 1.0, LARGE_STEP), (7, noise.SMALL_STEP, 1.0), (4, LARGE_STEP, 1.0),
+             (7, 1.0, noise.SMALL_STEP)]
+START_S = 10e-9
+
+TRANSIENT = """\
+* elliq resolution with noise
+{header}
+{netlist}
+vsupply vdd 0 {{vdd}}
+vcm cm 0 0.3
+
+* pin current into a copy of the dac's reference diode
+iref vdd vref 20u
+xreference vref vref 0 0 sg13_lv_nmos w=5u l=2.5u ng=1
+ven en_drive 0 {{vdd}}
+ren en_drive en 100
+venb en_b_drive 0 0
+renb en_b_drive en_b 100
+
+* amplitude schedule
+bgain_i gain_i 0 v = pwl(time, {gain_i})
+bgain_q gain_q 0 v = pwl(time, {gain_q})
+
+* filter outputs as thevenin sources, each line with its own seeded noise
+* The noise stands for the whole decision noise of the .noise estimate, referred to the source.
+bip tone_ip 0 v = 0.3 + {half}*v(gain_i)*sin(2*3.14159265*{tone_hz}*time)
+bin tone_in 0 v = 0.3 - {half}*v(gain_i)*sin(2*3.14159265*{tone_hz}*time)
+bqp tone_qp 0 v = 0.3 + {half}*v(gain_q)*cos(2*3.14159265*{tone_hz}*time)
+bqn tone_qn 0 v = 0.3 - {half}*v(gain_q)*cos(2*3.14159265*{tone_hz}*time)
+vnoise_ip tone_ip src_ip dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+vnoise_in tone_in src_in dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+vnoise_qp tone_qp src_qp dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+vnoise_qn tone_qn src_qn dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+rsip src_ip ip {rf}
+rsin src_in in {rf}
+rsqp src_qp qp {rf}
+rsqn src_qn qn {rf}
+cfip ip 0 {cf}
+cfin in 0 {cf}
+cfqp qp 0 {cf}
+cfqn qn 0 {cf}
+
+* mixer loads
+rmip ip cm {rm}
+rmin in cm {rm}
+rmqp qp cm {rm}
+rmqn qn cm {rm}
+cmip ip 0 {cm}
+cmin in 0 {cm}
+cmqp qp 0 {cm}
+cmqn qn 0 {cm}
+
+* control as the logic bridges drive it, through 100 ohm with 100 ps edges
+{controls}
+
+xbias vdd 0 vref en en_b idet icmp bias
+xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
+xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
+xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
+xcomp vdd 0 hold_i hold_q az az_b latch latch_b cmp_out icmp det_out comparator
+cload cmp_out 0 5f
+
+* The run starts with the holds cleared and the comparator in auto-zero, and the
+* output latch set low, so the operating point has one solution.
+.nodeset v(xcomp.q)=0 v(xcomp.q_b)={{vdd}}
+
+.options method=trap reltol=1e-4
+.control
+set rndseed={seed}
+save v(cmp_out) v(hold_i) v(hold_q) v(xcomp.latch_p) v(xcomp.latch_n) v(vdd)
+tran {step} {stop} 0 {step}
+{measures}
+.endc
+.end
+"""
+
+
+def schedule():
+    """Control waveforms, amplitude tables and the strobe times of the four decisions."""
+    levels = {name: [] for name in ("mux_i", "mux_q", "samp_i", "samp_q", "clear", "az", "latch")}
+    gain_i, gain_q, strobes = [], [], []
+    time = START_S
+    for track, amplitude_i, amplitude_q in DECISIONS:
+        gain_i.append((time, amplitude_i))
+        gain_q.append((time, amplitude_q))
+        i_start = time + CYCLE_S
+        q_start = i_start + track * CYCLE_S
+        compare = q_start + track * CYCLE_S
+        end = compare + CYCLE_S
+        levels["clear"].append((time, i_start))
+        levels["mux_i"].append((time, q_start))
+        levels["samp_i"].append((i_start, q_start))
+        levels["mux_q"].append((q_start, end))
+        levels["samp_q"].append((q_start, compare))
+        levels["az"].append((time, compare))
+        levels["latch"].append((compare + CYCLE_S / 2, end))
+        strobes.append((compare + CYCLE_S / 2, end))
+        time = end
+    # the first decision starts with the holds cleared and the comparator zeroing from t = 0
+    levels["clear"][0] = (0.0, levels["clear"][0][1])
+    levels["az"][0] = (0.0, levels["az"][0][1])
+    levels["mux_i"][0] = (0.0, levels["mux_i"][0][1])
+    return levels, gain_i, gain_q, strobes, time
+
+
+def pulses(intervals, invert):
+    """PWL points of a vdd-high train over the given intervals (low outside them)."""
+    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    points = []
+    for start, stop in intervals:
+        if start <= 0:
+            points.append(f"0 {high}")
+        else:
+            points += [f"{start:.4g} {low}", f"{start + EDGE_S:.4g} {high}"]
+        points += [f"{stop:.4g} {high}", f"{stop + EDGE_S:.4g} {low}"]
+    if not points[0].startswith("0 "):
+        points.insert(0, f"0 {low}")
+    return " ".join(points)
+
+
+def controls(levels):
+    lines = []
+    for name, intervals in levels.items():
+        for suffix, invert in (("", False), ("_b", True)):
+            if suffix and name in ("mux_i", "mux_q"):
+                continue
+            net = name + suffix
+            lines.append(f"v{net} {net}_drive 0 pwl({pulses(intervals, invert)})")
+            lines.append(f"r{net} {net}_drive {net} 100")
+    return "\n".join(lines)
+
+
+def table(points, stop):
+    """B-source pwl table; it extends its last slope, so it ends on a flat segment past the run."""
+    values = []
+    previous = None
+    for time, value in points:
+        if previous is not None:
+            values += [f"{time:.4g}", f"{previous}"]
+        values += [f"{time + EDGE_S:.4g}", f"{value}"]
+        previous = value
+    values += [f"{stop + 100e-9:.4g}", f"{previous}"]
+    return ", ".join(["0", f"{points[0][1]}"] + values)
+
+
+def main():
+    folder = spice.workdir()
+    tone = float(os.environ["SIGNOFF_TONE"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+
+    # decision noise at this tone, referred to the source
+    estimate = noise.estimate(folder, tone, vdd)
+    density = estimate["rf_nv"] * 1e-9 * estimate["total_relative"] / estimate["rf_relative"]
+    # each line carries half the differential power; a held random value of
+    # step ts has a one-sided density of sigma * sqrt(2 ts)
+    sigma = density / math.sqrt(2) / math.sqrt(2 * NOISE_STEP_S)
+
+    levels, gain_i, gain_q, strobes, stop = schedule()
+    measures = ["meas tran supply find v(vdd) at=1n"]
+    for index, (rise, fall) in enumerate(strobes, start=1):
+        measures += [f"meas tran out_{index} find v(cmp_out) at={fall - 0.2e-9:.4g}",
+                     f"meas tran hold_{index} find v(hold_i) at={rise - 0.1e-9:.4g}",
+                     f"meas tran holdq_{index} find v(hold_q) at={rise - 0.1e-9:.4g}",
+                     f"meas tran latch_{index} find v(xcomp.latch_p) at={rise - 0.1e-9:.4g}",
+                     f"meas tran latchn_{index} find v(xcomp.latch_n) at={rise - 0.1e-9:.4g}"]
+    deck = TRANSIENT.format(
+        header=spice.header(), netlist=spice.netlist(), gain_i=table(gain_i, stop),
+        gain_q=table(gain_q, stop), half=noise.source_amplitude(tone) / 2, tone_hz=noise.TONE_HZ,
+        noise_step=NOISE_STEP_S, sigma=sigma, rf=noise.R_FILTER, cf=noise.C_FILTER,
+        rm=noise.R_MIXER, cm=noise.C_MIXER, controls=controls(levels), seed=1000 + 7919 * seed,
+        step=noise.STEP_S, stop=stop, measures="\n".join(measures))
+    run = spice.run(deck, "resolution", folder, timeout=30 * 60)
+    log = (folder / "resolution.log").read_text().lower()
+    if "transient op" in log:
+        raise spice.SimulationError("the operating point fell back to a transient one")
+
+    supply = spice.one(run, "supply")
+    high = [spice.one(run, f"out_{index}") > supply / 2 for index in range(1, 5)]
+    difference = [spice.one(run, f"hold_{index}") - spice.one(run, f"holdq_{index}") for index in range(1, 5)]
+    latch = [spice.one(run, f"latch_{index}") - spice.one(run, f"latchn_{index}") for index in range(1, 5)]
+
+    # decision 2 has I above Q and sets the output high, decision 4 the reverse
+    figures = {
+        "correct": int(high[1]) + int(not high[3]),
+        "first_right": int(not high[0]),
+        "third_right": int(high[2]),
+        "hold_second_uv": difference[1] * 1e6,
+        "hold_fourth_uv": difference[3] * 1e6,
+        "latch_second_mv": latch[1] * 1e3,
+        "latch_fourth_mv": latch[3] * 1e3,
+        "injected_nv": density * 1e9,
+        "noise_db": estimate["noise_db"],
+        "rf_db": estimate["rf_db"],
+        "gain_v_per_v": estimate["gain_v_per_v"],
+    }
+    spice.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    spice.command(main, "resolution")
