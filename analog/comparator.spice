@@ -6,7 +6,7 @@ xpr vref ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA
 xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and second stage bias
 
 * input switches
-* The detector output falls with amplitude, so hold_q (inn) drives the side that sets out high.
+* The detector output rises with amplitude, so hold_i (inn) drives the side that sets out high.
 * During auto-zero both gates sit on the detector output, and at its end each hold gets one
 * identical switch, so the two holds take the same charge.
 xsa1 reference az gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1

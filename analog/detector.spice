@@ -6,8 +6,8 @@ xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 20 uA reference diode
 * input pair
 xccp inp basep cap_cmim w=8u l=8u ; 96 fF, corner near 300 MHz with rb
 xccn inn basen cap_cmim w=8u l=8u
-xrbp vdd basep vss rppd w=0.5u l=9.6u ; 5 kohm, base sits a few mV below vdd
-xrbn vdd basen vss rppd w=0.5u l=9.6u
+xrbp vdd basep vss rppd w=0.5u l=19.2u ; 10 kohm, quiet against the pair, base sits 10 mV below vdd
+xrbn vdd basen vss rppd w=0.5u l=19.2u
 xq1 col1 basep emit1 vss npn13G2 nx=2 ; two emitters halve rb, the largest input noise
 xq2 col2 basen emit2 vss npn13G2 nx=2
 xrde emit1 emit2 vss rppd w=4u l=0.46u ; 30 ohm, linear to the 20 mV pair at the 100 mV tone
@@ -26,8 +26,8 @@ xka3 emit3 vdd vss vss sg13_lv_nmos w=0.15u l=20u
 * dummy input, loaded like the real one
 xdcp dum_p dbasep cap_cmim w=8u l=8u
 xdcn dum_n dbasen cap_cmim w=8u l=8u
-xdrbp vdd dbasep vss rppd w=0.5u l=9.6u
-xdrbn vdd dbasen vss rppd w=0.5u l=9.6u
+xdrbp vdd dbasep vss rppd w=0.5u l=19.2u
+xdrbn vdd dbasen vss rppd w=0.5u l=19.2u
 xdq1 dcol1 dbasep demit1 vss npn13G2 nx=2
 xdq2 dcol2 dbasen demit2 vss npn13G2 nx=2
 xdrde demit1 demit2 vss rppd w=4u l=0.46u
@@ -68,24 +68,24 @@ xpbs pbias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xpbd pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 * output stage
-* The output falls as the amplitude rises, so the comparator takes hold_q on its positive side.
-xt2 tail2 pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ; 160 uA
-xg2a drain2a ref tail2 vdd sg13_lv_pmos w=80u l=0.5u ng=16 ; 0.5 um against flicker noise
-xg2b out rect tail2 vdd sg13_lv_pmos w=80u l=0.5u ng=16
-xm2a drain2a drain2a vss vss sg13_lv_nmos w=10u l=2u ng=2 ; long for low gm and flicker
-xm2b out drain2a vss vss sg13_lv_nmos w=10u l=2u ng=2
+* The output rises with the amplitude from a low idle level, where the comparator preamp keeps its gain at slow.
+xt2 tail2 pbias vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 ; 240 uA
+xg2a drain2a rect tail2 vdd sg13_lv_pmos w=120u l=0.5u ng=24 ; weak inversion, 0.5 um against flicker noise
+xg2b out ref tail2 vdd sg13_lv_pmos w=120u l=0.5u ng=24
+xm2a drain2a drain2a vss vss sg13_lv_nmos w=30u l=1u ng=6 ; saturated down to 0.25 V at slow
+xm2b out drain2a vss vss sg13_lv_nmos w=30u l=1u ng=6
 
 * output load
 * A divider sets the idle level, because a diode there would add its own 1/gm to the output resistance.
 xrsw vdd en_b divider vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; opens the divider when disabled
-xrtop divider out vss rppd w=1u l=42.6u ; 11 kohm plus the switch, with the lower leg 5 kohm and 0.52 V idle
-xrbot out vss vss rppd w=1u l=36.9u ; 9.6 kohm
+xrtop divider out vss rppd w=1u l=120u ; 31 kohm plus the switch
+xrbot out vss vss rppd w=1u l=40u ; 10.4 kohm, 7.8 kohm at the output and a quarter of vdd idle
 
 * idle level for clearing the holds
 * A half-current copy of the output divider gives the output's idle level at every corner.
 xlsw vdd en_b level_top vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xltop level_top level vss rppd w=0.5u l=42.6u
-xlbot level vss vss rppd w=0.5u l=36.9u
+xltop level_top level vss rppd w=0.5u l=120u
+xlbot level vss vss rppd w=0.5u l=40u
 xclevel level vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * wire estimates

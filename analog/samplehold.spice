@@ -1,9 +1,9 @@
 .subckt samplehold in level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd vss
 
 * integrating resistor
-* With the detector's 5 kohm and the 2 pF hold it gives a 41 ns time constant, so each hold
-* weights its whole phase nearly evenly and still reaches 0.82 of a step in a 70 ns phase.
-xrint in integ vss rppd w=1u l=57.7u ; 15 kohm
+* With the detector's 8 kohm and the 2 pF hold it gives a time constant near 45 ns, so each
+* hold weights its whole phase nearly evenly and still reaches 0.8 of a step in a 70 ns phase.
+xrint in integ vss rppd w=1u l=46u ; 12 kohm
 
 * switch gate drive
 * The select edges of the two holds coincide, so each switch turns on through

@@ -94,8 +94,8 @@ xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
 xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
 
 * comparator in its compare phase, driven from an ideal source for the noise referral only
-vcmp_in cmp_p 0 dc 0.45 ac 1
-vcmp_ref cmp_n 0 0.45
+vcmp_in cmp_p 0 dc {hold_level} ac 1
+vcmp_ref cmp_n 0 {hold_level}
 vaz az 0 0
 vazb az_b 0 {{vdd}}
 vlatch latch 0 0
@@ -181,7 +181,7 @@ xbias vdd 0 vref en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
 xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
 xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
-xcomp vdd 0 hold_i hold_q az az_b latch latch_b cmp_out icmp det_out comparator
+xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
 cload cmp_out 0 5f
 .nodeset v(xcomp.q)=0 v(xcomp.q_b)={{vdd}}
 
@@ -191,9 +191,11 @@ save v(hold_i) v(hold_q) v(det_out) v(level)
 tran {step_s} {stop} 0 {step_s}
 meas tran cleared find v(hold_i) at={clear_end}
 meas tran level_i_short find v(hold_i) at={i_short}
-meas tran level_i find v(hold_i) at={i_end}
-meas tran level_q find v(hold_q) at={q_end}
+meas tran level_i find v(hold_i) at={i_read}
 meas tran output_i avg v(det_out) from={i_settled} to={i_end}
+meas tran output_q avg v(det_out) from={q_settled} to={q_end}
+let output_step = output_q - output_i
+print output_step
 .endc
 .end
 """
@@ -233,20 +235,13 @@ def estimate(folder, tone, vdd):
     source = source_amplitude(tone)
     common = dict(rf=R_FILTER, cf=C_FILTER, rm=R_MIXER, cm=C_MIXER)
 
-    deck = NOISE.format(header=spice.header(), netlist=spice.netlist(), tone_hz=TONE_HZ,
-                        sources=SOURCES.format(pairs=NOISE_PAIRS, **common))
-    small = spice.run(deck, "decision_noise", folder, timeout=20 * 60)
-    rf_density = spice.one(small, "inoise_spectrum")
-    preamp_gain = spice.one(small, "preamp_gain")
-    rppd_total = spice.one(small, "onoise_total")
-    supply_ma = -1e3 * spice.one(small, "supply_current")
-
     clear_end = 20e-9
     i_end = clear_end + PHASE_S
     q_end = i_end + PHASE_S
     times = dict(clear_end=clear_end, clear_edge=clear_end + 100e-12, i_end=i_end,
                  i_edge=i_end + 100e-12, q_end=q_end, q_edge=q_end + 100e-12,
-                 i_short=clear_end + 40e-9, i_settled=clear_end + 10e-9, stop=q_end + 1e-9)
+                 i_short=clear_end + 40e-9, i_read=i_end - 200e-12, i_settled=clear_end + 10e-9,
+                 q_settled=i_end + 10e-9, stop=q_end + 1e-9)
     pairs = GAIN_PAIRS.format(edge=i_end, edge_end=i_end + 100e-12, step=SMALL_STEP,
                               half=source / 2, tone_hz=TONE_HZ)
     deck = GAIN.format(header=spice.header(), netlist=spice.netlist(), step_s=STEP_S,
@@ -255,9 +250,22 @@ def estimate(folder, tone, vdd):
     cleared = spice.one(large, "cleared")
     level_short = spice.one(large, "level_i_short") - cleared
     level_i = spice.one(large, "level_i") - cleared
-    signal = spice.one(large, "level_q") - spice.one(large, "level_i")
     tau = time_constant(level_short / level_i, 40e-9, PHASE_S)
     settled = 1 - math.exp(-PHASE_S / tau)
+
+    # The hold signal is taken from the detector output, because the holds themselves
+    # carry the charge of their switches at the read instant.
+    signal = settled * spice.one(large, "output_step")
+    hold_level = spice.one(large, "level_i")
+
+    deck = NOISE.format(header=spice.header(), netlist=spice.netlist(), tone_hz=TONE_HZ,
+                        sources=SOURCES.format(pairs=NOISE_PAIRS, **common),
+                        hold_level=f"{hold_level:.4f}")
+    small = spice.run(deck, "decision_noise", folder, timeout=20 * 60)
+    rf_density = spice.one(small, "inoise_spectrum")
+    preamp_gain = spice.one(small, "preamp_gain")
+    rppd_total = spice.one(small, "onoise_total")
+    supply_ma = -1e3 * spice.one(small, "supply_current")
 
     # rf part: amplitude noise around the tone has twice the density in its own quadrature
     frequency = np.logspace(3, 10, 4000)
@@ -289,6 +297,7 @@ def estimate(folder, tone, vdd):
         "tau_ns": tau * 1e9,
         "settled": settled,
         "signal_uv": signal * 1e6,
+        "hold_level": hold_level,
         "rf_nv": rf_density * 1e9,
         "hold_uv": hold_rms * 1e6,
         "comparator_uv": comparator_rms * 1e6,

@@ -76,7 +76,7 @@ xbias vdd 0 vref en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
 xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
 xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
-xcomp vdd 0 hold_i hold_q az az_b latch latch_b cmp_out icmp det_out comparator
+xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
 cload cmp_out 0 5f
 
 * The run starts with the holds cleared and the comparator in auto-zero, and the
@@ -167,6 +167,8 @@ def main():
     tone = float(os.environ["SIGNOFF_TONE"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    # the step check in the Makefile reruns this bench at 3 ps
+    step = float(os.environ.get("RESOLUTION_STEP", noise.STEP_S))
 
     # decision noise at this tone, referred to the source
     estimate = noise.estimate(folder, tone, vdd)
@@ -188,7 +190,7 @@ def main():
         gain_q=table(gain_q, stop), half=noise.source_amplitude(tone) / 2, tone_hz=noise.TONE_HZ,
         noise_step=NOISE_STEP_S, sigma=sigma, rf=noise.R_FILTER, cf=noise.C_FILTER,
         rm=noise.R_MIXER, cm=noise.C_MIXER, controls=controls(levels), seed=1000 + 7919 * seed,
-        step=noise.STEP_S, stop=stop, measures="\n".join(measures))
+        step=step, stop=stop, measures="\n".join(measures))
     run = spice.run(deck, "resolution", folder, timeout=30 * 60)
     log = (folder / "resolution.log").read_text().lower()
     if "transient op" in log:
@@ -209,6 +211,7 @@ def main():
         "latch_second_mv": latch[1] * 1e3,
         "latch_fourth_mv": latch[3] * 1e3,
         "injected_nv": density * 1e9,
+        "step_ps": step * 1e12,
         "noise_db": estimate["noise_db"],
         "rf_db": estimate["rf_db"],
         "gain_v_per_v": estimate["gain_v_per_v"],

@@ -57,10 +57,10 @@ def test_select_is_one_hot_low(figures):
 
 
 def test_done_timing(figures):
-    # done follows the 69th rising edge after each release
+    # done follows the 75th rising edge after each release
     for done, release in ((figures["done_first"], RELEASE),
                           (figures["done_second"], SECOND_RELEASE)):
-        edge = first_edge_after(release) + 68
+        edge = first_edge_after(release) + 74
         assert rising_edge(edge) < done < rising_edge(edge) + EDGE_SLACK
         assert done - release < 0.8e-6
 
@@ -76,16 +76,18 @@ def test_state_after_done(figures):
 def test_first_decision_sequence(figures):
     start = first_edge_after(RELEASE) + 2
     assert rising_edge(start) < figures["az_first"] < rising_edge(start) + EDGE_SLACK
-    for name in ("mux_i_first", "samp_i_first", "samp_i_b_first", "az_b_first"):
+    for name in ("mux_i_first", "az_b_first", "clear_first", "clear_b_first"):
         assert rising_edge(start) < figures[name] < rising_edge(start) + EDGE_SLACK, name
+    for name in ("samp_i_first", "samp_i_b_first", "clear_first_fall"):
+        assert rising_edge(start + 1) < figures[name] < rising_edge(start + 1) + EDGE_SLACK, name
     for name in ("samp_q_first", "mux_q_first", "samp_q_b_first"):
-        assert rising_edge(start + 4) < figures[name] < rising_edge(start + 4) + EDGE_SLACK, name
+        assert rising_edge(start + 5) < figures[name] < rising_edge(start + 5) + EDGE_SLACK, name
 
     # latch rises at the falling edge inside the compare cycle, falls at the next rising edge
-    falling = rising_edge(start + 8) + PERIOD / 2
+    falling = rising_edge(start + 9) + PERIOD / 2
     assert falling < figures["latch_first"] < falling + EDGE_SLACK
-    assert rising_edge(start + 9) < figures["latch_first_fall"] < rising_edge(start + 9) + EDGE_SLACK
+    assert rising_edge(start + 10) < figures["latch_first_fall"] < rising_edge(start + 10) + EDGE_SLACK
     assert figures["latch_b_first"] == pytest.approx(figures["latch_first"], abs=50e-12)
 
-    last_compare = rising_edge(start + 65) + PERIOD / 2
+    last_compare = rising_edge(start + 71) + PERIOD / 2
     assert last_compare < figures["latch_sixth"] < last_compare + EDGE_SLACK

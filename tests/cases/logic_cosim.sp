@@ -13,7 +13,7 @@ abridge_in [cmp rst_n clk] [d_cmp d_rst_n d_clk] logic_in
 .model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 
 alogic [d_cmp d_rst_n d_clk]
-+ [d_en_b d_en d_latch_b d_latch d_az_b d_az d_samp_q_b d_samp_q d_samp_i_b d_samp_i
++ [d_clear_b d_clear d_en_b d_en d_latch_b d_latch d_az_b d_az d_samp_q_b d_samp_q d_samp_i_b d_samp_i
 + d_mux_q d_mux_i d_type2_b d_type2 d_done d_code4 d_code3 d_code2 d_code1 d_code0
 + d_sel_b31 d_sel_b30 d_sel_b29 d_sel_b28 d_sel_b27 d_sel_b26 d_sel_b25 d_sel_b24
 + d_sel_b23 d_sel_b22 d_sel_b21 d_sel_b20 d_sel_b19 d_sel_b18 d_sel_b17 d_sel_b16
@@ -22,13 +22,13 @@ alogic [d_cmp d_rst_n d_clk]
 .model elliq_logic d_cosim simulation="build/logic/elliq_logic.so" delay=100p
 
 abridge_out
-+ [d_en_b d_en d_latch_b d_latch d_az_b d_az d_samp_q_b d_samp_q d_samp_i_b d_samp_i
++ [d_clear_b d_clear d_en_b d_en d_latch_b d_latch d_az_b d_az d_samp_q_b d_samp_q d_samp_i_b d_samp_i
 + d_mux_q d_mux_i d_type2_b d_type2 d_done d_code4 d_code3 d_code2 d_code1 d_code0
 + d_sel_b31 d_sel_b30 d_sel_b29 d_sel_b28 d_sel_b27 d_sel_b26 d_sel_b25 d_sel_b24
 + d_sel_b23 d_sel_b22 d_sel_b21 d_sel_b20 d_sel_b19 d_sel_b18 d_sel_b17 d_sel_b16
 + d_sel_b15 d_sel_b14 d_sel_b13 d_sel_b12 d_sel_b11 d_sel_b10 d_sel_b9 d_sel_b8 d_sel_b7
 + d_sel_b6 d_sel_b5 d_sel_b4 d_sel_b3 d_sel_b2 d_sel_b1 d_sel_b0]
-+ [en_b en latch_b latch az_b az samp_q_b samp_q samp_i_b samp_i mux_q mux_i type2_b type2
++ [clear_b clear en_b en latch_b latch az_b az samp_q_b samp_q samp_i_b samp_i mux_q mux_i type2_b type2
 + done code4 code3 code2 code1 code0 sel_b31 sel_b30 sel_b29 sel_b28 sel_b27 sel_b26
 + sel_b25 sel_b24 sel_b23 sel_b22 sel_b21 sel_b20 sel_b19 sel_b18 sel_b17 sel_b16 sel_b15
 + sel_b14 sel_b13 sel_b12 sel_b11 sel_b10 sel_b9 sel_b8 sel_b7 sel_b6 sel_b5 sel_b4 sel_b3
@@ -78,6 +78,9 @@ meas tran en_done find v(en) at=790n
 meas tran type2_done find v(type2) at=790n
 meas tran type2_b_done find v(type2_b) at=790n
 meas tran az_first when v(az)=0.6 rise=1
+meas tran clear_first when v(clear)=0.6 rise=1
+meas tran clear_first_fall when v(clear)=0.6 fall=1
+meas tran clear_b_first when v(clear_b)=0.6 fall=1
 meas tran latch_first when v(latch)=0.6 rise=1
 meas tran latch_first_fall when v(latch)=0.6 fall=1
 meas tran samp_q_first when v(samp_q)=0.6 rise=1
