@@ -12,7 +12,7 @@ import spice  # noqa: E402
 LARGE_STEP = 1.412538
 CYCLE_S = 10e-9
 EDGE_S = 100e-12
-NOISE_STEP_S = 6e-12
+NOISE_STEP_S = 1e-9
 
 # Four decisions, each a clear cycle, an I phase, a Q phase and a compare cycle:
 # 3 dB Q above I, 0.1 dB I above Q, 3 dB I above Q, 0.1 dB Q above I. The 0.1 dB
@@ -40,16 +40,18 @@ renb en_b_drive en_b 100
 bgain_i gain_i 0 v = pwl(time, {gain_i})
 bgain_q gain_q 0 v = pwl(time, {gain_q})
 
-* filter outputs as thevenin sources, each line with its own seeded noise
-* The noise stands for the whole decision noise of the .noise estimate, referred to the source.
-bip tone_ip 0 v = 0.3 + {half}*v(gain_i)*sin(2*3.14159265*{tone_hz}*time)
-bin tone_in 0 v = 0.3 - {half}*v(gain_i)*sin(2*3.14159265*{tone_hz}*time)
-bqp tone_qp 0 v = 0.3 + {half}*v(gain_q)*cos(2*3.14159265*{tone_hz}*time)
-bqn tone_qn 0 v = 0.3 - {half}*v(gain_q)*cos(2*3.14159265*{tone_hz}*time)
-vnoise_ip tone_ip src_ip dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
-vnoise_in tone_in src_in dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
-vnoise_qp tone_qp src_qp dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
-vnoise_qn tone_qn src_qn dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+* seeded amplitude noise of each pair
+* It stands for the whole decision noise of the .noise estimate as the in-phase noise
+* of the source, which is the part that an envelope detector sees. Held values of 1 ns
+* keep it flat over the few MHz that a decision integrates.
+vnoise_i noise_i 0 dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+vnoise_q noise_q 0 dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+
+* filter outputs as thevenin sources
+bip src_ip 0 v = 0.3 + {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
+bin src_in 0 v = 0.3 - {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
+bqp src_qp 0 v = 0.3 + {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
+bqn src_qn 0 v = 0.3 - {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
 rsip src_ip ip {rf}
 rsin src_in in {rf}
 rsqp src_qp qp {rf}
@@ -166,16 +168,16 @@ def main():
     folder = spice.workdir()
     tone = float(os.environ["SIGNOFF_TONE"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     # the step check in the Makefile reruns this bench at 3 ps
     step = float(os.environ.get("RESOLUTION_STEP", noise.STEP_S))
 
     # decision noise at this tone, referred to the source
     estimate = noise.estimate(folder, tone, vdd)
     density = estimate["rf_nv"] * 1e-9 * estimate["total_relative"] / estimate["rf_relative"]
-    # each line carries half the differential power; a held random value of
-    # step ts has a one-sided density of sigma * sqrt(2 ts)
-    sigma = density / math.sqrt(2) / math.sqrt(2 * NOISE_STEP_S)
+    # The in-phase part of the source noise has twice its one-sided density, and a
+    # held random value of step ts has a one-sided density of sigma * sqrt(2 ts).
+    sigma = math.sqrt(2) * density / noise.source_amplitude(tone) / math.sqrt(2 * NOISE_STEP_S)
 
     levels, gain_i, gain_q, strobes, stop = schedule()
     measures = ["meas tran supply find v(vdd) at=1n"]
@@ -211,6 +213,7 @@ def main():
         "latch_second_mv": latch[1] * 1e3,
         "latch_fourth_mv": latch[3] * 1e3,
         "injected_nv": density * 1e9,
+        "amplitude_sigma": sigma,
         "step_ps": step * 1e12,
         "noise_db": estimate["noise_db"],
         "rf_db": estimate["rf_db"],

@@ -1,77 +1,201 @@
 Decision noise
 ==============
 
-The noise of one decision is an estimate from the small-signal ``.noise``
-analysis of ngspice. ngspice has no periodic noise analysis and its devices
-are silent in transient, so the resolution testbench, which is a transient,
-sees no noise at all. The estimate below comes from the noise testbench, run
-on the schematic at typical with
-``signoff sim signoff/elliq.toml noise --corner tt`` at the 50 mV tone
-(0.155 of the tone, 7.8 mV differential peak, at each quadrature pair, the
-lowest pair level near balance, which the Type-I code sweep gives at the slow
-corner with the mixer and detector loads).
+Each decision of the calibration compares two integrals of the detector
+output, one over the I phase and one over the Q phase. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the noise of one
+decision is an estimate built from small-signal ``.noise`` analyses and one
+short transient. The noise testbench (``benches/noise.py``) prints it at every
+corner, and the resolution testbench adds seeded noise of the same size to its
+transient.
+
+Detector chain
+--------------
+
+The I or Q pair reaches the detector through the mux. An emitter-degenerated
+npn13G2 pair (two emitters, 500 uA a side, 30 ohm) and its dummy load the two
+pairs equally. A second, undegenerated pair in the main path alone lifts the
+signal to about 50 mV a side, so the weak-inversion NMOS followers of the
+full-wave rectifier work near their linear region. A PMOS differential stage
+with an NMOS mirror compares the rectifier with its replica on the collector
+midpoint, and its output rises with the amplitude from a quarter of vdd.
+
+Each hold integrates the detector output through 12 kohm of rppd into 2 pF
+for its whole phase, with a time constant near 35 ns at typical. Before every
+decision the logic spends one clock cycle on clearing both holds onto one
+node, a replica of the output's idle level, while the new code already drives
+the DAC. The holds therefore start every decision equal and carry nothing of
+the previous one.
+
+.. list-table:: Decision sequence (one decision)
+   :header-rows: 1
+
+   * - Cycles
+     - clear
+     - mux
+     - samp_i
+     - samp_q
+     - az
+     - latch
+   * - 1
+     - high
+     - I
+     - low
+     - low
+     - high
+     - low
+   * - 4 or 7
+     - low
+     - I
+     - high
+     - low
+     - high
+     - low
+   * - 4 or 7
+     - low
+     - Q
+     - low
+     - high
+     - high
+     - low
+   * - 1
+     - low
+     - Q
+     - low
+     - low
+     - low
+     - second half
+
+The first four decisions use 4-cycle phases and the last SAR decision and the
+rounding decision use 7. Done rises 75 clock cycles after the reset
+synchroniser releases, 0.745 us after reset release, with 5 spare cycles.
 
 Method
 ------
 
 The testbench contains the bias cell, the mux, the detector, the
-sample-and-hold tracking the I pair, and a comparator in its compare phase.
-The filter outputs are Thevenin sources of 100 ohm and 200 fF with the mixer
-load of 500 ohm and 40 fF on every pin.
+sample-and-hold and the comparator. The filter outputs are Thevenin sources of
+100 ohm and 200 fF with the mixer load of 500 ohm and 40 fF on every pin, and
+the pair is at 0.155 of the tone, the lowest level near balance.
 
-1. A transient at the tone level steps the I amplitude by 0.1 dB. The change
-   of the hold voltage gives the detector gain, and the time to 63 % of the
-   step gives the time constant of the hold.
-2. A ``.noise`` analysis at 8 GHz gives the density of the collector
-   difference referred to the source. Narrow-band noise around the tone has
-   twice that density in the amplitude, which the hold sees through one pole,
-   so its noise bandwidth is 1/(4 tau).
-3. A ``.noise`` analysis of the hold voltage, with the detector at its
-   operating point and the switch closed, gives the baseband noise. The
-   spectrum is weighted by 4 sin^2(pi f dt) with dt = 70 ns before it is
-   integrated, because only noise that differs between the I and Q samples,
-   taken seven cycles apart, reaches the decision.
-4. A ``.noise`` analysis of the first preamplifier output gives the
-   comparator noise, weighted in the same way with dt = 5 ns for the offset
-   storage and referred to the input by the preamplifier gain at 1 MHz.
-5. The three parts are added in power and turned into dB against the
-   detector gain times the tone amplitude.
+1. A transient at 6 ps clears the holds, integrates the I pair for a 70 ns
+   phase and the same pair 0.1 dB higher for the next. The hold's response
+   inside the I phase gives its time constant tau and the fraction of a step
+   it reaches in one phase. The step of the detector output between the two
+   phases, times that fraction, gives the 0.1 dB signal between the holds.
+2. A ``.noise`` analysis at 8 GHz gives the density at the rectifier input
+   referred to the source, with each device's share. The amplitude noise of a
+   narrow band around the tone has twice that density in its own quadrature.
+3. A ``.noise`` analysis of hold_i with its switch closed gives the baseband
+   noise through the hold's pole.
+4. A ``.noise`` analysis of the latch inputs, with the comparator in its
+   compare phase at the hold level of step 1, gives the comparator noise,
+   referred to its input by the gain to the latch inputs at 1 MHz.
+5. The RF and baseband spectra are weighted by the response of a hold cleared
+   at the start of its phase and read at its end,
+   ``|1 - exp(-T/tau - j 2 pi f T)|^2``, and by ``4 sin^2(pi f T)`` for the
+   I-Q difference of two adjacent phases of length T = 70 ns. The comparator
+   spectrum is weighted by ``4 sin^2(pi f 5 ns)``, because its offset storage
+   removes what the noise was at the end of auto-zero, 5 ns before the strobe.
+6. The three parts add in power and are turned into dB against the signal of
+   step 1.
 
-The operating point of steps 2 to 4 carries no tone, so the rectifier is
-biased as at zero amplitude. The estimate is good to a factor of about two.
-
-The kit's rppd resistors do make thermal noise in ``.noise``. The same run
-integrates the noise of a 20 kohm rppd into a 1 pF cap_cmim, and prints its
-ratio to kT/C as ``rppd_noise_ratio``.
+The operating point of the ``.noise`` analyses carries no tone, so the
+rectifier is biased as at zero amplitude, while in operation its followers
+conduct near the peaks. The estimate is good to a factor of about two. The
+kit's rppd makes thermal noise in ``.noise``: the same run integrates a 20
+kohm rppd into a 1 pF cap_cmim and prints its ratio to kT/C
+(``rppd_noise_ratio``, 0.96 to 1.06).
 
 Results
 -------
 
-.. list-table:: Noise testbench at typical, 50 mV tone, schematic
+.. list-table:: Noise testbench, 50 mV tone, schematic
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - rppd noise against kT/C
-     - 1.008
-   * - Detector gain at the pins
-     - 3.8 V/V
-   * - Hold step response to 63 %
-     - 5.1 ns
-   * - RF noise density at the source, 8 GHz
-     - 7.6 nV/sqrt(Hz)
-   * - Detector baseband noise, I-Q difference
-     - 3.2 mV rms
-   * - RF amplitude noise at the holds, I-Q difference
-     - 0.24 mV rms
-   * - Comparator noise, input referred
-     - 0.37 mV rms
-   * - Decision noise
-     - 3.3 mV rms
-   * - Equivalent I-Q error
-     - 0.91 dB (one sigma), 2.7 dB (three sigma)
+     - tt
+     - slow
+     - fast
+   * - Gain to the holds per volt of pin amplitude
+     - 15.7 V/V
+     - 13.9 V/V
+     - 11.3 V/V
+   * - Hold time constant
+     - 34.7 ns
+     - 41.0 ns
+     - 28.8 ns
+   * - 0.1 dB signal between the holds
+     - 1.41 mV
+     - 1.25 mV
+     - 1.01 mV
+   * - RF noise at the source, 8 GHz
+     - 6.45 nV/sqrt(Hz)
+     - 7.31 nV/sqrt(Hz)
+     - 6.58 nV/sqrt(Hz)
+   * - Baseband noise, I-Q difference
+     - 382 uV
+     - 329 uV
+     - 436 uV
+   * - Comparator noise at its input
+     - 128 uV
+     - 160 uV
+     - 170 uV
+   * - RF part
+     - 0.026 dB
+     - 0.028 dB
+     - 0.028 dB
+   * - Baseband part
+     - 0.027 dB
+     - 0.026 dB
+     - 0.043 dB
+   * - Comparator part
+     - 0.009 dB
+     - 0.013 dB
+     - 0.017 dB
+   * - Decision noise, one sigma
+     - 0.039 dB
+     - 0.041 dB
+     - 0.054 dB
 
-The estimate is far above the 0.1 dB that a decision must resolve, so the
-resolution row, which passes in the noiseless transient, does not yet show
-that the detector can make the decision in silicon. The baseband noise of the
-detector is the largest part by an order of magnitude.
+The decision noise is 0.039 to 0.054 dB, against the 0.033 dB at which 0.1 dB
+is three sigma, so the project row on it is not met. The first landing gave
+0.91 dB at typical with the same method and a 5 ns tracking hold.
+
+Where the noise comes from
+--------------------------
+
+At 8 GHz the two input transistors make 37 % of the noise power at the
+rectifier input at typical, the two mux switches 31 %, the degeneration
+resistor 7 %, the filter's own 100 ohm sources 8 % and the second stage 4 %.
+The mux switches alone, about 140 ohm each, put 3.7 nV/sqrt(Hz) at the source,
+so the 4.5 nV/sqrt(Hz) that the RF part of the target needs leaves about 2.6
+nV/sqrt(Hz) for the detector. A quieter mux (wider switches, with their
+capacitance on the pairs) is needed before the RF part can fall much further.
+
+At 2 MHz, inside the noise bandwidth of a decision, the rectifier followers
+and their tails make about 56 % of the baseband noise on the hold, the
+midpoint resistors of the replica 13 %, the output pair 19 %, its mirror 8 %
+and the integrating resistor 2 %.
+
+Attempts
+--------
+
+.. list-table:: Decision noise at typical, 50 mV tone (noise testbench, schematic)
+   :header-rows: 1
+
+   * - Detector
+     - Decision noise
+   * - first landing: one RF stage, 5 ns tracking hold
+     - 0.91 dB
+   * - one RF stage at 500 uA a side, two emitters, 30 ohm, integrating hold
+     - rectifier noise 3.2 times the 0.1 dB signal at the rectifier
+       (exploration run)
+   * - second RF stage, integrating holds, output falling from 0.46 vdd
+     - 0.032 dB read at the switch edges, 0.087 dB at slow
+   * - output rising from a quarter of vdd, comparator input transmission gates
+     - 0.039 dB (0.041 slow, 0.054 fast)
+
+The failure notes on the square-law rectifier, the comparator input switches
+and common mode, the hold read at a switch edge and the filtered replica give
+the cause of each step.
