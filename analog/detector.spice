@@ -35,8 +35,13 @@ xdie1 demit1 ibias vss vss sg13_lv_nmos w=50u l=0.5u ng=10
 xdie2 demit2 ibias vss vss sg13_lv_nmos w=50u l=0.5u ng=10
 xdrc1 vdd dcol1 vss rppd w=1u l=2.5u
 xdrc2 vdd dcol2 vss rppd w=1u l=2.5u
-xdl1 dcol1 vss cap_cmim w=5u l=5u ; second stage input
-xdl2 dcol2 vss cap_cmim w=5u l=5u
+* second stage input, matched at 8 GHz to 2.4 fF and 2 uS at the pins (tt)
+xdl1 dcol1 dload1 cap_cmim w=8u l=8u
+xdl2 dcol2 dload2 cap_cmim w=8u l=8u
+xdr1 dload1 vss vss rppd w=1u l=1.9u ; about the base resistance of the second pair
+xdr2 dload2 vss vss rppd w=1u l=1.9u
+xdc1 dload1 vss cap_cmim w=4u l=4u
+xdc2 dload2 vss cap_cmim w=4u l=4u
 
 * second rf stage
 * It lifts the rectifier input to about 50 mV a side at the lowest pair level,
