@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic logic-test tables test-measure calibrate resolution-step signoff test clean
+.PHONY: all logic logic-test tables test-measure calibrate signoff test clean
 
 all: logic
 
@@ -49,11 +49,6 @@ test-measure:
 
 calibrate: logic
 	signoff sim signoff/elliq.toml calibration --corner tt
-
-# resolution-step: the resolution bench at 6 ps (as in CI) and at 3 ps, same noise seed
-resolution-step:
-	signoff sim signoff/elliq.toml resolution --corner tt --samples 0 --at tone=0.05 --out build/step6
-	RESOLUTION_STEP=3e-12 signoff sim signoff/elliq.toml resolution --corner tt --samples 0 --at tone=0.05 --out build/step3
 
 signoff: logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,8 +1,8 @@
 .subckt comparator vdd vss inp inn az az_b latch latch_b out ibias reference
 
 * bias
-xpd ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA pulled by the bias cell
-xpr vref ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA
+xpd ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA pulled by the bias cell
+xpr vref ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA
 xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and second stage bias
 
 * input switches
@@ -19,9 +19,11 @@ xsa2p inn az gate_a vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsb2p inp az gate_b vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * preamp
-xpt ptail ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 200 uA
-xpa pre_a gate_a ptail vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; weak inversion for gain
-xpb pre_b gate_b ptail vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* The tail runs at a low saturation voltage and the pair deep in weak inversion, so the
+* holds may sit up to 0.45 V at 1.08 V and -20 C before the tail leaves saturation.
+xpt ptail ibias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 ; 200 uA
+xpa pre_a gate_a ptail vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xpb pre_b gate_b ptail vdd sg13_lv_pmos w=80u l=0.13u ng=16
 xra pre_a vss vss rppd w=1u l=22.5u ; 6 kohm
 xrb pre_b vss vss rppd w=1u l=22.5u
 

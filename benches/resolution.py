@@ -169,7 +169,7 @@ def main():
     tone = float(os.environ["SIGNOFF_TONE"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    # the step check in the Makefile reruns this bench at 3 ps
+    # a one-time step check reruns this bench at 3 ps
     step = float(os.environ.get("RESOLUTION_STEP", noise.STEP_S))
 
     # decision noise at this tone, referred to the source

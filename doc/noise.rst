@@ -178,6 +178,52 @@ and their tails make about 56 % of the baseband noise on the hold, the
 midpoint resistors of the replica 13 %, the output pair 19 %, its mirror 8 %
 and the integrating resistor 2 %.
 
+Resolution with noise
+---------------------
+
+The resolution testbench (``benches/resolution.py``) runs the estimate above
+at its own corner and tone, and then one transient of four decisions: 3 dB Q
+above I, 0.1 dB I above Q, 3 dB I above Q and 0.1 dB Q above I, each with a
+clear cycle, the 4-cycle phases for the 3 dB decisions and the 7-cycle phases
+for the 0.1 dB ones. Only the two 0.1 dB decisions count, and each follows a
+3 dB decision the other way.
+
+The whole decision noise of the estimate is referred to the source as the
+in-phase noise of each pair's amplitude, which is the part an envelope
+detector sees. Each pair's amplitude carries its own ``trrandom`` Gaussian
+sequence, held for 1 ns, whose density is the estimate's. The seed is set
+with ``rndseed`` from the run's sample seed, so a mismatch sample also draws
+its own noise and every run repeats. The run starts with the holds cleared,
+the comparator in auto-zero and a node set on the output latch, so its
+operating point converges without the transient fallback, which the bench
+treats as a failure.
+
+.. list-table:: Resolution testbench at typical, schematic
+   :header-rows: 1
+
+   * - Tone
+     - Decisions right
+     - Hold difference, I above Q
+     - Hold difference, Q above I
+     - Injected noise at the source
+     - CPU time
+   * - 50 mV
+     - 2 of 2
+     - 2.02 mV
+     - -1.52 mV
+     - 9.6 nV/sqrt(Hz)
+     - 4.2 min
+   * - 100 mV
+     - 2 of 2
+     - 5.03 mV
+     - -3.86 mV
+     - 8.4 nV/sqrt(Hz)
+     - 4.4 min
+
+The difference between the two decisions of a run shows an offset of about
+0.25 mV between the holds at the 50 mV tone, a sixth of the 1.4 mV that 0.1 dB
+gives there.
+
 Attempts
 --------
 
