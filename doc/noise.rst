@@ -67,8 +67,9 @@ the previous one.
      - second half
 
 The first four decisions use 4-cycle phases and the last SAR decision and the
-rounding decision use 7. Done rises 75 clock cycles after the reset
-synchroniser releases, 0.745 us after reset release, with 5 spare cycles.
+rounding decision use 7. The clear cycles take 6 of the 11 spare cycles, so
+done rises on the 75th clock edge after reset release (0.745 us), with 5 spare
+cycles left under 0.8 us.
 
 Method
 ------
@@ -118,45 +119,48 @@ Results
      - slow
      - fast
    * - Gain to the holds per volt of pin amplitude
-     - 15.7 V/V
-     - 13.9 V/V
-     - 11.3 V/V
+     - 15.6 V/V
+     - 13.7 V/V
+     - 11.2 V/V
    * - Hold time constant
      - 34.7 ns
-     - 41.0 ns
+     - 40.9 ns
      - 28.8 ns
    * - 0.1 dB signal between the holds
-     - 1.41 mV
-     - 1.25 mV
+     - 1.40 mV
+     - 1.23 mV
      - 1.01 mV
    * - RF noise at the source, 8 GHz
      - 6.45 nV/sqrt(Hz)
-     - 7.31 nV/sqrt(Hz)
+     - 7.30 nV/sqrt(Hz)
      - 6.58 nV/sqrt(Hz)
    * - Baseband noise, I-Q difference
-     - 382 uV
-     - 329 uV
+     - 381 uV
+     - 328 uV
      - 436 uV
    * - Comparator noise at its input
-     - 128 uV
-     - 160 uV
-     - 170 uV
+     - 111 uV
+     - 99 uV
+     - 148 uV
    * - RF part
      - 0.026 dB
      - 0.028 dB
      - 0.028 dB
    * - Baseband part
      - 0.027 dB
-     - 0.026 dB
-     - 0.043 dB
+     - 0.027 dB
+     - 0.044 dB
    * - Comparator part
-     - 0.009 dB
-     - 0.013 dB
-     - 0.017 dB
+     - 0.008 dB
+     - 0.008 dB
+     - 0.015 dB
    * - Decision noise, one sigma
      - 0.039 dB
-     - 0.041 dB
+     - 0.040 dB
      - 0.054 dB
+
+The three corners together took 2.7 CPU minutes
+(``signoff sim signoff/elliq.toml noise --corner tt,slow,fast -j 1``).
 
 The decision noise is 0.039 to 0.054 dB, against the 0.033 dB at which 0.1 dB
 is three sigma, so the project row on it is not met. The first landing gave
@@ -177,6 +181,46 @@ At 2 MHz, inside the noise bandwidth of a decision, the rectifier followers
 and their tails make about 56 % of the baseband noise on the hold, the
 midpoint resistors of the replica 13 %, the output pair 19 %, its mirror 8 %
 and the integrating resistor 2 %.
+
+Crossed corners
+---------------
+
+The noise testbench was run once outside CI at two crossings of the locked
+corners, through a temporary configuration with its own corners (schematic,
+50 mV tone).
+
+.. list-table:: Noise testbench at crossed corners, schematic
+   :header-rows: 1
+
+   * - Quantity
+     - ss, 1.08 V, -20 C, res/cap/hbt bcs
+     - ff, 1.08 V, 85 C, res/cap/hbt bcs
+   * - Gain to the holds per volt of pin amplitude
+     - 17.6 V/V
+     - 6.2 V/V
+   * - Hold level at the lowest pair level
+     - 0.41 V
+     - 0.32 V
+   * - RF part
+     - 0.029 dB
+     - 0.031 dB
+   * - Baseband part
+     - 0.022 dB
+     - 0.072 dB
+   * - Comparator part
+     - 0.011 dB
+     - 0.028 dB
+   * - Decision noise, one sigma
+     - 0.038 dB
+     - 0.084 dB
+
+At the slow, cold crossing the holds sat at 0.41 V, where the tail of the
+first comparator preamplifier left saturation, and the comparator part was
+0.114 dB (1.8 mV at its input). The tail and the input pair were widened for
+a lower saturation voltage and a lower gate drive, which gives the figures
+above. Hot at low supply the rectifier followers and the second RF stage lose
+gain together, and the detector gain falls to 6.2 V/V, under the 10 V/V of
+the plan. That crossing is not mended.
 
 Resolution with noise
 ---------------------
@@ -240,7 +284,7 @@ Attempts
    * - second RF stage, integrating holds, output falling from 0.46 vdd
      - 0.032 dB read at the switch edges, 0.087 dB at slow
    * - output rising from a quarter of vdd, comparator input transmission gates
-     - 0.039 dB (0.041 slow, 0.054 fast)
+     - 0.039 dB (0.040 slow, 0.054 fast)
 
 The failure notes on the square-law rectifier, the comparator input switches
 and common mode, the hold read at a switch edge and the filtered replica give
