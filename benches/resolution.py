@@ -43,9 +43,10 @@ bgain_q gain_q 0 v = pwl(time, {gain_q})
 * seeded amplitude noise of each pair
 * It stands for the whole decision noise of the .noise estimate as the in-phase noise
 * of the source, which is the part that an envelope detector sees. Held values of 1 ns
-* keep it flat over the few MHz that a decision integrates.
-vnoise_i noise_i 0 dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
-vnoise_q noise_q 0 dc 0 trrandom(2 {noise_step} 0 {sigma} 0)
+* keep it flat over the few MHz that a decision integrates. The steps are delayed off
+* the control edges, because a step on an edge stopped the npn13G2 pair at the fast corner.
+vnoise_i noise_i 0 dc 0 trrandom(2 {noise_step} {noise_delay} {sigma} 0)
+vnoise_q noise_q 0 dc 0 trrandom(2 {noise_step} {noise_delay} {sigma} 0)
 
 * filter outputs as thevenin sources
 bip src_ip 0 v = 0.3 + {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
@@ -190,9 +191,10 @@ def main():
     deck = TRANSIENT.format(
         header=spice.header(), netlist=spice.netlist(), gain_i=table(gain_i, stop),
         gain_q=table(gain_q, stop), half=noise.source_amplitude(tone) / 2, tone_hz=noise.TONE_HZ,
-        noise_step=NOISE_STEP_S, sigma=sigma, rf=noise.R_FILTER, cf=noise.C_FILTER,
-        rm=noise.R_MIXER, cm=noise.C_MIXER, controls=controls(levels), seed=1000 + 7919 * seed,
-        step=step, stop=stop, measures="\n".join(measures))
+        noise_step=NOISE_STEP_S, noise_delay=0.37 * NOISE_STEP_S, sigma=sigma,
+        rf=noise.R_FILTER, cf=noise.C_FILTER, rm=noise.R_MIXER, cm=noise.C_MIXER,
+        controls=controls(levels), seed=1000 + 7919 * seed, step=step, stop=stop,
+        measures="\n".join(measures))
     run = spice.run(deck, "resolution", folder, timeout=30 * 60)
     log = (folder / "resolution.log").read_text().lower()
     if "transient op" in log:
@@ -200,8 +202,10 @@ def main():
 
     supply = spice.one(run, "supply")
     high = [spice.one(run, f"out_{index}") > supply / 2 for index in range(1, 5)]
-    difference = [spice.one(run, f"hold_{index}") - spice.one(run, f"holdq_{index}") for index in range(1, 5)]
-    latch = [spice.one(run, f"latch_{index}") - spice.one(run, f"latchn_{index}") for index in range(1, 5)]
+    difference = [spice.one(run, f"hold_{index}") - spice.one(run, f"holdq_{index}")
+                  for index in range(1, 5)]
+    latch = [spice.one(run, f"latch_{index}") - spice.one(run, f"latchn_{index}")
+             for index in range(1, 5)]
 
     # decision 2 has I above Q and sets the output high, decision 4 the reverse
     figures = {

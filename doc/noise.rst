@@ -268,6 +268,35 @@ The difference between the two decisions of a run shows an offset of about
 0.25 mV between the holds at the 50 mV tone, a sixth of the 1.4 mV that 0.1 dB
 gives there.
 
+Whole calibration
+-----------------
+
+One whole calibration was run at typical with the 50 mV tone, on the
+schematic with the logic in d_cosim (``signoff sim`` of the calibration
+bench, with the transient extended to 0.83 us and the ``level`` node added to
+the filter testbench's detector instance in temporary copies). It took 17.5
+CPU minutes.
+
+.. list-table:: Whole calibration at typical, 50 mV tone, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Final code
+     - 15
+   * - Code nearest balance from the AC sweep
+     - 15
+   * - Residual Type-I imbalance at the final code
+     - 0.032 dB
+   * - Type-II image rejection at the final code
+     - 54.2 dB
+   * - Done after reset release
+     - 0.745 us
+   * - Power while calibrating
+     - 4.01 mW
+   * - Power after done
+     - 27.7 uW
+
 Attempts
 --------
 
