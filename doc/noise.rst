@@ -242,31 +242,71 @@ the comparator in auto-zero and a node set on the output latch, so its
 operating point converges without the transient fallback, which the bench
 treats as a failure.
 
-.. list-table:: Resolution testbench at typical, schematic
+.. list-table:: Resolution testbench, 6 ps step, schematic
    :header-rows: 1
 
-   * - Tone
+   * - Corner, tone
      - Decisions right
      - Hold difference, I above Q
      - Hold difference, Q above I
      - Injected noise at the source
      - CPU time
-   * - 50 mV
+   * - tt, 50 mV
      - 2 of 2
-     - 2.02 mV
-     - -1.52 mV
+     - 1.91 mV
+     - -1.40 mV
      - 9.6 nV/sqrt(Hz)
-     - 4.2 min
-   * - 100 mV
+     - 3.7 min
+   * - slow, 50 mV
      - 2 of 2
-     - 5.03 mV
-     - -3.86 mV
-     - 8.4 nV/sqrt(Hz)
+     - 1.67 mV
+     - -1.26 mV
+     - 10.2 nV/sqrt(Hz)
      - 4.4 min
+   * - fast, 50 mV
+     - 2 of 2
+     - 1.35 mV
+     - -1.03 mV
+     - 12.7 nV/sqrt(Hz)
+     - 3.7 min
+   * - tt, 50 mV, mismatch samples 1 and 2
+     - 2 of 2 in both
+     - 1.93 and 2.69 mV
+     - -1.85 and -1.62 mV
+     - 10.1 and 10.2 nV/sqrt(Hz)
+     - 3.7 min each
 
-The difference between the two decisions of a run shows an offset of about
-0.25 mV between the holds at the 50 mV tone, a sixth of the 1.4 mV that 0.1 dB
-gives there.
+The typical and slow rows were run before the noise steps were moved off the
+control edges, which changes the noise draw. The first fast run stopped on a
+step that fell on an edge, and the fast row is from the run after the move.
+The other eight mismatch samples of the resolution_mismatch row and the 100 mV
+tone at slow and fast were not run. In each run the mean of the two hold
+differences (0.25 to 0.54 mV) is the hold offset plus one draw of noise, and
+the half difference (1.6 to 2.2 mV) the signal of 0.1 dB.
+
+The transient step was checked once at typical with the 50 mV tone and the
+same noise seed, by rerunning the bench with ``RESOLUTION_STEP=3e-12`` in its
+environment. The two steps make the same decisions, and the hold differences
+agree within 26 uV, under 2 % of the 0.1 dB signal, so the bench runs at 6 ps.
+
+.. list-table:: Resolution testbench at two steps, tt, 50 mV tone, schematic
+   :header-rows: 1
+
+   * - Step
+     - Decisions right
+     - Hold differences
+     - Latch inputs
+     - CPU time
+   * - 6 ps
+     - 2 of 2
+     - 1.884 and -1.366 mV
+     - 47.9 and -34.8 mV
+     - 4.0 min
+   * - 3 ps
+     - 2 of 2
+     - 1.910 and -1.380 mV
+     - 48.6 and -35.2 mV
+     - 6.7 min
 
 Whole calibration
 -----------------
