@@ -69,7 +69,10 @@ the previous one.
 The first four decisions use 4-cycle phases and the last SAR decision and the
 rounding decision use 7. The clear cycles take 6 of the 11 spare cycles, so
 done rises on the 75th clock edge after reset release (0.745 us), with 5 spare
-cycles left under 0.8 us.
+cycles left under 0.8 us. The Q phase of the rounding decision starts on the change to
+code c+1 with no clear cycle of its own, so the start of that one-code step of
+the DAC is integrated, weighted by about exp(-T/tau) against the end of the
+phase.
 
 Method
 ------
@@ -257,6 +260,12 @@ treats as a failure.
      - -1.40 mV
      - 9.6 nV/sqrt(Hz)
      - 3.7 min
+   * - tt, 100 mV
+     - 2 of 2
+     - 4.65 mV
+     - -3.48 mV
+     - 8.3 nV/sqrt(Hz)
+     - 4.3 min
    * - slow, 50 mV
      - 2 of 2
      - 1.67 mV
@@ -276,8 +285,8 @@ treats as a failure.
      - 10.1 and 10.2 nV/sqrt(Hz)
      - 3.7 min each
 
-The typical and slow rows were run before the noise steps were moved off the
-control edges, which changes the noise draw. The first fast run stopped on a
+The typical 50 mV and slow rows were run before the noise steps were moved off
+the control edges, which changes the noise draw. The first fast run stopped on a
 step that fell on an edge, and the fast row is from the run after the move.
 The other eight mismatch samples of the resolution_mismatch row and the 100 mV
 tone at slow and fast were not run. In each run the mean of the two hold
