@@ -176,7 +176,7 @@ At 8 GHz the two input transistors make 37 % of the noise power at the
 rectifier input at typical, the two mux switches 31 %, the degeneration
 resistor 7 %, the filter's own 100 ohm sources 8 % and the second stage 4 %.
 The mux switches alone, about 140 ohm each, put 3.7 nV/sqrt(Hz) at the source,
-so the 4.5 nV/sqrt(Hz) that the RF part of the target needs leaves about 2.6
+so the 4.5 nV/sqrt(Hz) that the RF part of the target needs leaves under 2.6
 nV/sqrt(Hz) for the detector. A quieter mux (wider switches, with their
 capacitance on the pairs) is needed before the RF part can fall much further.
 
@@ -363,7 +363,13 @@ Attempts
      - 0.032 dB read at the switch edges, 0.087 dB at slow
    * - output rising from a quarter of vdd, comparator input transmission gates
      - 0.039 dB (0.040 slow, 0.054 fast)
+   * - the same with the replica filtered through 100 kohm and 2 pF
+     - 0.048 dB (0.072 slow), taken out
+   * - the same with the rectifier followers at twice the current
+     - 0.042 dB (0.044 slow), taken out
 
 The failure notes on the square-law rectifier, the comparator input switches
 and common mode, the hold read at a switch edge and the filtered replica give
-the cause of each step.
+the cause of each step. After these attempts the decision noise row is not
+met at any locked corner. The largest remaining parts are the mux switches and
+the input pair at 8 GHz and the rectifier followers at baseband.
