@@ -1,23 +1,29 @@
 .subckt comparator vdd vss inp inn az az_b latch latch_b out ibias reference
 
 * bias
-xpd ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA pulled by the bias cell
-xpr vref ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA
+xpd ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA pulled by the bias cell
+xpr vref ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA
 xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and second stage bias
 
 * input switches
-* The detector output falls with amplitude, so hold_q (inn) drives the side that sets out high.
+* The detector output rises with amplitude, so hold_i (inn) drives the side that sets out high.
 * During auto-zero both gates sit on the detector output, and at its end each hold gets one
 * identical switch, so the two holds take the same charge.
 xsa1 reference az gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb1 reference az gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsa2 inn az_b gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsb2 inp az_b gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The hold switches are transmission gates wide enough that their kT/C on the preamp
+* gates stays well under the signal, because at 0.5 um they were the largest decision noise.
+xsa2 inn az_b gate_a vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsb2 inp az_b gate_b vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsa2p inn az gate_a vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsb2p inp az gate_b vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * preamp
-xpt ptail ibias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 200 uA
-xpa pre_a gate_a ptail vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; weak inversion for gain
-xpb pre_b gate_b ptail vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* The tail runs at a low saturation voltage and the pair deep in weak inversion, so the
+* holds may sit up to 0.45 V at 1.08 V and -20 C before the tail leaves saturation.
+xpt ptail ibias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 ; 200 uA
+xpa pre_a gate_a ptail vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xpb pre_b gate_b ptail vdd sg13_lv_pmos w=80u l=0.13u ng=16
 xra pre_a vss vss rppd w=1u l=22.5u ; 6 kohm
 xrb pre_b vss vss rppd w=1u l=22.5u
 
