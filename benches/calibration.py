@@ -14,7 +14,7 @@ from measure.raw import read_raw, signal  # noqa: E402
 TONE_HZ = 8e9
 BIAS_A = 20e-6
 RESET_S = 20e-9
-STOP_S = 770e-9
+STOP_S = 840e-9
 STEP_S = 3e-12
 SETTLE_AFTER_DONE_S = 10e-9
 CODE_BITS = ["code0", "code1", "code2", "code3", "code4"]

@@ -47,7 +47,7 @@ cmix_qn qn 0 40f
 * drawn core, detector input and its dummy
 xfilter ifp ifn ip in qp qn gate type2 type2_b 0 vdd filter
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
+xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
 cdet_out det_out 0 1p
 
 .control

@@ -67,7 +67,7 @@ rload_n ifn ifcm 50
 
 READOUT = """\
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdetector vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
+xdetector vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
 cdet_out det_out 0 1p
 xbias vdd 0 ibias en en_b idet icmp bias
 ireference pin_reference 0 {bias}

@@ -28,9 +28,11 @@ TRANSIENT = """\
 vsupply vdd 0 {{vdd}}
 vcm cm 0 0.3
 
-* pin current into a copy of the dac's reference diode
-iref vdd vref 20u
-xreference vref vref 0 0 sg13_lv_nmos w=5u l=2.5u ng=1
+* bias pin source, a pmos mirror of the bench reference
+ireference pin_reference 0 20u
+vpin_supply pin_supply 0 {{vdd}}
+xpin_reference pin_reference pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
+xpin_source ibias pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
 ven en_drive 0 {{vdd}}
 ren en_drive en 100
 venb en_b_drive 0 0
@@ -75,7 +77,7 @@ cmqn qn 0 {cm}
 * control as the logic bridges drive it, through 100 ohm with 100 ps edges
 {controls}
 
-xbias vdd 0 vref en en_b idet icmp bias
+xbias vdd 0 ibias en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
 xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
 xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold

@@ -53,6 +53,7 @@ module elliq_sar (
     logic [4:0] trial, trial_next;
     drive_t     drive_next;
     logic [3:0] track;
+    logic [3:0] settle;
     logic       compare;
     logic       latch_rise, latch_fall;
 
@@ -70,6 +71,20 @@ module elliq_sar (
         track_length = (step >= LAST_BIT) ? LONG_TRACK : SHORT_TRACK;
     endfunction
 
+    // The jumps of 8 and 4 codes take the tuning gate longer than the clear
+    // cycle, so those decisions hold the holds cleared for 2 and 1 more cycles.
+    function automatic logic [3:0] settle_length(input logic [2:0] step);
+        case (step)
+            3'd1:    settle_length = 4'd2;
+            3'd2:    settle_length = 4'd1;
+            default: settle_length = 4'd0;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] last_cycle(input logic [2:0] step);
+        last_cycle = settle_length(step) + 2 * track_length(step) + 4'd1;
+    endfunction
+
     // sequence
     always_comb begin
         phase_next    = phase;
@@ -85,7 +100,7 @@ module elliq_sar (
                 trial_next    = START_CODE;
             end
             SEARCH: begin
-                if (cycle == 2 * track_length(decision) + 4'd1) begin
+                if (cycle == last_cycle(decision)) begin
                     cycle_next    = 4'd0;
                     decision_next = decision + 3'd1;
                     if (decision <= LAST_BIT) begin
@@ -106,20 +121,21 @@ module elliq_sar (
 
     // output decode of the next state
     always_comb begin
-        track      = track_length(decision_next);
+        track      = settle_length(decision_next) + track_length(decision_next);
+        settle     = settle_length(decision_next);
         drive_next = '0;
         drive_next.code = (phase_next == IDLE) ? START_CODE : trial_next;
         drive_next.done = (phase_next == FINISHED);
-        // Cycle 0 clears both holds with the new code already applied, so the
-        // gate has one more cycle to settle before the I phase integrates.
+        // The clear cycles come with the new code already applied, so the
+        // gate settles before the I phase integrates.
         if (phase_next == SEARCH) begin
-            drive_next.clear   = cycle_next == 4'd0;
+            drive_next.clear   = cycle_next <= settle;
             drive_next.mux_i   = cycle_next <= track;
-            drive_next.samp_i  = cycle_next >= 4'd1 && cycle_next <= track;
+            drive_next.samp_i  = cycle_next > settle && cycle_next <= track;
             drive_next.mux_q   = cycle_next > track;
-            drive_next.samp_q  = cycle_next > track && cycle_next <= 2 * track;
-            drive_next.az      = cycle_next <= 2 * track;
-            drive_next.compare = cycle_next == 2 * track + 4'd1;
+            drive_next.samp_q  = cycle_next > track && cycle_next < last_cycle(decision_next);
+            drive_next.az      = cycle_next < last_cycle(decision_next);
+            drive_next.compare = cycle_next == last_cycle(decision_next);
 
             // rounding tracks q one code above i
             if (decision_next == ROUNDING && cycle_next > track && trial_next != 5'd31)

@@ -3,7 +3,7 @@
 module tb_elliq_sar;
 
     localparam realtime PERIOD     = 10ns;
-    localparam int      DONE_EDGE  = 75;
+    localparam int      DONE_EDGE  = 78;
     localparam realtime DONE_LIMIT = 800ns;
     localparam int      QUIET      = 50;
 
@@ -127,6 +127,7 @@ module tb_elliq_sar;
         int      edge_count;
         int      trial;
         int      track;
+        int      settle;
         int      want_code;
         realtime released;
 
@@ -147,8 +148,9 @@ module tb_elliq_sar;
 
         trial = 16;
         for (int decision = 0; decision < 6; decision++) begin
-            track = decision < 4 ? 4 : 7;
-            for (int cycle = 0; cycle <= 2 * track + 1; cycle++) begin
+            settle = decision == 1 ? 2 : decision == 2 ? 1 : 0;
+            track = settle + (decision < 4 ? 4 : 7);
+            for (int cycle = 0; cycle <= 2 * track - settle + 1; cycle++) begin
                 @(posedge clk);
                 #1ns;
                 edge_count++;
@@ -161,13 +163,14 @@ module tb_elliq_sar;
                 want_code = trial;
                 if (decision == 5 && cycle > track && trial < 31) want_code = trial + 1;
                 expect_state($sformatf("decision %0d cycle %0d", decision, cycle), want_code,
-                             cycle <= track, cycle > track, cycle >= 1 && cycle <= track,
-                             cycle > track && cycle <= 2 * track, cycle <= 2 * track, 1'b0, 1'b0);
-                if (clear !== (cycle == 0))
+                             cycle <= track, cycle > track, cycle > settle && cycle <= track,
+                             cycle > track && cycle <= 2 * track - settle,
+                             cycle <= 2 * track - settle, 1'b0, 1'b0);
+                if (clear !== (cycle <= settle))
                     fail($sformatf("decision %0d cycle %0d: clear %b", decision, cycle, clear));
 
                 // latch strobe over the compare cycle
-                if (cycle == 2 * track + 1) begin
+                if (cycle == 2 * track - settle + 1) begin
                     @(negedge clk);
                     #1ns;
                     if (latch !== 1'b1) fail($sformatf("decision %0d: no latch strobe", decision));

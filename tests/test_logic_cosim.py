@@ -14,7 +14,7 @@ FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.e]+)\s*$", re.IGNORECASE)
 PERIOD = 10e-9
 FIRST_RISE = 5.05e-9
 RELEASE = 22e-9
-SECOND_RELEASE = 822e-9
+SECOND_RELEASE = 832e-9
 EDGE_SLACK = 0.5e-9
 
 
@@ -57,10 +57,10 @@ def test_select_is_one_hot_low(figures):
 
 
 def test_done_timing(figures):
-    # done follows the 75th rising edge after each release
+    # done follows the 78th rising edge after each release
     for done, release in ((figures["done_first"], RELEASE),
                           (figures["done_second"], SECOND_RELEASE)):
-        edge = first_edge_after(release) + 74
+        edge = first_edge_after(release) + 77
         assert rising_edge(edge) < done < rising_edge(edge) + EDGE_SLACK
         assert done - release < 0.8e-6
 
@@ -89,5 +89,5 @@ def test_first_decision_sequence(figures):
     assert rising_edge(start + 10) < figures["latch_first_fall"] < rising_edge(start + 10) + EDGE_SLACK
     assert figures["latch_b_first"] == pytest.approx(figures["latch_first"], abs=50e-12)
 
-    last_compare = rising_edge(start + 71) + PERIOD / 2
+    last_compare = rising_edge(start + 74) + PERIOD / 2
     assert last_compare < figures["latch_sixth"] < last_compare + EDGE_SLACK

@@ -3,7 +3,7 @@ ELLIQ logic through d_cosim with a behavioural comparator
 * clock and reset through 50 ohm with 100 ps edges
 vclk clk_src 0 PULSE(0 1.2 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
-vrst rst_src 0 PWL(0 0 22n 0 22.1n 1.2 800n 1.2 800.1n 0 822n 0 822.1n 1.2)
+vrst rst_src 0 PWL(0 0 22n 0 22.1n 1.2 810n 1.2 810.1n 0 832n 0 832.1n 1.2)
 rrst rst_src rst_n 50
 cpin_clk clk 0 5f
 cpin_rst rst_n 0 5f
@@ -51,7 +51,7 @@ bsel_index sel_index 0 v=496 - (1*v(sel_b1) + 2*v(sel_b2) + 3*v(sel_b3) + 4*v(se
 
 * Behavioural comparator. Each half holds the code seen while it was sampled,
 * so the rounding decision compares the mean of c and c+1 with the balance.
-vbalance balance 0 PWL(0 12.3 800n 12.3 810n 12.7)
+vbalance balance 0 PWL(0 12.3 810n 12.3 820n 12.7)
 btrack_i 0 held_i i=v(samp_i)/1.2*(v(code) - v(held_i))*1m
 chold_i held_i 0 1p
 rleak_i held_i 0 1g
@@ -64,19 +64,19 @@ cpin_cmp cmp 0 5f
 
 .control
 set num_threads=1
-tran 20p 1600n 0 50p
+tran 20p 1650n 0 50p
 meas tran done_first when v(done)=0.6 rise=1
 meas tran done_second when v(done)=0.6 rise=2
-meas tran code_first find v(code) at=790n
-meas tran code_second find v(code) at=1590n
-meas tran code_reset find v(code) at=810n
-meas tran select_count find v(sel_count) at=790n
-meas tran select_index find v(sel_index) at=790n
-meas tran select_index_second find v(sel_index) at=1590n
-meas tran en_reset find v(en) at=810n
-meas tran en_done find v(en) at=790n
-meas tran type2_done find v(type2) at=790n
-meas tran type2_b_done find v(type2_b) at=790n
+meas tran code_first find v(code) at=805n
+meas tran code_second find v(code) at=1640n
+meas tran code_reset find v(code) at=820n
+meas tran select_count find v(sel_count) at=805n
+meas tran select_index find v(sel_index) at=805n
+meas tran select_index_second find v(sel_index) at=1640n
+meas tran en_reset find v(en) at=820n
+meas tran en_done find v(en) at=805n
+meas tran type2_done find v(type2) at=805n
+meas tran type2_b_done find v(type2_b) at=805n
 meas tran az_first when v(az)=0.6 rise=1
 meas tran clear_first when v(clear)=0.6 rise=1
 meas tran clear_first_fall when v(clear)=0.6 fall=1
@@ -92,7 +92,7 @@ meas tran samp_i_b_first when v(samp_i_b)=0.6 fall=1
 meas tran az_b_first when v(az_b)=0.6 fall=1
 meas tran mux_q_first when v(mux_q)=0.6 rise=1
 meas tran samp_q_b_first when v(samp_q_b)=0.6 fall=1
-meas tran en_b_done find v(en_b) at=790n
+meas tran en_b_done find v(en_b) at=805n
 .endc
 
 .end
