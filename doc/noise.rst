@@ -278,12 +278,12 @@ treats as a failure.
      - -1.03 mV
      - 12.7 nV/sqrt(Hz)
      - 3.7 min
-   * - tt, 50 mV, mismatch samples 1 to 9
+   * - tt, 50 mV, 10 mismatch samples
      - 2 of 2 in each
      - 1.56 to 3.05 mV
      - -2.78 to -0.76 mV
-     - 10.1 to 10.2 nV/sqrt(Hz)
-     - about 4 min each
+     - 9.8 to 14.0 nV/sqrt(Hz)
+     - 3.8 min each
 
 The typical 50 mV and slow rows were run before the noise steps were moved off
 the control edges, which changes the noise draw. The first fast run stopped on a
@@ -291,9 +291,10 @@ step that fell on an edge, and the fast row is from the run after the move.
 The mismatch samples ran with ``--samples 10 --at tone=0.05``. The 100 mV tone
 was not run in mismatch, nor at slow and fast. In each run the mean of the two
 hold differences is the hold offset plus one draw of noise, and the half
-difference is the signal of 0.1 dB. Over the nine samples the mean lies between
+difference is the signal of 0.1 dB. Over the ten samples the mean lies between
 -0.05 and 1.14 mV against signals of 1.3 to 2.8 mV, so the worst sample
-(sample 5) carries about 0.06 dB of offset and noise together. The offset
+(sample 5) carries about 0.06 dB of offset and noise together. The decision
+noise estimate of the samples is 0.039 to 0.056 dB. The offset
 after auto-zero was not separated from the noise.
 
 The transient step was checked once at typical with the 50 mV tone and the
