@@ -328,7 +328,8 @@ One whole calibration was run at typical with the 50 mV tone, on the
 schematic with the logic in d_cosim (``signoff sim`` of the calibration
 bench, with the transient extended to 0.83 us and the ``level`` node added to
 the filter testbench's detector instance in temporary copies). It took 17.5
-CPU minutes.
+CPU minutes, and ran before the comparator's preamplifier tail and input pair
+were widened for the slow, cold crossing.
 
 .. list-table:: Whole calibration at typical, 50 mV tone, schematic
    :header-rows: 1
