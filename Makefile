@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic logic-test layout tables test-measure calibrate step-check signoff run-times test clean
+.PHONY: all logic logic-test layout tables test-measure calibrate step-check calibrate-crossed signoff run-times test clean
 
 all: logic
 
@@ -65,6 +65,11 @@ calibrate: logic layout
 # one-time checks, recorded in doc/ and kept out of make test
 step-check: logic layout
 	signoff sim signoff/elliq.toml step_check --corner tt
+
+CROSSED_CALIBRATION := ff_res_wcs_cap_bcs_cold,ss_res_bcs_cap_wcs_hot,ss_res_bcs_cap_bcs_cold
+
+calibrate-crossed: logic layout
+	signoff sim signoff/crossed.toml calibration --corner $(CROSSED_CALIBRATION) --at tone=0.05 -j 3
 
 signoff: logic layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -49,8 +49,10 @@ xp out in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends select_driver
 
 * selects start off, so the gate starts uncharged, and reset selects code 16
-* The SAR spends 3, 3 and 2 spare cycles before the I track phases of its first three
-* decisions, and none before the others. Two searches run, one up from 16 and one down.
+* The sequence gives start-up and the first two jumps 3, 3 and 2 cycles before the I phase
+* and the others none. The SAR gives the jumps 3 and 2 clear cycles and every other decision
+* 1, with code 16 held through reset, so this sequence is the harder one.
+* Two searches run, one up from 16 and one down.
 vselect0 select0 0 pwl(0 0)
 xdriver0 select0 sel_b0 vdd 0 select_driver
 vselect1 select1 0 pwl(0 0)

@@ -112,12 +112,16 @@ Gate settling
 
 The gate load is the filter's 32 triode gates with their decoupling cmim,
 about 0.72 pF. It sees the string below the selected tap, the offset resistor
-and the replica's 1/gm, up to 22 kohm at code 31. The SAR must spend 3, 3 and
-2 spare cycles before the I track phases of its first three decisions and
-none before the others, 8 of its 11 spare cycles. With that schedule the gate
-is within 0.17 steps of its settled tap at the end of every I track phase in
-the DAC settling testbench. With 2, 2 and 2 spare cycles the fast-process
-crossing at -20 C reads 0.245 steps, and with 2, 1 and 1 it reads 0.38 steps.
+and the replica's 1/gm, up to 22 kohm at code 31. The gate needs 3, 3 and 2
+cycles before the I track phases of start-up and of the jumps of 8 and 4 codes.
+The SAR applies each new code at the start of the decision's clear cycles,
+which are 3 after the jump of 8 codes, 2 after the jump of 4 and 1 otherwise,
+and code 16 is held through reset. The DAC settling testbench gives start-up
+and the two jumps 3, 3 and 2 cycles and the later decisions none, which is
+harder than the SAR's schedule. With it the gate is within 0.17 steps of its
+settled tap at the end of every I track phase. With 2, 2 and 2 cycles the
+fast-process crossing at -20 C reads 0.245 steps, and with 2, 1 and 1 it reads
+0.38 steps.
 
 Results
 -------
