@@ -3,9 +3,18 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic logic-test layout tables test-measure calibrate step-check calibrate-crossed signoff run-times test clean
+.PHONY: all setup logic logic-test layout tables test-measure calibrate step-check calibrate-crossed signoff run-times test clean
 
 all: logic
+
+# setup: system and Python packages that the build and the benches use
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync >/dev/null
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	@for tool in ngspice verilator iverilog klayout magic signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit: ihp-sg13g2 under PDK_ROOT"; exit 1; }
 
 LOGIC_SOURCES := logic/elliq_logic.sv logic/elliq_sar.sv logic/sg13g2_lgcp_1.sv
 LOGIC_BUILD := build/logic
