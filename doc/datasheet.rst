@@ -134,8 +134,10 @@ Conditions after calibration
 ----------------------------
 
 The code is held after done, so anything that moves the filter's wRC after
-calibration adds to the residual imbalance. The tuning bench holds the balance
-code and moves one condition at a time (schematic, seven cases).
+calibration adds to the residual imbalance. The tuning testbench holds the
+balance code and moves one condition at a time (``signoff sim
+signoff/elliq.toml tuning --corner tt,slow,fast``, extracted core, -20 and
+85 C).
 
 .. list-table::
    :header-rows: 1
@@ -144,21 +146,18 @@ code and moves one condition at a time (schematic, seven cases).
      - Worst sensitivity
      - Allowed change for 0.1 dB
    * - filter common mode
-     - 0.43 dB per 5 mV (fast, -20 C)
-     - 1.1 mV
+     - 0.057 dB per 5 mV (slow, -20 C)
+     - 8.8 mV
    * - vdd
-     - under 1e-5 dB per 5 mV
-     - not limiting
+     - 0.053 dB per 5 mV (slow, -20 C)
+     - 9.4 mV
    * - temperature
-     - 0.072 dB per 10 K (fast, -20 C)
-     - 14 K
-   * - ibias pin current
-     - about 1.1 codes (0.19 dB) per 1 %
-     - 0.5 %
+     - 0.058 dB per 10 K (tt and fast, 85 C)
+     - 17 K
 
 Calibration must be restarted through rst_n when the die temperature has
-moved by more than 10 K since the last calibration, or when the IF common mode
-or the bias current has moved by more than the values above.
+moved by more than 15 K since the last calibration, or when the IF common mode
+or the supply has moved by more than the values above.
 
 Transient step check
 --------------------
