@@ -229,7 +229,7 @@ both ends at 0.3 V, AC at 8 GHz) the source side sees 7.0 fF as one device
 and 7.8 fF as two fingers, while the conductance agrees within 0.02 %. The
 merged netlist simulates a drawn multi-finger device the way the kit's
 model and the schematic do. With about 6 fF less on the ports of every
-branch, the lead of the bypass cmims no longer cancels the triode lag as
+branch, the phase lead of the bypass cmims no longer cancels the triode lag as
 closely. The Type-II image rejection at balance falls by about 2 dB at
 typical, while the figure that the specification judges (at 0.25 dB of
 residual) moves by 0.1 dB.

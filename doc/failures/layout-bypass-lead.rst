@@ -9,7 +9,7 @@ Type-I phase error at balance was 0.011 rad at typical and 0.019 rad at the
 fast corner (core testbench with an I/Q phase probe), which held the image
 rejection to 46.6 and 41.7 dB.
 
-The bypass cmims were cut to 10 fF (w = l = 2.58 um), about the lead that the
+The bypass cmims were cut to 10 fF (w = l = 2.58 um), about the phase lead that the
 layout adds. The extracted image rejection is now 47.8 to 58.7 dB over the
 locked corners. A schematic simulation without the layout now shows a small
 phase lag, which is expected, because the drawn coupling is part of the
