@@ -5,8 +5,10 @@ ELLIQ is a self-calibrating I/Q image-rejection block for an 8 GHz IF in IHP
 SG13G2. It contains a one-stage RC polyphase filter with tunable triode
 resistors, a detector chain that compares the I and Q amplitudes, a SAR that
 searches the tuning code, and a string DAC that holds the code after
-calibration. Every figure below is from the schematic (transistors with
-estimated wire loads) and names the run that made it. No layout is drawn yet.
+calibration. The filter and the mux are drawn, and every figure below is
+simulated with their extracted layout and the other blocks as schematics
+(transistors with estimated wire loads), unless it says otherwise. Each names
+the run that made it.
 
 Operation
 ---------
@@ -15,15 +17,19 @@ While rst_n is low the filter is Type-I, the code is 16 and the bias is on.
 The bench drives the IF port with an 8 GHz tone through 100 ohm differential.
 After rst_n is released and synchronised, the SAR makes five decisions, MSB
 first, then one rounding decision, and done rises with the final code on the
-69th clock edge after the release. Each decision tracks I, then Q, through the
-shared detector, with the comparator auto-zeroed during both tracking phases.
-The first four decisions track for 4 cycles each, and the last SAR decision
-and the rounding decision track for 7 cycles each.
+78th clock edge after the release. Each decision first clears both holds with
+its new code applied, then tracks I, then Q, through the shared detector, with
+the comparator auto-zeroed during both tracking phases. The holds integrate
+the detector output over their whole phase. The first four decisions track
+for 4 cycles each, and the last SAR decision and the rounding decision for 7.
+The holds are cleared for 1 cycle, or for 3 and 2 cycles after the jumps of 8
+and 4 codes, so that the tuning gate has settled before I is tracked.
 
 When done rises the filter switches to Type-II, the mux opens, the detector,
-comparator and bias power down and the logic stops its own clock. Only the
-DAC string stays powered, and it carries the ibias pin current. Falling rst_n
-restarts calibration.
+comparator and their bias power down and the logic stops its own clock. Only
+the DAC (its reference, mirrors, replica, sink and string) stays powered.
+Falling rst_n restarts calibration. rst_n must be held low for 2 us after the
+supply is up, while the DAC starts.
 
 Ports
 -----
@@ -42,7 +48,7 @@ Ports
      - quadrature ports, 0.3 V common mode
    * - ibias
      - input
-     - 20 uA into the pin. The pin sits at 0.84 to 1.06 V
+     - 20 uA into the pin, an NMOS reference diode to vss
    * - clk
      - input
      - 100 MHz
@@ -130,6 +136,48 @@ detector's keep-alive current, and most of the 28 uW is the pin (20 uA at
 about 0.95 V).
 
 
+Crossed corners
+---------------
+
+The locked slow and fast corners pair the NMOS corner with passives that
+partly cancel it. signoff/crossed.toml holds the five crossings that bound
+the tuning range (ff with rppd wcs and cmim bcs at -20 and 85 C and 1.32 V,
+ss and sf with rppd bcs and cmim wcs at 85 C and 1.08 V, and ss with every
+passive bcs at -20 C and 1.08 V), and CI runs its tuning and filter_ac
+testbenches there. The sweep of all 64 crossings is in the Tuning DAC and
+bias document.
+
+The whole calibration was run once at three crossings with the 50 mV tone
+(``make calibrate-crossed``, tree of commit 730035d, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Final code
+     - AC code
+     - Residual (dB)
+     - Image rejection (dB)
+     - Done (us)
+   * - ff, 1.32 V, -20 C, rppd wcs, cmim bcs
+     - 3
+     - 3
+     - 0.036
+     - 55.8
+     - 0.775
+   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 28
+     - 28
+     - 0.069
+     - 44.0
+     - 0.775
+   * - ss, 1.08 V, -20 C, rppd, cmim and hbt bcs
+     - 17
+     - 16
+     - 0.078
+     - 46.0
+     - 0.775
+
 Conditions after calibration
 ----------------------------
 
@@ -183,7 +231,9 @@ sweep of the same circuit (``signoff sim signoff/elliq.toml step_check
      - -0.037
      - 0.009
 
-The 3 ps step misses the 0.02 dB allowance by 0.002 dB. The whole-circuit
+These figures are from the schematic of the first landing and were not run
+again with the drawn core. The 3 ps step misses the 0.02 dB allowance by
+0.002 dB. The whole-circuit
 calibration transient keeps the 3 ps step for its CPU time, and the residual
 imbalance after calibration is measured by a separate Type-I transient at the
 final code with a 1.5 ps step.
@@ -195,4 +245,11 @@ Noise
 The decision's input-referred noise is an estimate from .noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient. The estimate and the run that made it are in the document Decision
-noise. At the lowest pair level it is 0.91 dB one sigma.
+noise. At the lowest pair level it is 0.036 dB one sigma at tt, 0.038 dB at
+the slow corner and 0.049 dB at the fast corner (the .noise estimate that the
+noise and resolution testbenches share, 50 mV tone), against the 0.033 dB at which a
+0.1 dB difference is three sigma. At the slow corner with the 100 mV tone the
+holds sit near 0.58 V, where the comparator's PMOS preamplifier has lost its
+gain, and the resolution testbench's own estimate is 0.78 dB
+(``signoff sim signoff/elliq.toml resolution --corner slow --at tone=0.1``).
+Its two decisions came out right, but that corner is not yet sound.
