@@ -77,6 +77,27 @@ signoff/pending with their reasons. The decision noise is an estimate from
 testbench adds seeded noise of that size to its transient, so its decisions
 are judged with noise.
 
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind
+(Debian with ngspice 45, Verilator, Icarus Verilog, KLayout, Magic and the
+IHP SG13G2 PDK under `PDK_ROOT`):
+
+| Command | What it does |
+|---|---|
+| `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
+| `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
+
+`.ci/run` calls `make setup test`. One-time checks stay out of it:
+`make step-check` (the transient step check) and `make calibrate-crossed`
+(the whole calibration at three crossings), whose results are in the
+datasheet.
+
+The project needs the `signoff` command, the sign-off tool installed on this
+machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending with
+its reason.
+
 ## Ports
 
 | Port | Direction | Description |
