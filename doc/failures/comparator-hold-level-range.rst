@@ -1,0 +1,71 @@
+Comparator preamp gates at the hold level
+=========================================
+
+The preamp gates take the holds directly in the compare phase and the detector
+output during auto-zero. The detector output rises faster than the amplitude,
+so at the 100 mV tone the holds sit near 0.58 V at the slow corner (1.08 V,
+-20 C), against 0.41 V at the 50 mV tone. The PMOS pair then needs more gate
+drive than the supply leaves, its tail falls out of saturation and the gain to
+the latch inputs drops from 31 to 0.009. The resolution testbench estimated
+0.78 dB of decision noise at slow and 100 mV, and its two 0.1 dB decisions were
+right only because of the noise draw.
+
+Input series caps were tried and are not in the design. Each gate sat behind a
+1 pF cap_cmim, held during auto-zero on gate_bias (10 uA into 36 kohm of rppd,
+about 0.4 V) while the cap top sat on the detector output, and in the compare
+phase the tops moved to the holds. The gates then stay near gate_bias at every
+tone. The noise testbench had to move its comparator inputs to gate_bias after
+the first operating point, because the floating gates otherwise followed the
+source ramp of the transient fallback to the hold level.
+
+.. list-table:: Series-cap comparator, schematic, noise and resolution testbenches
+   :header-rows: 1
+
+   * - Corner, tone
+     - Decision noise estimate
+     - Preamp gain
+     - Decisions right
+   * - slow, 100 mV
+     - 0.016 dB
+     - 22.6
+     - 1 of 2
+   * - slow, 100 mV, hold pmos switches at 8 um
+     - 0.016 dB
+     - not read
+     - 1 of 2
+   * - fast, 100 mV
+     - 0.015 dB
+     - not read
+     - not run
+   * - tt, 50 mV
+     - 0.030 dB
+     - not read
+     - not run
+   * - slow, 50 mV
+     - 0.032 dB
+     - not read
+     - not run
+   * - fast, 50 mV
+     - 0.034 dB
+     - not read
+     - not run
+
+The estimate came back near the 50 mV figures, but the resolution transient at
+slow and 100 mV made the fourth decision wrong in both runs. Its holds were
+already wrong before the comparator read them. At the end of the Q phase of
+the second and fourth decisions, hold_i stood 2.3 mV and 2.0 mV above hold_q,
+although the second had I and the fourth had Q 0.1 dB higher, so the holds
+carried an offset of about 2 mV and almost none of the 6.5 mV signal that the
+noise testbench gives for 0.1 dB. The hold PMOS switches were widened from 2 um
+to 8 um in case the NMOS switches had stopped conducting at 0.6 V, and the
+hold differences stayed at 1.3 mV and 1.0 mV. Whether the 2 pF that the cap
+tops put on the detector output during auto-zero causes the loss was not
+separated. A rerun of the resolution deck of the original design at the same
+corner and tone, with the holds read at the end of the Q phase, gave hold_i
+1.4 mV and 7.2 mV above hold_q in the second and fourth decisions, so the loss
+of the hold signal at this tone is not caused by the series caps.
+
+The hold path at the 100 mV tone at slow must be mended before the comparator
+input range can be judged by the resolution testbench. The detector output
+range is the other route, because holds kept under 0.45 V need no change in
+the comparator.
