@@ -81,7 +81,7 @@ calibrate-crossed: logic layout
 	signoff sim signoff/crossed.toml calibration --corner $(CROSSED_CALIBRATION) --at tone=0.05 -j 3
 
 signoff: logic layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 run-times:
 	$(PYTHON) benches/run_times.py build/signoff

@@ -5,8 +5,7 @@ vsupply vdd 0 {vdd}
 iref vref 0 20u
 xpref vref vref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xpdet idet vref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-venb en_b_drive 0 0
-renb en_b_drive en_b 100
+xmd idet idet 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * gate bias through the resistance of a dac tap
 vgate gate_drive 0 0.9
@@ -44,11 +43,51 @@ cmix_in in 0 40f
 cmix_qp qp 0 40f
 cmix_qn qn 0 40f
 
-* drawn core, detector input and its dummy
+* drawn core
 xfilter ifp ifn ip in qp qn gate type2 type2_b 0 vdd filter
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
-cdet_out det_out 0 1p
+
+* detector input stage and its dummy as the mux load
+* The detector itself stays a schematic, so its input devices are written out here, sized as
+* in the detector cell up to its second rf stage, which sets the load at 8 GHz.
+xccp det_p basep cap_cmim w=8u l=8u
+xccn det_n basen cap_cmim w=8u l=8u
+xrbp vdd basep 0 rppd w=0.5u l=19.2u
+xrbn vdd basen 0 rppd w=0.5u l=19.2u
+xq1 col1 basep emit1 0 npn13G2 nx=2
+xq2 col2 basen emit2 0 npn13G2 nx=2
+xrde emit1 emit2 0 rppd w=4u l=0.46u
+xie1 emit1 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
+xie2 emit2 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
+xrc1 vdd col1 0 rppd w=1u l=2.5u
+xrc2 vdd col2 0 rppd w=1u l=2.5u
+xcc3 col1 base3 cap_cmim w=8u l=8u
+xcc4 col2 base4 cap_cmim w=8u l=8u
+xrb3 vdd base3 0 rppd w=0.5u l=9.6u
+xrb4 vdd base4 0 rppd w=0.5u l=9.6u
+xq3 col3 base3 emit3 0 npn13G2 nx=1
+xq4 col4 base4 emit3 0 npn13G2 nx=1
+xie3 emit3 idet 0 0 sg13_lv_nmos w=45u l=0.5u ng=9
+xrc3 vdd col3 0 rppd w=1u l=4.3u
+xrc4 vdd col4 0 rppd w=1u l=4.3u
+
+xdcp dum_p dbasep cap_cmim w=8u l=8u
+xdcn dum_n dbasen cap_cmim w=8u l=8u
+xdrbp vdd dbasep 0 rppd w=0.5u l=19.2u
+xdrbn vdd dbasen 0 rppd w=0.5u l=19.2u
+xdq1 dcol1 dbasep demit1 0 npn13G2 nx=2
+xdq2 dcol2 dbasen demit2 0 npn13G2 nx=2
+xdrde demit1 demit2 0 rppd w=4u l=0.46u
+xdie1 demit1 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
+xdie2 demit2 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
+xdrc1 vdd dcol1 0 rppd w=1u l=2.5u
+xdrc2 vdd dcol2 0 rppd w=1u l=2.5u
+xdl1 dcol1 dload1 cap_cmim w=8u l=8u
+xdl2 dcol2 dload2 cap_cmim w=8u l=8u
+xdr1 dload1 0 0 rppd w=1u l=1.9u
+xdr2 dload2 0 0 rppd w=1u l=1.9u
+xdc1 dload1 0 cap_cmim w=4u l=4u
+xdc2 dload2 0 cap_cmim w=4u l=4u
 
 .control
 * vectors go with each new plot, so values that cross analyses are kept in variables
