@@ -252,4 +252,8 @@ noise and resolution testbenches share, 50 mV tone), against the 0.033 dB at whi
 holds sit near 0.58 V, where the comparator's PMOS preamplifier has lost its
 gain, and the resolution testbench's own estimate is 0.78 dB
 (``signoff sim signoff/elliq.toml resolution --corner slow --at tone=0.1``).
-Its two decisions came out right, but that corner is not yet sound.
+Its two decisions came out right, but only by the noise draw. A separate
+reading of the holds at the end of each Q phase showed hold_i above hold_q in
+both 0.1 dB decisions, so at that corner and tone the detector does not yet
+carry the 0.1 dB difference to the holds (see the design failure note
+Comparator preamp gates at the hold level).
