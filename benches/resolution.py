@@ -21,23 +21,7 @@ DECISIONS = [(4, 1.0, LARGE_STEP), (7, noise.SMALL_STEP, 1.0), (4, LARGE_STEP, 1
              (7, 1.0, noise.SMALL_STEP)]
 START_S = 10e-9
 
-TRANSIENT = """\
-* elliq resolution with noise
-{header}
-{netlist}
-vsupply vdd 0 {{vdd}}
-vcm cm 0 0.3
-
-* bias pin source, a pmos mirror of the bench reference
-ireference pin_reference 0 20u
-vpin_supply pin_supply 0 {{vdd}}
-xpin_reference pin_reference pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
-xpin_source ibias pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
-ven en_drive 0 {{vdd}}
-ren en_drive en 100
-venb en_b_drive 0 0
-renb en_b_drive en_b 100
-
+PAIRS = """\
 * amplitude schedule
 bgain_i gain_i 0 v = pwl(time, {gain_i})
 bgain_q gain_q 0 v = pwl(time, {gain_q})
@@ -55,25 +39,13 @@ bip src_ip 0 v = 0.3 + {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_
 bin src_in 0 v = 0.3 - {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
 bqp src_qp 0 v = 0.3 + {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
 bqn src_qn 0 v = 0.3 - {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
-rsip src_ip ip {rf}
-rsin src_in in {rf}
-rsqp src_qp qp {rf}
-rsqn src_qn qn {rf}
-cfip ip 0 {cf}
-cfin in 0 {cf}
-cfqp qp 0 {cf}
-cfqn qn 0 {cf}
+"""
 
-* mixer loads
-rmip ip cm {rm}
-rmin in cm {rm}
-rmqp qp cm {rm}
-rmqn qn cm {rm}
-cmip ip 0 {cm}
-cmin in 0 {cm}
-cmqp qp 0 {cm}
-cmqn qn 0 {cm}
-
+TRANSIENT = """\
+* elliq resolution with noise
+{header}
+{netlist}
+{sources}
 * control as the logic bridges drive it, through 100 ohm with 100 ps edges
 {controls}
 
@@ -190,11 +162,14 @@ def main():
                      f"meas tran holdq_{index} find v(hold_q) at={rise - 0.1e-9:.4g}",
                      f"meas tran latch_{index} find v(xcomp.latch_p) at={rise - 0.1e-9:.4g}",
                      f"meas tran latchn_{index} find v(xcomp.latch_n) at={rise - 0.1e-9:.4g}"]
+    pairs = PAIRS.format(
+        gain_i=table(gain_i, stop), gain_q=table(gain_q, stop),
+        half=noise.source_amplitude(tone) / 2, tone_hz=noise.TONE_HZ,
+        noise_step=NOISE_STEP_S, noise_delay=0.37 * NOISE_STEP_S, sigma=sigma)
+    sources = noise.SOURCES.format(pairs=pairs, rf=noise.R_FILTER, cf=noise.C_FILTER,
+                                   rm=noise.R_MIXER, cm=noise.C_MIXER)
     deck = TRANSIENT.format(
-        header=spice.header(), netlist=spice.netlist(), gain_i=table(gain_i, stop),
-        gain_q=table(gain_q, stop), half=noise.source_amplitude(tone) / 2, tone_hz=noise.TONE_HZ,
-        noise_step=NOISE_STEP_S, noise_delay=0.37 * NOISE_STEP_S, sigma=sigma,
-        rf=noise.R_FILTER, cf=noise.C_FILTER, rm=noise.R_MIXER, cm=noise.C_MIXER,
+        header=spice.header(), netlist=spice.netlist(), sources=sources,
         controls=controls(levels), seed=1000 + 7919 * seed, step=step, stop=stop,
         measures="\n".join(measures))
     run = spice.run(deck, "resolution", folder, timeout=30 * 60)
