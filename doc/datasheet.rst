@@ -73,9 +73,10 @@ pin or less. Every bench loads each quadrature pin with 500 ohm to 0.3 V and
 Performance
 -----------
 
-Figures from ``make test`` on a clean clone of commit b178459 (``signoff run
-signoff/elliq.toml``), schematic, at tt (1.2 V, 27 C), slow (ss, 1.08 V,
--20 C) and fast (ff, 1.32 V, 85 C), with the 50 mV and 100 mV tones.
+Figures from ``.ci/run`` on a clean clone of commit 1e74662 (``signoff run
+signoff/elliq.toml``), extracted filter and mux with the other blocks as
+schematics, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
+1.32 V, 85 C), with the 50 mV and 100 mV tones.
 
 .. list-table::
    :header-rows: 1
@@ -87,54 +88,54 @@ signoff/elliq.toml``), schematic, at tt (1.2 V, 27 C), slow (ss, 1.08 V,
      - fast
    * - Final code (50 / 100 mV tone)
      -
-     - 15 / 15
-     - 5 / 5
-     - 22 / 22
+     - 16 / 18
+     - 24 / 21
+     - 9 / 16
    * - Code nearest the AC balance
      -
-     - 15
-     - 5
-     - 22
+     - 16
+     - 23
+     - 9
    * - Residual Type-I imbalance (dB, 50 / 100 mV)
      - 0.2 max
-     - 0.037 / 0.052
-     - 0.022 / 0.004
-     - 0.020 / 0.045
-   * - Type-II image rejection, calibrated code (dB)
+     - 0.031 / 0.26
+     - 0.094 / 0.40
+     - 0.025 / 0.94
+   * - Type-II image rejection, calibrated code (dB, 50 / 100 mV)
      - 35 min
-     - 54.2
-     - 53.9
-     - 61.1
+     - 50.1 / 36.5
+     - 46.1 / 31.9
+     - 46.5 / 25.3
    * - Done after reset release (us)
      - 0.8 max
-     - 0.685
-     - 0.685
-     - 0.685
-   * - Power while calibrating (mW)
+     - 0.775
+     - 0.775
+     - 0.775
+   * - Power while calibrating (mW, 50 / 100 mV)
      - 4.5 max at tt
-     - 2.72 / 2.74
-     - 2.05 / 2.09
-     - 3.34 / 3.35
-   * - Power after done (uW)
+     - 4.31 / 4.18
+     -
+     -
+   * - Power after done (uW, 50 / 100 mV)
      - 150 max at tt
-     - 28.3
-     - 28.0
-     - 32.1
+     - 148.6 / 149.3
+     -
+     -
 
-Image rejection over 20 mismatch samples at tt, with the gate set for
-0.25 dB of Type-I imbalance to either side of each sample's balance, is
-35.9 dB at worst (filter_ac). The balance code of those samples spans 14.1
-to 16.4. With a fixed 12 fF bypass cmim across each resistor branch the phase
-error e stays within 0.006 rad at the balance code of all seven tuning cases.
-The Type-I and Type-II insertion losses per phase differ by only 0.02 dB at tt,
-against the 1.5 dB of the stretch row, because in Type-II the 50 ohm source
-drives twice as many branches.
+The 100 mV tone misses the residual, image-rejection and code rows at every
+corner. At that level the holds lose the amplitude difference (read at the
+slow corner), most likely because the detector's second RF stage limits, and
+the rows stand in the pending list. Image rejection over 20 mismatch samples
+at tt, with the gate set for 0.25 dB of Type-I imbalance to either side of
+each sample's balance, is 35.8 dB at worst (filter_ac). The Type-I and Type-II
+insertion losses per phase differ by -0.13 dB at tt, against the 1.5 dB of the
+stretch row, because in Type-II the 50 ohm source drives twice as many
+branches.
 
 Power is the mean of vdd times its current plus the ibias pin's power, from
-the calibration transient. After done the supply draws only leakage and the
-detector's keep-alive current, and most of the 28 uW is the pin (20 uA at
-about 0.95 V).
-
+the calibration transient. After done the DAC's replica, its feed mirrors and
+its sink draw most of it, so the power after done is within 1 uW of the limit
+before the logic's leakage is added.
 
 Crossed corners
 ---------------

@@ -69,13 +69,46 @@ of rst_n.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `.ci/run` on a clean clone of commit 1e74662
+(2026-12-20), whose `signoff run` simulates the drawn filter and mux from
+their extraction and every other block as a schematic (transistors with
+estimated wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives
+and npn wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
+transistors with the logic in d_cosim. The next commit only moved the misses
+below onto the pending list.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| residual Type-I imbalance after calibration | at most 0.2 dB | 0.025 to 0.094 dB at the 50 mV tone; 0.26, 0.40 and 0.94 dB at the 100 mV tone, not met | tt, slow, fast |
+| Type-II image rejection, calibrated code | at least 35 dB | 46.1 to 50.1 dB at 50 mV; 36.5, 31.9 and 25.3 dB at 100 mV, not met | tt, slow, fast |
+| final code against the AC balance code | at most 1 code | 0, 1 and 0 at 50 mV; 2, 2 and 7 at 100 mV, not met | tt, slow, fast |
+| Type-II image rejection, mismatch | at least 35 dB | 35.8 dB, worst of 20 samples | tt |
+| done after reset release | at most 0.8 us | 0.775 us | every corner, both tones |
+| power while calibrating | at most 4.5 mW | 4.18 to 4.31 mW | tt |
+| power after done | at most 150 uW | 148.6 to 149.3 uW | tt |
+| spare codes below and above balance | at least 2 | 5 below (fast, -20 C), 6 above (slow, 85 C); 2 and 2 at the crossings | every corner at -20 and 85 C, and crossed.toml |
+| 0.1 dB decisions right, with seeded noise | 2 of 2 | 2 | every corner, both tones |
+| 0.1 dB decisions right, mismatch, with seeded noise | 2 of 2 | 1 in one sample of 10 at 50 mV, not met | tt |
+| decision noise, one sigma (.noise estimate) | at most 0.033 dB | 0.036, 0.038 and 0.049 dB, not met | tt, slow, fast, 50 mV |
+| common-mode change for 0.1 dB after calibration | at least 10 mV | 8.8 mV at slow, not met; 71 and 87 mV at tt and fast | every corner |
+| balance code spread over 20 mismatch samples | at most 1 code sigma | 1.58, not met | tt |
+| string resistance | at least 20 kohm | 20.6 to 25.2 kohm | every corner |
+| gate error at the end of each I phase | at most 0.25 step | 0.08 to 0.15 | every corner |
+| drawn filter, Type-II image rejection (core.toml) | at least 35 dB | 47.9 to 58.7 dB | every corner, extracted |
+| drawn mux, added imbalance (core.toml) | at most 0.2 dB | 0.001 to 0.015 dB | every corner, extracted |
+| Type-I minus Type-II insertion loss (stretch) | at least 1.5 dB | -0.13 dB | tt |
+| model, logic bench and flow rows | | not built yet | |
+
+At the 100 mV tone the holds lose the amplitude difference (read at the slow
+corner), most likely because the detector's second RF stage limits at that
+level, so the search ends up to 7 codes off. The 50 mV tone calibrates within
+one code at every corner and at three crossings (see the datasheet). The
+decision noise is an estimate from .noise, because ngspice devices are silent
+in a transient. The resolution testbench adds seeded noise of that size to
+its transient, so its decisions are judged with noise.
 
 Rows that are not met, and parts that are not built, stand in
-signoff/pending with their reasons. The decision noise is an estimate from
-.noise, because ngspice devices are silent in a transient. The resolution
-testbench adds seeded noise of that size to its transient, so its decisions
-are judged with noise.
+signoff/pending with their reasons.
 
 ## Set-up and use
 
