@@ -156,7 +156,10 @@ covers it.
      - The noise testbench prints ``noise_db`` at every corner (project row
        decision_noise). The resolution testbench runs ``.noise`` first and adds
        seeded noise of that size to its transient, so rows resolution and
-       resolution_mismatch judge a noisy decision.
+       resolution_mismatch judge a noisy decision. The estimate is 0.036 to
+       0.049 dB, not yet the 0.033 dB target, and at the 100 mV tone the
+       holds lose the amplitude difference, so the calibration rows miss
+       there. Both stand in the pending list.
    * - 16
      - The string sits on two stacked diode-connected devices, so a code follows
        the threshold twice. Crossed corners calibrate to code 0 or 31 with 0.6
@@ -190,7 +193,8 @@ covers it.
        checks (the transient step check, calibrations at the crossings) are
        make targets with recorded results.
      - The README's table of run times, from ``benches/run_times.py`` after
-       the clean-clone run.
+       the clean-clone run. That run took 278 CPU minutes (40 minutes on 8
+       cores), so the budget is not met yet.
    * - 20
      - Type-I and Type-II lose the same between the mixers and a 100 ohm IF
        termination. Type-II gains only into an IF load that is small against
