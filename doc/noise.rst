@@ -169,6 +169,12 @@ The decision noise is 0.039 to 0.054 dB, against the 0.033 dB at which 0.1 dB
 is three sigma, so the project row on it is not met. The first landing gave
 0.91 dB at typical with the same method and a 5 ns tracking hold.
 
+These runs fed the detector from a copy of the old reference diode. With the
+ibias pin fed into the bias cell's own reference diode, as in the circuit, and
+the mux drawn and extracted, the clean-clone sign-off run of commit 1e74662
+gives 0.036 dB at tt, 0.038 dB at slow and 0.049 dB at fast, with 17.8, 15.5
+and 13.1 V/V of gain to the holds.
+
 Where the noise comes from
 --------------------------
 

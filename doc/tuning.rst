@@ -831,7 +831,8 @@ which with the mirrors exceeds the 150 uW after done. Three designs were run:
    * - final design (tuning testbench, seeds 1 to 20)
      - 1.41
 
-The row stays unmet with 1.41 codes.
+The row stays unmet with 1.41 codes. The clean-clone sign-off run of commit
+1e74662, on the drawn core, gives 1.58 codes over its 20 samples.
 
 Testbenches
 -----------
