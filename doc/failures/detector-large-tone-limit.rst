@@ -219,12 +219,12 @@ leaves saturation. The output then clamps near 0.97 V at tt, 0.86 V at slow
 (1.08 V supply) and 1.04 V at fast (1.32 V), so the low supply of the slow
 corner loses the slope already at 20 mV (13 against 36 V/V). The fast corner
 keeps 40 V/V at 20 mV on the detector alone, so the 7-code error there is not
-explained by the detector's slope at that level. At the 100 mV tone the output and the holds also
-sit above the 0.45 V where the comparator preamp loses its gain (see
-Comparator preamp gates at the hold level), and that limit applies at every
-corner.
+explained by the detector's slope at that level. At the 100 mV tone the
+output and the holds also sit above the 0.45 V where the comparator preamp
+loses its gain (see Comparator preamp gates at the hold level), and that limit
+applies at every corner.
 
-A first change was tried: emitter degeneration of the second stage, with q4
+The first change was emitter degeneration of the second stage, with q4
 moved to its own emitter, 400 ohm of rppd (w=2u l=3.1u) between the two
 emitters, the tail split into two 225 uA halves and a keep-alive device on
 the new emitter. It keeps the output inside its range (0.50 V at 20 mV, tt)
@@ -266,7 +266,53 @@ square-law region.
      - 20 V/V
      - 0.728 V
 
-.. list-table:: Noise testbench at tt, 50 mV tone, schematic
+A second change moved the limit into the output stage itself. xt2 was split
+into two 120 uA halves (w=24u ng=6 each), one for each source of the output
+pair, with 1 kohm of rppd (w=1u l=3.85u) between the sources. The gain from
+rect to the output falls by about 2.5. The slope between 0.5 and 1.5 times
+the 100 mV pair now stays between 0.8 and 1.3 times its value at the 50 mV
+pair, at tt and at slow, and it falls only at twice the 100 mV pair.
+
+.. list-table:: Output pair with 1 kohm between its sources, schematic, detector alone
+   :header-rows: 1
+
+   * - Pin amplitude
+     - Slope at tt
+     - Output at tt
+     - Slope at slow
+     - Output at slow
+   * - 7.75 mV
+     - 16 V/V
+     - 0.389 V
+     - 14 V/V
+     - 0.381 V
+   * - 10 mV
+     - 18 V/V
+     - 0.425 V
+     - 16 V/V
+     - 0.413 V
+   * - 15 mV
+     - 21 V/V
+     - 0.515 V
+     - 18 V/V
+     - 0.495 V
+   * - 20 mV
+     - 20 V/V
+     - 0.611 V
+     - 18 V/V
+     - 0.582 V
+   * - 30 mV
+     - 15 V/V
+     - 0.776 V
+     - 11 V/V
+     - 0.727 V
+   * - 40 mV
+     - 6.2 V/V
+     - 0.869 V
+     - 3.7 V/V
+     - 0.790 V
+
+.. list-table:: Noise testbench at tt, 50 mV tone, schematic, both changes
    :header-rows: 1
 
    * - Detector
@@ -287,16 +333,27 @@ square-law region.
      - 0.349 V
      - 0.193 dB
      - 1.2 min
+   * - output pair with 1 kohm
+     - 7.62 V/V
+     - 0.68 mV
+     - 0.376 V
+     - 0.048 dB
+     - 1.3 min
 
-The degenerated stage makes the decision noise five times worse at the 50 mV
-tone, so the detector is left as drawn. The noise testbench was run with
-``signoff sim signoff/elliq.toml noise --corner tt -j 1`` on a temporary copy
-of the detector, and the detector was restored afterwards.
+The degenerated second stage makes the decision noise five times worse at the
+50 mV tone, because the rectifier falls back toward its square-law region.
+Degenerating the output pair costs much less (0.036 to 0.048 dB), because the
+rectifier followers, the largest baseband noise, sit ahead of it. Its
+baseband noise at the holds falls from 387 to 253 uV for the I-Q difference,
+less than the signal falls, and the comparator part grows from 0.007 to
+0.016 dB. Both
+noise runs used ``signoff sim signoff/elliq.toml noise --corner tt -j 1`` on
+a temporary copy of the detector, and the detector is left as drawn.
 
-The fix belongs in the output stage and not in the RF stages. The output
-swing per volt between rect and ref must come down, for example with source
-degeneration of xg2a and xg2b or a lower output resistance, so that the
-output stays inside the range of the PMOS pair and under the comparator's
-0.45 V hold level at the 100 mV pair, with gain added ahead of the rectifier
-if the 50 mV figures need it back. Less first-stage gain and a soft limit
-were not tried.
+The limit belongs to the output stage and not to the RF stages. A smaller
+swing per volt between rect and ref, as with the source resistor, keeps the
+slope at the 100 mV pair, but the output at that level still sits above the
+0.45 V where the comparator preamp loses its gain, so the idle level or the
+output resistance must come down with it. The lost signal at the 50 mV tone
+must then be won back ahead of the rectifier, or the decision noise row moves
+further out of reach. Less first-stage gain and a soft limit were not tried.
