@@ -123,9 +123,9 @@ schematics, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
      -
 
 The 100 mV tone misses the residual, image-rejection and code rows at every
-corner. At that level the holds lose the amplitude difference (read at the
-slow corner), most likely because the detector's second RF stage limits, and
-the rows stand in the pending list. Image rejection over 20 mismatch samples
+corner. At that level the detector's PMOS output pair steers fully and its
+output clamps, so the holds lose the amplitude difference, and the rows stand
+in the pending list. Image rejection over 20 mismatch samples
 at tt, with the gate set for 0.25 dB of Type-I imbalance to either side of
 each sample's balance, is 35.8 dB at worst (filter_ac). The Type-I and Type-II
 insertion losses per phase differ by -0.13 dB at tt, against the 1.5 dB of the

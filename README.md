@@ -99,9 +99,10 @@ below onto the pending list.
 | Type-I minus Type-II insertion loss (stretch) | at least 1.5 dB | -0.13 dB | tt |
 | model, logic bench and flow rows | | not built yet | |
 
-At the 100 mV tone the holds lose the amplitude difference (read at the slow
-corner), most likely because the detector's second RF stage limits at that
-level, so the search ends up to 7 codes off. The 50 mV tone calibrates within
+At the 100 mV tone the detector's PMOS output pair steers fully and its
+output clamps within 0.1 V of its tail, so the holds lose the amplitude
+difference and the search ends up to 7 codes off (see the design failure note
+Detector output stage limits at the 100 mV tone). The 50 mV tone calibrates within
 one code at every corner and at three crossings (see the datasheet). The
 decision noise is an estimate from .noise, because ngspice devices are silent
 in a transient. The resolution testbench adds seeded noise of that size to
