@@ -122,8 +122,15 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. One-time checks stay out of it:
-`make step-check` (the transient step check) and `make calibrate-crossed`
+`.ci/run` calls `make setup test`. On a clean clone of commit 1e74662 it took
+40 minutes on 8 cores and 278 CPU minutes in all, most of it the six
+calibration transients (about 21 CPU minutes each) and the 26 resolution runs
+(about 4.5 each). That is over the 200 CPU minutes in which a 2-core machine
+would finish within 120 minutes. `make test` ends by printing each bench's run
+time from `benches/run_times.py`.
+
+One-time checks stay out of
+`make test`: `make step-check` (the transient step check) and `make calibrate-crossed`
 (the whole calibration at three crossings), whose results are in the
 datasheet.
 
