@@ -45,7 +45,7 @@ def main(argv):
         print(f"run_times: no bench runs under {root}", file=sys.stderr)
         return 1
     total = 0.0
-    print("| Configuration | Bench | Runs | CPU minutes |")
+    print("| Configuration | Bench | Runs | Minutes run |")
     print("|---|---|---|---|")
     for (config, group, bench), (runs, seconds) in sorted(table.items()):
         name = bench if group == "spec" else f"fault {bench}"

@@ -122,12 +122,31 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. On a clean clone of commit 1e74662 it took
-40 minutes on 8 cores and 278 CPU minutes in all, most of it the six
-calibration transients (about 21 CPU minutes each) and the 26 resolution runs
-(about 4.5 each). That is over the 200 CPU minutes in which a 2-core machine
-would finish within 120 minutes. `make test` ends by printing each bench's run
-time from `benches/run_times.py`.
+`.ci/run` calls `make setup test`. On a clean clone of commit 9c8ccce it
+ended SIGNOFF PASS for core and crossed and SIGNOFF OPEN for elliq, and took
+52 minutes on 8 cores and 337 CPU minutes in all (278 and 40 minutes on the
+same tree less the last pending rows, with nothing else running). That is
+over the 200 CPU minutes in which a 2-core machine would finish within 120
+minutes. `make test` ends by printing the minutes that each bench's runs
+took, summed over its runs, an upper bound on their CPU
+time:
+
+| Configuration | Bench | Runs | Minutes run |
+|---|---|---|---|
+| core | fault mux_stub_polarity | 6 | 2.8 |
+| core | core | 3 | 1.5 |
+| crossed | filter_ac | 5 | 6.6 |
+| crossed | tuning | 5 | 0.5 |
+| elliq | fault dac_offset_resistor | 9 | 0.5 |
+| elliq | bias_op | 3 | 0.1 |
+| elliq | calibration | 6 | 188.5 |
+| elliq | dac_settling | 3 | 1.1 |
+| elliq | dac_startup | 3 | 0.1 |
+| elliq | filter_ac | 21 | 16.3 |
+| elliq | noise | 3 | 3.3 |
+| elliq | resolution | 26 | 132.0 |
+| elliq | tuning | 29 | 2.3 |
+| total | | 122 | 355.5 |
 
 One-time checks stay out of
 `make test`: `make step-check` (the transient step check) and `make calibrate-crossed`
