@@ -124,8 +124,8 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 
 `.ci/run` calls `make setup test`. On a clean clone of commit 9c8ccce it
 ended SIGNOFF PASS for core and crossed and SIGNOFF OPEN for elliq, and took
-52 minutes on 8 cores and 337 CPU minutes in all (278 and 40 minutes on the
-same tree less the last pending rows, with nothing else running). That is
+52 minutes on 8 cores and 337 CPU minutes in all (278 and 40 minutes on
+commit 1e74662). That is
 over the 200 CPU minutes in which a 2-core machine would finish within 120
 minutes. `make test` ends by printing the minutes that each bench's runs
 took, summed over its runs, an upper bound on their CPU
