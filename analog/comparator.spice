@@ -5,27 +5,42 @@ xpd ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA pulled by the bias
 xpr vref ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA
 xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and second stage bias
 
-* input switches
+* gate level
+* The gates work near 0.4 V whatever the hold level, because the pmos pair loses its gain
+* above 0.55 V at slow, and at the 100 mV tone the holds reach 0.75 V.
+* A stiff source here would load the detector output with both series caps.
+xpv gate_bias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA
+xrv gate_bias vss vss rppd w=0.5u l=70u ; 36 kohm
+xcv gate_bias vss cap_cmim w=25.8u l=25.8u ; 1 pF
+
+* input switches and series caps
 * The detector output rises with amplitude, so hold_i (inn) drives the side that sets out high.
-* During auto-zero both gates sit on the detector output, and at its end each hold gets one
-* identical switch, so the two holds take the same charge.
-xsa1 reference az gate_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsb1 reference az gate_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* The hold switches are transmission gates wide enough that their kT/C on the preamp
-* gates stays well under the signal, because at 0.5 um they were the largest decision noise.
-xsa2 inn az_b gate_a vss sg13_lv_nmos w=4u l=0.13u ng=1
-xsb2 inp az_b gate_b vss sg13_lv_nmos w=4u l=0.13u ng=1
-xsa2p inn az gate_a vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsb2p inp az gate_b vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* During auto-zero the gates sit on gate_bias and the cap tops on the detector output. In the
+* compare phase each top moves to its hold, so each gate carries only its hold's distance from
+* the detector output at the end of auto-zero, whatever the hold level.
+xga1 gate_bias az gate_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgb1 gate_bias az gate_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsa1 reference az top_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsb1 reference az top_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsa1p reference az_b top_a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsb1p reference az_b top_b vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* The hold switches are transmission gates wide enough that their kT/C
+* stays well under the signal, because at 0.5 um they were the largest decision noise.
+xsa2 inn az_b top_a vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsb2 inp az_b top_b vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsa2p inn az top_a vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsb2p inp az top_b vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xcina top_a gate_a cap_cmim w=25.8u l=25.8u ; 1 pF, about ten times the pair gate
+xcinb top_b gate_b cap_cmim w=25.8u l=25.8u
 
 * preamp
-* The tail runs at a low saturation voltage and the pair deep in weak inversion, so the
-* holds may sit up to 0.45 V at 1.08 V and -20 C before the tail leaves saturation.
-xpt ptail ibias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 ; 200 uA
+* The pair runs deep in weak inversion into loads that keep its drains near 0.45 V, so it keeps
+* its gain from 0 to 0.55 V at slow (1.08 V, -20 C) and from 0.15 to 0.7 V at fast.
+xpt ptail ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; 100 uA
 xpa pre_a gate_a ptail vdd sg13_lv_pmos w=80u l=0.13u ng=16
 xpb pre_b gate_b ptail vdd sg13_lv_pmos w=80u l=0.13u ng=16
-xra pre_a vss vss rppd w=1u l=22.5u ; 6 kohm
-xrb pre_b vss vss rppd w=1u l=22.5u
+xra pre_a vss vss rppd w=1u l=34u ; 9 kohm
+xrb pre_b vss vss rppd w=1u l=34u
 
 * first offset storage
 xcos1p pre_b stage2_p cap_cmim w=14u l=14u ; 294 fF, keeps 90 % of the swing
@@ -95,5 +110,7 @@ cwn latch_n vss 2f
 cws2p stage2_p vss 2f
 cws2n stage2_n vss 2f
 cwo out vss 5f
+cwta top_a vss 3f
+cwtb top_b vss 3f
 
 .ends comparator

@@ -1,4 +1,4 @@
-.subckt detector vdd vss inp inn dum_p dum_n out level ibias en_b
+.subckt detector vdd vss inp inn dum_p dum_n out ibias en_b
 
 * bias mirror
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 20 uA reference diode
@@ -73,7 +73,6 @@ xpbs pbias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xpbd pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 * output stage
-* The output rises with the amplitude from a low idle level, where the comparator preamp keeps its gain at slow.
 xt2 tail2 pbias vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 ; 240 uA
 xg2a drain2a rect tail2 vdd sg13_lv_pmos w=120u l=0.5u ng=24 ; weak inversion, 0.5 um against flicker noise
 xg2b out ref tail2 vdd sg13_lv_pmos w=120u l=0.5u ng=24
@@ -85,13 +84,6 @@ xm2b out drain2a vss vss sg13_lv_nmos w=30u l=1u ng=6
 xrsw vdd en_b divider vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; opens the divider when disabled
 xrtop divider out vss rppd w=1u l=120u ; 31 kohm plus the switch
 xrbot out vss vss rppd w=1u l=40u ; 10.4 kohm, 7.8 kohm at the output and a quarter of vdd idle
-
-* idle level for clearing the holds
-* A half-current copy of the output divider gives the output's idle level at every corner.
-xlsw vdd en_b level_top vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xltop level_top level vss rppd w=0.5u l=120u
-xlbot level vss vss rppd w=0.5u l=40u
-xclevel level vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * wire estimates
 cw1 col1 vss 3f

@@ -13,10 +13,10 @@ from measure.raw import read_raw, signal  # noqa: E402
 
 TONE_HZ = 8e9
 BIAS_A = 20e-6
-RESET_S = 20e-9
-STOP_S = 840e-9
-STEP_S = 3e-12
-SETTLE_AFTER_DONE_S = 10e-9
+RESET_S = 100e-9
+STOP_S = 935e-9
+STEP_S = 6e-12
+SETTLE_AFTER_DONE_S = 30e-9
 CODE_BITS = ["code0", "code1", "code2", "code3", "code4"]
 
 TRANSIENT = """\
@@ -34,6 +34,7 @@ xpin_reference pin_reference pin_reference pin_supply pin_supply sg13_lv_pmos w=
 xpin_source ibias pin_reference pin_supply pin_supply sg13_lv_pmos w=20u l=4u ng=1
 
 * tone through the 100 ohm differential source
+* The tone is prewarped, so that the trapezoidal rule at the 6 ps step puts it at 8 GHz.
 vtone_p tone_p 0 dc 0.3 sin(0.3 {half} {freq})
 vtone_n tone_n 0 dc 0.3 sin(0.3 -{half} {freq})
 rsource_p tone_p ifp 50
@@ -76,7 +77,8 @@ def code_at(vectors, vdd, index):
 
 def calibrate(folder, tone, vdd):
     deck = TRANSIENT.format(header=spice.header(), netlist=spice.netlist(), root=ROOT,
-                            bias=BIAS_A, half=tone / 2, freq=TONE_HZ,
+                            bias=BIAS_A, half=tone / 2,
+                            freq=filter_ac.prewarped(TONE_HZ, STEP_S),
                             mixers=filter_ac.MIXERS, reset=RESET_S,
                             reset_edge=RESET_S + 100e-12, step=STEP_S, stop=STOP_S)
     link = folder / "build"

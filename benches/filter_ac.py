@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -67,7 +68,7 @@ rload_n ifn ifcm 50
 
 READOUT = """\
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdetector vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
+xdetector vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
 cdet_out det_out 0 1p
 xbias vdd 0 ibias en en_b idet icmp bias
 ireference pin_reference 0 {bias}
@@ -240,23 +241,35 @@ def type2_irr_at_code(folder, code):
     return type2_irr(int(code), folder, name=f"type2_irr_code{int(code)}")
 
 
-def type1_transient_imbalance(folder, code, tone, cycles=24, settle_cycles=16, step=3e-12):
+def prewarped(frequency, step):
+    """Tone frequency that the trapezoidal rule at a fixed step maps onto the given one.
+
+    At step h the rule answers a tone w as a continuous circuit answers (2/h) tan(w h / 2),
+    which is 0.76 % high at 8 GHz and 6 ps. Driven at (2/h) atan(w h / 2), every
+    reactance sees the intended frequency.
+    """
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+def type1_transient_imbalance(folder, code, tone, cycles=24, settle_cycles=16, step=3e-12,
+                              warp=False):
     """Type-I imbalance (dB) from transients at one code, |I| with mux_i on and |Q| with mux_q on."""
-    period = 1 / FREQ
+    frequency = prewarped(FREQ, step) if warp else FREQ
+    period = 1 / frequency
     start = settle_cycles * period
     stop = start + cycles * period
     magnitudes = {}
     for state, pair in (("i", "ip,in"), ("q", "qp,qn")):
-        body = (TONE_TRAN.format(half=tone / 2, minus_half=-tone / 2, freq=FREQ) + MIXERS + DAC
+        body = (TONE_TRAN.format(half=tone / 2, minus_half=-tone / 2, freq=frequency) + MIXERS + DAC
                 + selects(int(code)) + modes(type2=False, mux_i=state == "i", mux_q=state == "q")
                 + ".options method=trap\n")
         control = "\n".join(["set filetype=binary", "save v(ip) v(in) v(qp) v(qn)",
                              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"write transient_{state}.raw"])
-        name = f"type1_transient_{state}_{step * 1e12:g}ps"
+        name = f"type1_transient_{state}_{step * 1e12:g}ps" + ("_warped" if warp else "")
         spice.run(deck("Type-I transient", body, control), name, folder)
         vectors = read_raw(Path(folder or spice.workdir()) / f"transient_{state}.raw")
         time = signal(vectors, "time").real
-        magnitudes[state] = abs(phasor(time, signal(vectors, pair).real, FREQ, start, cycles))
+        magnitudes[state] = abs(phasor(time, signal(vectors, pair).real, frequency, start, cycles))
     return 20 * np.log10(magnitudes["i"] / magnitudes["q"])
 
 

@@ -12,6 +12,7 @@ import spice  # noqa: E402
 
 TONE_HZ = 8e9
 PAIR_RATIO = 0.155
+PAIR_RATIO_HIGH = 0.20
 SMALL_STEP = 1.011579
 PHASE_S = 70e-9
 OFFSET_STORAGE_S = 5e-9
@@ -28,8 +29,8 @@ def pin_level():
     return R_MIXER / math.hypot(R_FILTER + R_MIXER, omega * R_FILTER * R_MIXER * (C_FILTER + C_MIXER))
 
 
-def source_amplitude(tone):
-    return PAIR_RATIO * tone / pin_level()
+def source_amplitude(tone, ratio=PAIR_RATIO):
+    return ratio * tone / pin_level()
 
 
 SOURCES = """\
@@ -92,8 +93,8 @@ vclear_b clear_b 0 {{vdd}}
 
 xbias vdd 0 ibias en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
-xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
+xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
+xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
 
 * comparator in its compare phase, driven from an ideal source for the noise referral only
 vcmp_in cmp_p 0 dc {hold_level} ac 1
@@ -114,6 +115,13 @@ xccheck check 0 cap_cmim w=25.8u l=25.8u
 op
 let supply_current = i(vsupply)
 print supply_current
+
+* The preamp gates float in the compare phase, and an operating point leaves them
+* wherever its source ramp put them. The comparator inputs are moved to gate_bias,
+* so the gates sit near where auto-zero leaves them.
+let gate_level = v(xcomp.gate_bias)
+alter vcmp_in dc = gate_level
+alter vcmp_ref dc = gate_level
 
 * rf noise at the rectifier input, referred to the source, and its largest parts
 noise v(xdet.col3,xdet.col4) vin lin 1 {tone_hz} {tone_hz} 1
@@ -181,15 +189,15 @@ rlatch_b latch_b_drive latch_b 100
 
 xbias vdd 0 ibias en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
-xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
+xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
+xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
 xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
 cload cmp_out 0 5f
 .nodeset v(xcomp.q)=0 v(xcomp.q_b)={{vdd}}
 
 .options method=trap reltol=1e-4
 .control
-save v(hold_i) v(hold_q) v(det_out) v(level)
+save v(hold_i) v(hold_q) v(det_out)
 tran {step_s} {stop} 0 {step_s}
 meas tran cleared find v(hold_i) at={clear_end}
 meas tran level_i_short find v(hold_i) at={i_short}
@@ -231,10 +239,10 @@ def time_constant(ratio, short, long):
     return math.sqrt(low * high)
 
 
-def estimate(folder, tone, vdd):
+def estimate(folder, tone, vdd, ratio=PAIR_RATIO, step=STEP_S):
     """Decision noise near balance at the lowest pair level, from .noise and one transient."""
     folder = Path(folder)
-    source = source_amplitude(tone)
+    source = source_amplitude(tone, ratio)
     common = dict(rf=R_FILTER, cf=C_FILTER, rm=R_MIXER, cm=C_MIXER)
 
     clear_end = 20e-9
@@ -246,7 +254,7 @@ def estimate(folder, tone, vdd):
                  q_settled=i_end + 10e-9, stop=q_end + 1e-9)
     pairs = GAIN_PAIRS.format(edge=i_end, edge_end=i_end + 100e-12, step=SMALL_STEP,
                               half=source / 2, tone_hz=TONE_HZ)
-    deck = GAIN.format(header=spice.header(), netlist=spice.netlist(), step_s=STEP_S,
+    deck = GAIN.format(header=spice.header(), netlist=spice.netlist(), step_s=step,
                        sources=SOURCES.format(pairs=pairs, **common), **times)
     large = spice.run(deck, "decision_gain", folder, timeout=20 * 60)
     cleared = spice.one(large, "cleared")
@@ -295,7 +303,7 @@ def estimate(folder, tone, vdd):
     return {
         "rppd_noise_ratio": rppd_total / math.sqrt(1.380649e-23 * kelvin / 1e-12),
         "supply_ma": supply_ma,
-        "gain_v_per_v": abs(signal) / (PAIR_RATIO * tone * (SMALL_STEP - 1)),
+        "gain_v_per_v": abs(signal) / (ratio * tone * (SMALL_STEP - 1)),
         "tau_ns": tau * 1e9,
         "settled": settled,
         "signal_uv": signal * 1e6,

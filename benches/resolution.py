@@ -13,6 +13,9 @@ LARGE_STEP = 1.412538
 CYCLE_S = 10e-9
 EDGE_S = 100e-12
 NOISE_STEP_S = 1e-9
+# I and Q share one path and one step, so 10 ps gives the decisions and hold
+# differences of 6 ps within 4 %.
+STEP_S = 10e-12
 
 # Four decisions, each a clear cycle, an I phase, a Q phase and a compare cycle:
 # 3 dB Q above I, 0.1 dB I above Q, 3 dB I above Q, 0.1 dB Q above I. The 0.1 dB
@@ -51,8 +54,8 @@ TRANSIENT = """\
 
 xbias vdd 0 ibias en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out level idet en_b detector
-xhold det_out level samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
+xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
+xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
 xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
 cload cmp_out 0 5f
 
@@ -144,15 +147,20 @@ def main():
     tone = float(os.environ["SIGNOFF_TONE"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    # a one-time step check reruns this bench at 3 ps
-    step = float(os.environ.get("RESOLUTION_STEP", noise.STEP_S))
+    # a one-time step check reruns this bench at a shorter step
+    step = float(os.environ.get("RESOLUTION_STEP", STEP_S))
 
-    # decision noise at this tone, referred to the source
-    estimate = noise.estimate(folder, tone, vdd)
+    # The 50 mV tone is driven at the lowest pair level, where noise binds, and the
+    # 100 mV tone at the highest, where the detector output is largest.
+    ratio = noise.PAIR_RATIO if tone < 0.075 else noise.PAIR_RATIO_HIGH
+    source = noise.source_amplitude(tone, ratio)
+
+    # decision noise at this level, referred to the source
+    estimate = noise.estimate(folder, tone, vdd, ratio, step)
     density = estimate["rf_nv"] * 1e-9 * estimate["total_relative"] / estimate["rf_relative"]
     # The in-phase part of the source noise has twice its one-sided density, and a
     # held random value of step ts has a one-sided density of sigma * sqrt(2 ts).
-    sigma = math.sqrt(2) * density / noise.source_amplitude(tone) / math.sqrt(2 * NOISE_STEP_S)
+    sigma = math.sqrt(2) * density / source / math.sqrt(2 * NOISE_STEP_S)
 
     levels, gain_i, gain_q, strobes, stop = schedule()
     measures = ["meas tran supply find v(vdd) at=1n"]
@@ -164,7 +172,7 @@ def main():
                      f"meas tran latchn_{index} find v(xcomp.latch_n) at={rise - 0.1e-9:.4g}"]
     pairs = PAIRS.format(
         gain_i=table(gain_i, stop), gain_q=table(gain_q, stop),
-        half=noise.source_amplitude(tone) / 2, tone_hz=noise.TONE_HZ,
+        half=source / 2, tone_hz=noise.TONE_HZ,
         noise_step=NOISE_STEP_S, noise_delay=0.37 * NOISE_STEP_S, sigma=sigma)
     sources = noise.SOURCES.format(pairs=pairs, rf=noise.R_FILTER, cf=noise.C_FILTER,
                                    rm=noise.R_MIXER, cm=noise.C_MIXER)

@@ -15,8 +15,9 @@ def main():
     sweep = filter_ac.type1_sweep(folder)
     code = filter_ac.nearest_code(sweep)
     figures = {"code": code, "ac_imbalance_db": sweep[code]}
-    for label, step in (("3ps", 3e-12), ("1p5ps", 1.5e-12)):
-        value = filter_ac.type1_transient_imbalance(folder, code, TONE, step=step)
+    for label, step, warp in (("6ps_warped", 6e-12, True), ("3ps", 3e-12, False),
+                              ("1p5ps", 1.5e-12, False)):
+        value = filter_ac.type1_transient_imbalance(folder, code, TONE, step=step, warp=warp)
         figures[f"tran_{label}_db"] = value
         figures[f"error_{label}_db"] = abs(value - sweep[code])
     spice.print_figures(figures)

@@ -211,10 +211,14 @@ or the supply has moved by more than the values above.
 Transient step check
 --------------------
 
-The 8 GHz transients use method=trap. At the typical balance code (15) with
-the 50 mV tone, a Type-I transient gives these imbalances against the AC
-sweep of the same circuit (``signoff sim signoff/elliq.toml step_check
---corner tt``, schematic).
+The 8 GHz transients use method=trap, whose fixed step h answers a tone w as
+a continuous circuit answers (2/h) tan(w h / 2). At 6 ps that is 0.76 % above
+8 GHz, worth 0.066 dB of Type-I imbalance. The whole-calibration transient
+therefore runs at a 6 ps maximum step with its tone prewarped to
+(2/h) atan(w h / 2), 7.940 GHz, which every reactance then sees as 8 GHz.
+At the typical balance code (16) with the 50 mV tone, Type-I transients give
+these imbalances against the AC sweep of the same circuit (``signoff sim
+signoff/elliq.toml step_check --corner tt``, extracted filter and mux).
 
 .. list-table::
    :header-rows: 1
@@ -223,21 +227,22 @@ sweep of the same circuit (``signoff sim signoff/elliq.toml step_check
      - Imbalance (dB)
      - Difference from AC (dB)
    * - AC
-     - -0.028
+     - -0.023
      -
+   * - Transient, 6 ps maximum step, prewarped tone
+     - -0.027
+     - 0.004
    * - Transient, 3 ps maximum step
-     - -0.050
-     - 0.022
+     - -0.044
+     - 0.021
    * - Transient, 1.5 ps maximum step
-     - -0.037
-     - 0.009
+     - -0.031
+     - 0.008
 
-These figures are from the schematic of the first landing and were not run
-again with the drawn core. The 3 ps step misses the 0.02 dB allowance by
-0.002 dB. The whole-circuit
-calibration transient keeps the 3 ps step for its CPU time, and the residual
-imbalance after calibration is measured by a separate Type-I transient at the
-final code with a 1.5 ps step.
+The residual imbalance after calibration is measured by a separate Type-I
+transient at the final code with a 1.5 ps step. The resolution testbench
+drives both pairs from the same sources through the same path, so the step
+moves I and Q alike, and it runs at 10 ps (see the Decision noise document).
 
 
 Noise

@@ -10,45 +10,13 @@ the latch inputs drops from 31 to 0.009. The resolution testbench estimated
 0.78 dB of decision noise at slow and 100 mV, and its two 0.1 dB decisions were
 right only because of the noise draw.
 
-Input series caps were tried and are not in the design. Each gate sat behind a
-1 pF cap_cmim, held during auto-zero on gate_bias (10 uA into 36 kohm of rppd,
-about 0.4 V) while the cap top sat on the detector output, and in the compare
-phase the tops moved to the holds. The gates then stay near gate_bias at every
-tone. The noise testbench had to move its comparator inputs to gate_bias after
-the first operating point, because the floating gates otherwise followed the
-source ramp of the transient fallback to the hold level.
-
-.. list-table:: Series-cap comparator, schematic, noise and resolution testbenches
-   :header-rows: 1
-
-   * - Corner, tone
-     - Decision noise estimate
-     - Preamp gain
-     - Decisions right
-   * - slow, 100 mV
-     - 0.016 dB
-     - 22.6
-     - 1 of 2
-   * - slow, 100 mV, hold pmos switches at 8 um
-     - 0.016 dB
-     - not read
-     - 1 of 2
-   * - fast, 100 mV
-     - 0.015 dB
-     - not read
-     - not run
-   * - tt, 50 mV
-     - 0.030 dB
-     - not read
-     - not run
-   * - slow, 50 mV
-     - 0.032 dB
-     - not read
-     - not run
-   * - fast, 50 mV
-     - 0.034 dB
-     - not read
-     - not run
+Each preamp gate now sits behind a 1 pF cap_cmim. During auto-zero the gate is
+held on gate_bias (10 uA into 36 kohm of rppd, about 0.4 V) while the cap top
+sits on the detector output, and in the compare phase the top moves to its
+hold. The gates then stay near gate_bias at every tone. The noise testbench
+moves its comparator inputs to gate_bias after the first operating point,
+because the floating gates otherwise follow the source ramp of the transient
+fallback to the hold level.
 
 The estimate came back near the 50 mV figures, but the resolution transient at
 slow and 100 mV made the fourth decision wrong in both runs. Its holds were
@@ -65,7 +33,10 @@ corner and tone, with the holds read at the end of the Q phase, gave hold_i
 1.4 mV and 7.2 mV above hold_q in the second and fourth decisions, so the loss
 of the hold signal at this tone is not caused by the series caps.
 
-The hold path at the 100 mV tone at slow must be mended before the comparator
-input range can be judged by the resolution testbench. The detector output
-range is the other route, because holds kept under 0.45 V need no change in
-the comparator.
+The series caps were first left out of the design for that reason. The lost
+hold signal was later traced to the clear onto the detector's idle level (see
+Holds cleared onto a weak idle level). With the holds cleared to ground and
+the series caps in place, the resolution testbench at slow and the 100 mV
+tone, at 0.20 of the tone, makes both decisions right with hold differences
+of 2.4 and -4.0 mV (6 ps step, schematic), and the whole calibration at slow
+with the 100 mV tone ends on the AC balance code.

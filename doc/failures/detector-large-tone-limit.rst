@@ -353,7 +353,15 @@ a temporary copy of the detector, and the detector is left as drawn.
 The limit belongs to the output stage and not to the RF stages. A smaller
 swing per volt between rect and ref, as with the source resistor, keeps the
 slope at the 100 mV pair, but the output at that level still sits above the
-0.45 V where the comparator preamp loses its gain, so the idle level or the
-output resistance must come down with it. The lost signal at the 50 mV tone
-must then be won back ahead of the rectifier, or the decision noise row moves
-further out of reach. Less first-stage gain and a soft limit were not tried.
+0.45 V where the comparator preamp then lost its gain. Less first-stage gain
+and a soft limit were not tried.
+
+The detector was left as drawn. The 100 mV tone calibrates now that the holds
+are cleared to ground and the comparator takes the holds through series caps
+(see Holds cleared onto a weak idle level and Comparator preamp gates at the
+hold level), because the compressed slope still leaves several millivolts of
+hold signal for 0.1 dB. The resolution testbench drives 0.20 of the 100 mV
+tone, the largest pair level near balance, where the output compresses most.
+The 7-code error at fast came from the first decision, taken while the
+detector was still starting (see First decision taken while the detector
+starts).
