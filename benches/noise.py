@@ -150,6 +150,15 @@ print onoise_total
 .end
 """
 
+# bias, mux, detector, holds and comparator, joined as in the top cell
+CHAIN = """\
+xbias vdd 0 ibias en en_b idet icmp bias
+xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
+xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
+xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
+xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
+cload cmp_out 0 5f"""
+
 GAIN_PAIRS = """\
 bgain gain 0 v = pwl(time, 0, 1, {edge}, 1, {edge_end}, {step}, 1, {step})
 bip src_ip 0 v = 0.3 + {half}*v(gain)*sin(2*3.14159265*{tone_hz}*time)
@@ -187,12 +196,7 @@ rlatch latch_drive latch 100
 vlatch_b latch_b_drive 0 {{vdd}}
 rlatch_b latch_b_drive latch_b 100
 
-xbias vdd 0 ibias en en_b idet icmp bias
-xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
-xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
-xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
-cload cmp_out 0 5f
+{chain}
 .nodeset v(xcomp.q)=0 v(xcomp.q_b)={{vdd}}
 
 .options method=trap reltol=1e-4
@@ -254,7 +258,7 @@ def estimate(folder, tone, vdd, ratio=PAIR_RATIO, step=STEP_S):
                  q_settled=i_end + 10e-9, stop=q_end + 1e-9)
     pairs = GAIN_PAIRS.format(edge=i_end, edge_end=i_end + 100e-12, step=SMALL_STEP,
                               half=source / 2, tone_hz=TONE_HZ)
-    deck = GAIN.format(header=spice.header(), netlist=spice.netlist(), step_s=step,
+    deck = GAIN.format(header=spice.header(), netlist=spice.netlist(), step_s=step, chain=CHAIN,
                        sources=SOURCES.format(pairs=pairs, **common), **times)
     large = spice.run(deck, "decision_gain", folder, timeout=20 * 60)
     cleared = spice.one(large, "cleared")

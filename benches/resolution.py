@@ -52,12 +52,7 @@ TRANSIENT = """\
 * control as the logic bridges drive it, through 100 ohm with 100 ps edges
 {controls}
 
-xbias vdd 0 ibias en en_b idet icmp bias
-xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
-xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
-xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
-xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
-cload cmp_out 0 5f
+{chain}
 
 * The run starts with the holds cleared and the comparator in auto-zero, and the
 * output latch set low, so the operating point has one solution.
@@ -178,7 +173,7 @@ def main():
                                    rm=noise.R_MIXER, cm=noise.C_MIXER)
     deck = TRANSIENT.format(
         header=spice.header(), netlist=spice.netlist(), sources=sources,
-        controls=controls(levels), seed=1000 + 7919 * seed, step=step, stop=stop,
+        controls=controls(levels), chain=noise.CHAIN, seed=1000 + 7919 * seed, step=step, stop=stop,
         measures="\n".join(measures))
     run = spice.run(deck, "resolution", folder, timeout=30 * 60)
     log = (folder / "resolution.log").read_text().lower()

@@ -29,7 +29,8 @@ When done rises the filter switches to Type-II, the mux opens, the detector,
 comparator and their bias power down and the logic stops its own clock. Only
 the DAC (its reference, mirrors, replica, sink and string) stays powered.
 Falling rst_n restarts calibration. rst_n must be held low for 2 us after the
-supply is up, while the DAC starts.
+supply is up, while the DAC starts, and for at least 100 ns to restart a
+calibration after done, while the detector and comparator power up again.
 
 Ports
 -----
@@ -73,7 +74,7 @@ pin or less. Every bench loads each quadrature pin with 500 ohm to 0.3 V and
 Performance
 -----------
 
-Figures from ``.ci/run`` on a clean clone of commit 1e74662 (``signoff run
+Figures from ``.ci/run`` on a clean clone of commit 821388e (``signoff run
 signoff/elliq.toml``), extracted filter and mux with the other blocks as
 schematics, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
 1.32 V, 85 C), with the 50 mV and 100 mV tones.
@@ -88,9 +89,9 @@ schematics, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
      - fast
    * - Final code (50 / 100 mV tone)
      -
-     - 16 / 18
-     - 24 / 21
-     - 9 / 16
+     - 16 / 16
+     - 23 / 23
+     - 8 / 9
    * - Code nearest the AC balance
      -
      - 16
@@ -98,14 +99,14 @@ schematics, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
      - 9
    * - Residual Type-I imbalance (dB, 50 / 100 mV)
      - 0.2 max
-     - 0.031 / 0.26
-     - 0.094 / 0.40
-     - 0.025 / 0.94
+     - 0.031 / 0.043
+     - 0.078 / 0.058
+     - 0.108 / 0.003
    * - Type-II image rejection, calibrated code (dB, 50 / 100 mV)
      - 35 min
-     - 50.1 / 36.5
-     - 46.1 / 31.9
-     - 46.5 / 25.3
+     - 50.1 / 50.1
+     - 44.9 / 44.9
+     - 40.7 / 46.5
    * - Done after reset release (us)
      - 0.8 max
      - 0.775
@@ -113,29 +114,26 @@ schematics, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
      - 0.775
    * - Power while calibrating (mW, 50 / 100 mV)
      - 4.5 max at tt
-     - 4.31 / 4.18
-     -
-     -
+     - 4.34 / 4.33
+     - 3.42 / 3.41
+     - 5.24 / 5.22
    * - Power after done (uW, 50 / 100 mV)
      - 150 max at tt
-     - 148.6 / 149.3
-     -
-     -
+     - 144.9 / 144.9
+     - 121.0 / 121.0
+     - 173.3 / 173.3
 
-The 100 mV tone misses the residual, image-rejection and code rows at every
-corner. At that level the detector's PMOS output pair steers fully and its
-output clamps, so the holds lose the amplitude difference, and the rows stand
-in the pending list. Image rejection over 20 mismatch samples
-at tt, with the gate set for 0.25 dB of Type-I imbalance to either side of
-each sample's balance, is 35.8 dB at worst (filter_ac). The Type-I and Type-II
-insertion losses per phase differ by -0.13 dB at tt, against the 1.5 dB of the
-stretch row, because in Type-II the 50 ohm source drives twice as many
-branches.
+Image rejection over 20 mismatch samples at tt, with the gate set for 0.25 dB
+of Type-I imbalance to either side of each sample's balance, is 35.8 dB at
+worst (filter_ac). The Type-I and Type-II insertion losses per phase differ by
+-0.13 dB at tt, against the 1.5 dB of the stretch row, because in Type-II the
+50 ohm source drives twice as many branches.
 
 Power is the mean of vdd times its current plus the ibias pin's power, from
-the calibration transient. After done the DAC's replica, its feed mirrors and
-its sink draw most of it, so the power after done is within 1 uW of the limit
-before the logic's leakage is added.
+the calibration transient, between reset release and done while calibrating
+and from 30 ns after done to the end of the run after done. The limits apply
+at tt. After done the DAC's replica, its feed mirrors and its sink draw most
+of it, and 5 uW remain for the logic's leakage under 150 uW.
 
 Crossed corners
 ---------------
@@ -149,7 +147,7 @@ testbenches there. The sweep of all 64 crossings is in the Tuning DAC and
 bias document.
 
 The whole calibration was run once at three crossings with the 50 mV tone
-(``make calibrate-crossed``, tree of commit 730035d, extracted core).
+(``make calibrate-crossed``, tree of commit 821388e, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -167,17 +165,23 @@ The whole calibration was run once at three crossings with the 50 mV tone
      - 55.8
      - 0.775
    * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 24
      - 28
-     - 28
-     - 0.069
-     - 44.0
+     - 0.725
+     - 27.1
      - 0.775
    * - ss, 1.08 V, -20 C, rppd, cmim and hbt bcs
-     - 17
      - 16
-     - 0.078
-     - 46.0
+     - 16
+     - 0.068
+     - 45.5
      - 0.775
+
+The hot, low-supply crossing misses the residual and image-rejection limits.
+There the detector gives only 2.8 V/V of gain to the holds, and a hold offset
+of about 1.5 mV toward I moves the balance that the comparator sees by about
+0.6 dB (see the design failure note Detector gain hot at the low supply). It
+stands in the pending list.
 
 Conditions after calibration
 ----------------------------
@@ -251,15 +255,9 @@ Noise
 The decision's input-referred noise is an estimate from .noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
 transient. The estimate and the run that made it are in the document Decision
-noise. At the lowest pair level it is 0.036 dB one sigma at tt, 0.038 dB at
-the slow corner and 0.049 dB at the fast corner (the .noise estimate that the
-noise and resolution testbenches share, 50 mV tone), against the 0.033 dB at which a
-0.1 dB difference is three sigma. At the slow corner with the 100 mV tone the
-holds sit near 0.58 V, where the comparator's PMOS preamplifier has lost its
-gain, and the resolution testbench's own estimate is 0.78 dB
-(``signoff sim signoff/elliq.toml resolution --corner slow --at tone=0.1``).
-Its two decisions came out right, but only by the noise draw. A separate
-reading of the holds at the end of each Q phase showed hold_i above hold_q in
-both 0.1 dB decisions, so at that corner and tone the detector does not yet
-carry the 0.1 dB difference to the holds (see the design failure note
-Comparator preamp gates at the hold level).
+noise. At the lowest pair level it is 0.034 dB one sigma at tt, 0.037 dB at
+the slow corner and 0.043 dB at the fast corner (noise testbench, clean-clone
+sign-off run of commit 821388e, 50 mV tone), against the 0.033 dB at which a
+0.1 dB difference is three sigma. The resolution testbench adds seeded noise
+of that size to its transient, and makes every 0.1 dB decision right at every
+corner, at both tones and in each of its 10 mismatch samples at tt.

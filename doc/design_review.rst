@@ -67,19 +67,23 @@ covers it.
      - The trapezoidal method with 6 ps steps warps every reactance at 8 GHz by
        0.76 % and moves the transient balance by 0.066 dB.
      - serious
-     - Every 8 GHz transient uses method=trap with a 3 ps maximum step.
-     - A Type-I transient at the typical balance code with 3 ps and 1.5 ps
-       steps, each compared with the AC imbalance (see Transient step check in
-       the datasheet).
+     - The calibration transient runs at a 6 ps maximum step with its tone
+       prewarped, so that the trapezoidal rule puts it at 8 GHz, and the
+       residual imbalance is measured at the final code with a 1.5 ps step.
+       The resolution bench drives I and Q through one path and runs at 10 ps.
+     - ``make step-check``: Type-I transients at the typical balance code at
+       6 ps prewarped, 3 ps and 1.5 ps, each compared with the AC imbalance
+       (see Transient step check in the datasheet).
    * - 7
      - Detector noise at the 50 mV tone is about 0.053 dB at 3 sigma on the
        I-Q difference, against a 0.03 dB budget line.
      - serious
      - The last SAR decision and the rounding decision track for 7 cycles.
      - The .noise estimate of the decision's input-referred noise, recorded as
-       an estimate. At the lowest pair level it gives 0.91 dB one sigma
-       (noise testbench, typical, schematic), so this finding is still open and
-       stands in the pending list.
+       an estimate. The first landing gave 0.91 dB one sigma at the lowest
+       pair level. After finding 15 it is 0.034 to 0.043 dB (noise testbench,
+       clean-clone sign-off run of commit 821388e), so this finding stays
+       open with the decision_noise row in the pending list.
    * - 8
      - With the balance above the range all decisions go up, c = 31, and
        rounding to c + 1 wraps to code 0 with the triode off.
@@ -128,10 +132,12 @@ covers it.
        the resolution bench is driven at the lowest resulting pair level.
      - Rows resolution and resolution_mismatch. The lowest pair level near
        balance is 0.155 of the tone (Type-I code sweep at the slow corner with
-       the mixer and detector loads). At that level a hold offset from charge
-       injection first failed the resolution row. With the sample-and-hold's
-       dummy switches the nominal decisions come out right at every corner,
-       and resolution_mismatch stands in the pending list.
+       the mixer and detector loads), and the 100 mV tone is driven at 0.20,
+       the highest. At the lowest level a hold offset from charge injection
+       first failed the resolution row. With dummy switches, holds cleared to
+       ground and hold switches that open before the other closes, every
+       nominal decision and every decision of the 20 mismatch samples is
+       right (clean-clone sign-off run of commit 821388e).
    * - 14
      - Warming after done detunes the held code, because the replica tracks
        threshold but not mobility. No bench held the code while the
@@ -156,10 +162,9 @@ covers it.
      - The noise testbench prints ``noise_db`` at every corner (project row
        decision_noise). The resolution testbench runs ``.noise`` first and adds
        seeded noise of that size to its transient, so rows resolution and
-       resolution_mismatch judge a noisy decision. The estimate is 0.036 to
-       0.049 dB, not yet the 0.033 dB target, and at the 100 mV tone the
-       holds lose the amplitude difference, so the calibration rows miss
-       there. Both stand in the pending list.
+       resolution_mismatch judge a noisy decision. The estimate is 0.034 to
+       0.043 dB, not yet the 0.033 dB target, and stands in the pending list
+       with its attempts (clean-clone sign-off run of commit 821388e).
    * - 16
      - The string sits on two stacked diode-connected devices, so a code follows
        the threshold twice. Crossed corners calibrate to code 0 or 31 with 0.6

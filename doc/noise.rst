@@ -21,11 +21,20 @@ with an NMOS mirror compares the rectifier with its replica on the collector
 midpoint, and its output rises with the amplitude from a quarter of vdd.
 
 Each hold integrates the detector output through 12 kohm of rppd into 2 pF
-for its whole phase, with a time constant near 35 ns at typical. Before every
-decision the logic spends one clock cycle on clearing both holds onto one
-node, a replica of the output's idle level, while the new code already drives
-the DAC. The holds therefore start every decision equal and carry nothing of
-the previous one.
+for its whole phase, with a time constant near 34 ns at typical. Before every
+decision the logic spends at least one clock cycle on clearing both holds to
+ground through NMOS switches, while the new code already drives the DAC. The
+holds therefore start every decision equal and carry nothing of the previous
+one. Each hold switch is a transmission gate whose two halves turn on through
+10 kohm and off through a pull-down or pull-up, so one hold opens before the
+other closes.
+
+The comparator takes each hold through a 1 pF series cap. During auto-zero the
+preamp gates sit on a 0.4 V bias and the cap tops on the detector output, and
+in the compare phase each top moves to its hold. The gates therefore stay near
+0.4 V whatever the hold level, which reaches 0.75 V at the 100 mV tone, and
+the PMOS preamp keeps its gain. The preamp's own offset is stored at its
+output, and the second stage's at the latch inputs.
 
 .. list-table:: Decision sequence (one decision)
    :header-rows: 1
@@ -67,9 +76,10 @@ the previous one.
      - second half
 
 The first four decisions use 4-cycle phases and the last SAR decision and the
-rounding decision use 7. The clear cycles take 6 of the 11 spare cycles, so
-done rises on the 75th clock edge after reset release (0.745 us), with 5 spare
-cycles left under 0.8 us. The Q phase of the rounding decision starts on the change to
+rounding decision use 7. The second and third decisions, after the jumps of 8
+and 4 codes, clear for 3 and 2 cycles. The clear cycles take 9 of the 11 spare
+cycles, so done rises on the 78th clock edge after reset release (0.775 us),
+with 2 spare cycles left under 0.8 us. The Q phase of the rounding decision starts on the change to
 code c+1 with no clear cycle of its own, so the start of that one-code step of
 the DAC is integrated, weighted by about exp(-T/tau) against the end of the
 phase.
@@ -93,8 +103,9 @@ the pair is at 0.155 of the tone, the lowest level near balance.
 3. A ``.noise`` analysis of hold_i with its switch closed gives the baseband
    noise through the hold's pole.
 4. A ``.noise`` analysis of the latch inputs, with the comparator in its
-   compare phase at the hold level of step 1, gives the comparator noise,
-   referred to its input by the gain to the latch inputs at 1 MHz.
+   compare phase and its inputs moved to the gate bias, where auto-zero
+   leaves the preamp gates, gives the comparator noise, referred to its input
+   by the gain to the latch inputs at 1 MHz.
 5. The RF and baseband spectra are weighted by the response of a hold cleared
    at the start of its phase and read at its end,
    ``|1 - exp(-T/tau - j 2 pi f T)|^2``, and by ``4 sin^2(pi f T)`` for the
@@ -114,7 +125,7 @@ kohm rppd into a 1 pF cap_cmim and prints its ratio to kT/C
 Results
 -------
 
-.. list-table:: Noise testbench, 50 mV tone, schematic
+.. list-table:: Noise testbench, 50 mV tone, clean-clone sign-off run of commit 821388e (extracted mux, other blocks schematic)
    :header-rows: 1
 
    * - Quantity
@@ -122,124 +133,118 @@ Results
      - slow
      - fast
    * - Gain to the holds per volt of pin amplitude
-     - 15.6 V/V
-     - 13.7 V/V
-     - 11.2 V/V
+     - 22.2 V/V
+     - 17.3 V/V
+     - 16.5 V/V
    * - Hold time constant
-     - 34.7 ns
-     - 40.9 ns
-     - 28.8 ns
+     - 33.8 ns
+     - 39.5 ns
+     - 28.6 ns
    * - 0.1 dB signal between the holds
-     - 1.40 mV
-     - 1.23 mV
-     - 1.01 mV
+     - 1.99 mV
+     - 1.55 mV
+     - 1.49 mV
    * - RF noise at the source, 8 GHz
-     - 6.45 nV/sqrt(Hz)
-     - 7.30 nV/sqrt(Hz)
-     - 6.58 nV/sqrt(Hz)
+     - 6.49 nV/sqrt(Hz)
+     - 7.37 nV/sqrt(Hz)
+     - 6.61 nV/sqrt(Hz)
    * - Baseband noise, I-Q difference
-     - 381 uV
+     - 384 uV
      - 328 uV
-     - 436 uV
+     - 439 uV
    * - Comparator noise at its input
-     - 111 uV
-     - 99 uV
-     - 148 uV
+     - 158 uV
+     - 114 uV
+     - 184 uV
    * - RF part
      - 0.026 dB
-     - 0.028 dB
+     - 0.029 dB
      - 0.028 dB
    * - Baseband part
-     - 0.027 dB
-     - 0.027 dB
-     - 0.044 dB
+     - 0.019 dB
+     - 0.021 dB
+     - 0.030 dB
    * - Comparator part
      - 0.008 dB
-     - 0.008 dB
-     - 0.015 dB
+     - 0.007 dB
+     - 0.012 dB
    * - Decision noise, one sigma
-     - 0.039 dB
-     - 0.040 dB
-     - 0.054 dB
+     - 0.034 dB
+     - 0.037 dB
+     - 0.043 dB
 
-The three corners together took 2.7 CPU minutes
-(``signoff sim signoff/elliq.toml noise --corner tt,slow,fast -j 1``).
-
-The decision noise is 0.039 to 0.054 dB, against the 0.033 dB at which 0.1 dB
+The decision noise is 0.034 to 0.043 dB, against the 0.033 dB at which 0.1 dB
 is three sigma, so the project row on it is not met. The first landing gave
 0.91 dB at typical with the same method and a 5 ns tracking hold.
-
-These runs fed the detector from a copy of the old reference diode. With the
-ibias pin fed into the bias cell's own reference diode, as in the circuit, and
-the mux drawn and extracted, the clean-clone sign-off run of commit 1e74662
-gives 0.036 dB at tt, 0.038 dB at slow and 0.049 dB at fast, with 17.8, 15.5
-and 13.1 V/V of gain to the holds.
 
 Where the noise comes from
 --------------------------
 
-At 8 GHz the two input transistors make 37 % of the noise power at the
-rectifier input at typical, the two mux switches 31 %, the degeneration
-resistor 7 %, the filter's own 100 ohm sources 8 % and the second stage 4 %.
-The mux switches alone, about 140 ohm each, put 3.7 nV/sqrt(Hz) at the source,
-so the 4.5 nV/sqrt(Hz) that the RF part of the target needs leaves under 2.6
-nV/sqrt(Hz) for the detector. A quieter mux (wider switches, with their
-capacitance on the pairs) is needed before the RF part can fall much further.
-
-At 2 MHz, inside the noise bandwidth of a decision, the rectifier followers
-and their tails make about 56 % of the baseband noise on the hold, the
-midpoint resistors of the replica 13 %, the output pair 19 %, its mirror 8 %
-and the integrating resistor 2 %.
+At 8 GHz the two input transistors make 41 % of the noise power at the
+rectifier input at typical, the two mux switches 36 %, the filter's own
+100 ohm sources 8 %, the degeneration resistor 4 % and the second stage 4 %
+(per-device summary of the same run). The mux switches alone, about 140 ohm
+each, put 3.7 nV/sqrt(Hz) at the source, so the 4.5 nV/sqrt(Hz) that the RF
+part of the target needs leaves under 2.6 nV/sqrt(Hz) for the detector. A
+quieter mux (wider switches, with their capacitance on the pairs) is needed
+before the RF part can fall much further.
 
 Crossed corners
 ---------------
 
-The noise testbench was run once outside CI at two crossings of the locked
-corners, through a temporary configuration with its own corners (schematic,
-50 mV tone).
+The noise and resolution testbenches were run once outside CI at two
+crossings of the locked corners, through a temporary configuration with its
+own corners (``signoff sim CONFIG noise resolution --at tone=0.05,0.1``, tree
+of commit 821388e, extracted mux, other blocks schematic).
 
-.. list-table:: Noise testbench at crossed corners, schematic
+.. list-table:: Noise and resolution testbenches at crossed corners
    :header-rows: 1
 
    * - Quantity
      - ss, 1.08 V, -20 C, res/cap/hbt bcs
      - ff, 1.08 V, 85 C, res/cap/hbt bcs
-   * - Gain to the holds per volt of pin amplitude
-     - 17.6 V/V
-     - 6.2 V/V
-   * - Hold level at the lowest pair level
-     - 0.41 V
-     - 0.32 V
+   * - Gain to the holds per volt of pin amplitude, 50 mV tone
+     - 30.1 V/V
+     - 8.1 V/V
    * - RF part
      - 0.029 dB
-     - 0.031 dB
+     - 0.032 dB
    * - Baseband part
-     - 0.022 dB
-     - 0.072 dB
+     - 0.013 dB
+     - 0.056 dB
    * - Comparator part
-     - 0.011 dB
-     - 0.028 dB
-   * - Decision noise, one sigma
-     - 0.038 dB
-     - 0.084 dB
+     - 0.007 dB
+     - 0.029 dB
+   * - Decision noise, one sigma, 50 mV tone
+     - 0.033 dB
+     - 0.071 dB
+   * - Decisions right, 50 mV tone (hold differences)
+     - 2 of 2 (1.68 and -1.82 mV)
+     - 2 of 2 (0.52 and -1.04 mV)
+   * - Decisions right, 100 mV tone at 0.20 (hold differences)
+     - 2 of 2 (1.04 and -4.25 mV)
+     - 2 of 2 (2.58 and -3.89 mV)
 
-At the slow, cold crossing the holds sat at 0.41 V, where the tail of the
-first comparator preamplifier left saturation, and the comparator part was
-0.114 dB (1.8 mV at its input). The tail and the input pair were widened for
-a lower saturation voltage and a lower gate drive, which gives the figures
-above. Hot at low supply the rectifier followers and the second RF stage lose
-gain together, and the detector gain falls to 6.2 V/V, under the 10 V/V of
-the plan. That crossing is not mended.
+At the slow, cold crossing an earlier comparator lost its first preamplifier
+to a tail out of saturation when the holds sat at 0.41 V, and the comparator
+part was then 0.114 dB. The series caps now hold the preamp gates near 0.4 V
+at every hold level. Hot at low supply the rectifier followers and the
+second RF stage lose gain together, and the detector gain falls to 8.1 V/V,
+under the 10 V/V of the plan. That crossing still decides right, with about
+half the margin of the locked corners, and is not mended.
 
 Resolution with noise
 ---------------------
 
 The resolution testbench (``benches/resolution.py``) runs the estimate above
-at its own corner and tone, and then one transient of four decisions: 3 dB Q
-above I, 0.1 dB I above Q, 3 dB I above Q and 0.1 dB Q above I, each with a
-clear cycle, the 4-cycle phases for the 3 dB decisions and the 7-cycle phases
-for the 0.1 dB ones. Only the two 0.1 dB decisions count, and each follows a
-3 dB decision the other way.
+at its own corner, tone and pair level, and then one transient of four
+decisions: 3 dB Q above I, 0.1 dB I above Q, 3 dB I above Q and 0.1 dB Q
+above I, each with a clear cycle, the 4-cycle phases for the 3 dB decisions
+and the 7-cycle phases for the 0.1 dB ones. Only the two 0.1 dB decisions
+count, and each follows a 3 dB decision the other way. The 50 mV tone is
+driven at 0.155 of the tone, the lowest pair level near balance, where the
+noise binds. The 100 mV tone is driven at 0.20, the highest, where the
+detector output is largest and compresses most.
 
 The whole decision noise of the estimate is referred to the source as the
 in-phase noise of each pair's amplitude, which is the part an envelope
@@ -251,62 +256,82 @@ the comparator in auto-zero and a node set on the output latch, so its
 operating point converges without the transient fallback, which the bench
 treats as a failure.
 
-.. list-table:: Resolution testbench, 6 ps step, schematic
+In each run the mean of the two hold differences is the hold offset plus one
+draw of noise, and the half difference is the 0.1 dB signal.
+
+.. list-table:: Resolution testbench, 10 ps step, clean-clone sign-off run of commit 821388e
    :header-rows: 1
 
    * - Corner, tone
      - Decisions right
      - Hold difference, I above Q
      - Hold difference, Q above I
-     - Injected noise at the source
-     - CPU time
+     - Decision noise of the estimate
    * - tt, 50 mV
      - 2 of 2
-     - 1.91 mV
-     - -1.40 mV
-     - 9.6 nV/sqrt(Hz)
-     - 3.7 min
-   * - tt, 100 mV
-     - 2 of 2
-     - 4.65 mV
-     - -3.48 mV
-     - 8.3 nV/sqrt(Hz)
-     - 4.3 min
+     - 2.65 mV
+     - -0.83 mV
+     - 0.034 dB
    * - slow, 50 mV
      - 2 of 2
-     - 1.67 mV
-     - -1.26 mV
-     - 10.2 nV/sqrt(Hz)
-     - 4.4 min
+     - 2.02 mV
+     - -1.08 mV
+     - 0.038 dB
    * - fast, 50 mV
      - 2 of 2
-     - 1.35 mV
-     - -1.03 mV
-     - 12.7 nV/sqrt(Hz)
-     - 3.7 min
+     - 1.19 mV
+     - -1.41 mV
+     - 0.044 dB
+   * - tt, 100 mV
+     - 2 of 2
+     - 3.67 mV
+     - -4.24 mV
+     - 0.011 dB
+   * - slow, 100 mV
+     - 2 of 2
+     - 2.20 mV
+     - -4.29 mV
+     - 0.014 dB
+   * - fast, 100 mV
+     - 2 of 2
+     - 3.94 mV
+     - -5.16 mV
+     - 0.012 dB
    * - tt, 50 mV, 10 mismatch samples
      - 2 of 2 in each
-     - 1.56 to 3.05 mV
-     - -2.78 to -0.76 mV
-     - 9.8 to 14.0 nV/sqrt(Hz)
-     - 3.8 min each
+     - 1.85 to 3.58 mV
+     - -1.65 to -0.38 mV
+     - 0.031 to 0.083 dB
+   * - tt, 100 mV, 10 mismatch samples
+     - 2 of 2 in each
+     - 2.49 to 4.73 mV
+     - -4.33 to -2.57 mV
+     - 0.011 to 0.015 dB
 
-The typical 50 mV and slow rows were run before the noise steps were moved off
-the control edges, which changes the noise draw. The first fast run stopped on a
-step that fell on an edge, and the fast row is from the run after the move.
-The mismatch samples ran with ``--samples 10 --at tone=0.05``. The 100 mV tone
-was not run in mismatch, nor at slow and fast. In each run the mean of the two
-hold differences is the hold offset plus one draw of noise, and the half
-difference is the signal of 0.1 dB. Over the ten samples the mean lies between
--0.05 and 1.14 mV against signals of 1.3 to 2.8 mV, so the worst sample
-(sample 5) carries about 0.06 dB of offset and noise together. The decision
-noise estimate of the samples is 0.039 to 0.056 dB. The offset
-after auto-zero was not separated from the noise.
+The hold offset is 0.9 mV toward I at tt and 50 mV and 0.5 mV at slow, and
+up to 1.0 mV toward Q at the 100 mV tone. Over the 50 mV mismatch samples the
+offset lies between 0.5 and 1.6 mV toward I, against signals of 1.2 to
+2.5 mV, and the closest decision (sample 8, Q above I) kept 0.38 mV. The
+decision noise estimate of the samples spreads with their detector gain (12
+to 28 V/V). The offset after auto-zero was not separated from the noise.
+
+While the PMOS halves of the hold switches were driven straight from the
+select lines, the opening and the closing hold overlapped through the
+integrating node. At fast with the 50 mV tone that gave 1.3 mV toward Q, and
+0.1 mV once they turned on through 10 kohm as the NMOS halves do (resolution
+testbench, 10 ps, before and after the change). The remaining offset toward I
+at the 50 mV tone was not traced. One candidate is the charge of the
+comparator's series caps, which sit on the detector output during auto-zero
+and meet an unloaded output at the start of the I phase and a loaded one at
+the start of the Q phase.
 
 The transient step was checked once at typical with the 50 mV tone and the
-same noise seed, by rerunning the bench with ``RESOLUTION_STEP=3e-12`` in its
-environment. The two steps make the same decisions, and the hold differences
-agree within 26 uV, under 2 % of the 0.1 dB signal, so the bench runs at 6 ps.
+same noise seed, by rerunning the bench with ``RESOLUTION_STEP=6e-12`` in its
+environment (``signoff sim signoff/elliq.toml resolution --corner tt --at
+tone=0.05 --samples 0``, tree of commit 821388e), against the 10 ps run of the
+clean-clone sign-off. The two steps make the same decisions, and the hold
+differences agree within 80 uV, under 5 % of the 0.1 dB signal, so the bench
+runs at 10 ps. Both ran with other runs on every core.
 
 .. list-table:: Resolution testbench at two steps, tt, 50 mV tone, schematic
    :header-rows: 1
@@ -315,47 +340,17 @@ agree within 26 uV, under 2 % of the 0.1 dB signal, so the bench runs at 6 ps.
      - Decisions right
      - Hold differences
      - Latch inputs
-     - CPU time
+     - Run time
+   * - 10 ps
+     - 2 of 2
+     - 2.650 and -0.826 mV
+     - 51.7 and -16.1 mV
+     - 2.8 min
    * - 6 ps
      - 2 of 2
-     - 1.884 and -1.366 mV
-     - 47.9 and -34.8 mV
-     - 4.0 min
-   * - 3 ps
-     - 2 of 2
-     - 1.910 and -1.380 mV
-     - 48.6 and -35.2 mV
-     - 6.7 min
-
-Whole calibration
------------------
-
-One whole calibration was run at typical with the 50 mV tone, on the
-schematic with the logic in d_cosim (``signoff sim`` of the calibration
-bench, with the transient extended to 0.83 us and the ``level`` node added to
-the filter testbench's detector instance in temporary copies). It took 17.5
-CPU minutes, and ran before the comparator's preamplifier tail and input pair
-were widened for the slow, cold crossing.
-
-.. list-table:: Whole calibration at typical, 50 mV tone, schematic
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Final code
-     - 15
-   * - Code nearest balance from the AC sweep
-     - 15
-   * - Residual Type-I imbalance at the final code
-     - 0.032 dB
-   * - Type-II image rejection at the final code
-     - 54.2 dB
-   * - Done after reset release
-     - 0.745 us
-   * - Power while calibrating
-     - 4.01 mW
-   * - Power after done
-     - 27.7 uW
+     - 2.729 and -0.851 mV
+     - 53.3 and -16.6 mV
+     - 4.8 min
 
 Attempts
 --------
@@ -378,9 +373,14 @@ Attempts
      - 0.048 dB (0.072 slow), taken out
    * - the same with the rectifier followers at twice the current
      - 0.042 dB (0.044 slow), taken out
+   * - the same with the output pair degenerated by 1 kohm
+     - 0.048 dB, taken out
+   * - holds cleared to ground, series-cap comparator inputs, preamp at 100 uA
+     - 0.034 dB (0.037 slow, 0.043 fast), clean-clone sign-off run of
+       commit 821388e
 
 The failure notes on the square-law rectifier, the comparator input switches
-and common mode, the hold read at a switch edge and the filtered replica give
-the cause of each step. After these attempts the decision noise row is not
-met at any locked corner. The largest remaining parts are the mux switches and
-the input pair at 8 GHz and the rectifier followers at baseband.
+and common mode, the hold read at a switch edge, the filtered replica and the
+detector output stage give the cause of each step. After these attempts the
+decision noise row is not met at any locked corner. The largest remaining
+parts are the mux switches and the input pair at 8 GHz.

@@ -38,5 +38,5 @@ hold signal was later traced to the clear onto the detector's idle level (see
 Holds cleared onto a weak idle level). With the holds cleared to ground and
 the series caps in place, the resolution testbench at slow and the 100 mV
 tone, at 0.20 of the tone, makes both decisions right with hold differences
-of 2.4 and -4.0 mV (6 ps step, schematic), and the whole calibration at slow
-with the 100 mV tone ends on the AC balance code.
+of 2.20 and -4.29 mV, and the whole calibration at slow with the 100 mV tone
+ends on the AC balance code (clean-clone sign-off run of commit 821388e).

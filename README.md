@@ -50,9 +50,11 @@ and every bench simulates their extraction.
 The detector has two RF stages ahead of its full-wave rectifier, so the
 rectifier works on about 50 mV a side at the lowest pair level. Each hold
 capacitor integrates the detector output through its whole phase and is
-cleared before every decision, so no decision keeps a trace of the one
-before. The comparator is a preamplifier with output offset storage, a
-StrongARM latch and an SR latch (see the Decision noise document).
+cleared to ground before every decision, so no decision keeps a trace of the
+one before. The comparator takes each hold through a series capacitor, so
+its preamplifier works at the same gate level at both tones. It stores the
+preamplifier's offset at its output and ends in a StrongARM latch and an SR
+latch (see the Decision noise document).
 
 The DAC's taps stand on a replica of the triode whose source is a
 common-mode sense of the quadrature ports, so every tap follows the
@@ -69,27 +71,26 @@ of rst_n.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 1e74662
+Every figure below comes from `.ci/run` on a clean clone of commit 821388e
 (2026-12-20), whose `signoff run` simulates the drawn filter and mux from
 their extraction and every other block as a schematic (transistors with
 estimated wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives
 and npn wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
-transistors with the logic in d_cosim. The next commit only moved the misses
-below onto the pending list.
+transistors with the logic in d_cosim.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| residual Type-I imbalance after calibration | at most 0.2 dB | 0.025 to 0.094 dB at the 50 mV tone; 0.26, 0.40 and 0.94 dB at the 100 mV tone, not met | tt, slow, fast |
-| Type-II image rejection, calibrated code | at least 35 dB | 46.1 to 50.1 dB at 50 mV; 36.5, 31.9 and 25.3 dB at 100 mV, not met | tt, slow, fast |
-| final code against the AC balance code | at most 1 code | 0, 1 and 0 at 50 mV; 2, 2 and 7 at 100 mV, not met | tt, slow, fast |
+| residual Type-I imbalance after calibration | at most 0.2 dB | 0.031 to 0.108 dB at the 50 mV tone, 0.003 to 0.058 dB at the 100 mV tone | tt, slow, fast |
+| Type-II image rejection, calibrated code | at least 35 dB | 40.7 to 50.1 dB at 50 mV, 44.9 to 50.1 dB at 100 mV | tt, slow, fast |
+| final code against the AC balance code | at most 1 code | 0, 0 and 1 at 50 mV, 0, 0 and 0 at 100 mV | tt, slow, fast |
 | Type-II image rejection, mismatch | at least 35 dB | 35.8 dB, worst of 20 samples | tt |
 | done after reset release | at most 0.8 us | 0.775 us | every corner, both tones |
-| power while calibrating | at most 4.5 mW | 4.18 to 4.31 mW | tt |
-| power after done | at most 150 uW | 148.6 to 149.3 uW | tt |
+| power while calibrating | at most 4.5 mW | 4.33 to 4.34 mW | tt |
+| power after done | at most 150 uW | 144.9 uW | tt |
 | spare codes below and above balance | at least 2 | 5 below (fast, -20 C), 6 above (slow, 85 C); 2 and 2 at the crossings | every corner at -20 and 85 C, and crossed.toml |
 | 0.1 dB decisions right, with seeded noise | 2 of 2 | 2 | every corner, both tones |
-| 0.1 dB decisions right, mismatch, with seeded noise | 2 of 2 | 1 in one sample of 10 at 50 mV, not met | tt |
-| decision noise, one sigma (.noise estimate) | at most 0.033 dB | 0.036, 0.038 and 0.049 dB, not met | tt, slow, fast, 50 mV |
+| 0.1 dB decisions right, mismatch, with seeded noise | 2 of 2 | 2 in each of 10 samples | tt, both tones |
+| decision noise, one sigma (.noise estimate) | at most 0.033 dB | 0.034, 0.037 and 0.043 dB, not met | tt, slow, fast, 50 mV |
 | common-mode change for 0.1 dB after calibration | at least 10 mV | 8.8 mV at slow, not met; 71 and 87 mV at tt and fast | every corner |
 | balance code spread over 20 mismatch samples | at most 1 code sigma | 1.58, not met | tt |
 | string resistance | at least 20 kohm | 20.6 to 25.2 kohm | every corner |
@@ -99,14 +100,14 @@ below onto the pending list.
 | Type-I minus Type-II insertion loss (stretch) | at least 1.5 dB | -0.13 dB | tt |
 | model, logic bench and flow rows | | not built yet | |
 
-At the 100 mV tone the detector's PMOS output pair steers fully and its
-output clamps within 0.1 V of its tail, so the holds lose the amplitude
-difference and the search ends up to 7 codes off (see the design failure note
-Detector output stage limits at the 100 mV tone). The 50 mV tone calibrates within
-one code at every corner and at three crossings (see the datasheet). The
-decision noise is an estimate from .noise, because ngspice devices are silent
-in a transient. The resolution testbench adds seeded noise of that size to
-its transient, so its decisions are judged with noise.
+The decision noise is an estimate from .noise, because ngspice devices are
+silent in a transient. The resolution testbench adds seeded noise of that
+size to its transient, so its decisions are judged with noise. It drives the
+50 mV tone at the lowest pair level near balance (0.155 of the tone) and the
+100 mV tone at the highest (0.20). Of three crossings calibrated once with the
+50 mV tone, two end on the AC balance code, and ss at 1.08 V and 85 C with
+rppd bcs and cmim wcs ends 4 codes off with 0.72 dB of residual, because the
+detector's gain there is 2.8 V/V (see the datasheet).
 
 Rows that are not met, and parts that are not built, stand in
 signoff/pending with their reasons.
@@ -122,32 +123,32 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. On a clean clone of commit 9c8ccce it
+`.ci/run` calls `make setup test`. On a clean clone of commit 821388e it
 ended SIGNOFF PASS for core and crossed and SIGNOFF OPEN for elliq, and took
-52 minutes on 8 cores and 337 CPU minutes in all (278 and 40 minutes on
-commit 1e74662). That is
-over the 200 CPU minutes in which a 2-core machine would finish within 120
-minutes. `make test` ends by printing the minutes that each bench's runs
-took, summed over its runs, an upper bound on their CPU
-time:
+26 minutes on 8 cores and 169 CPU minutes in all (user and system time of
+the whole run), within the 200 CPU minutes in which a 2-core machine would
+finish in 120 minutes. `make test` ends by printing the minutes that each
+bench's runs took, summed over its runs, an upper bound on their CPU time:
 
 | Configuration | Bench | Runs | Minutes run |
 |---|---|---|---|
-| core | fault mux_stub_polarity | 6 | 2.8 |
-| core | core | 3 | 1.5 |
-| crossed | filter_ac | 5 | 6.6 |
-| crossed | tuning | 5 | 0.5 |
+| core | fault mux_stub_polarity | 6 | 2.0 |
+| core | core | 3 | 1.2 |
+| crossed | filter_ac | 5 | 5.0 |
+| crossed | tuning | 5 | 0.3 |
 | elliq | fault dac_offset_resistor | 9 | 0.5 |
-| elliq | bias_op | 3 | 0.1 |
-| elliq | calibration | 6 | 188.5 |
-| elliq | dac_settling | 3 | 1.1 |
+| elliq | bias_op | 3 | 0.0 |
+| elliq | calibration | 6 | 72.2 |
+| elliq | dac_settling | 3 | 0.8 |
 | elliq | dac_startup | 3 | 0.1 |
-| elliq | filter_ac | 21 | 16.3 |
-| elliq | noise | 3 | 3.3 |
-| elliq | resolution | 26 | 132.0 |
-| elliq | tuning | 29 | 2.3 |
-| total | | 122 | 355.5 |
+| elliq | filter_ac | 21 | 9.6 |
+| elliq | noise | 3 | 2.8 |
+| elliq | resolution | 26 | 72.5 |
+| elliq | tuning | 29 | 1.9 |
+| total | | 122 | 168.9 |
 
+The calibration transient runs at a 6 ps step with its tone prewarped, and
+the resolution testbench at 10 ps (see Transient step check in the datasheet).
 One-time checks stay out of
 `make test`: `make step-check` (the transient step check) and `make calibrate-crossed`
 (the whole calibration at three crossings), whose results are in the
@@ -166,7 +167,7 @@ its reason.
 | ip, in, qp, qn | analog | quadrature ports, 0.3 V common mode |
 | ibias | input | bias current, 20 uA into the pin, which is an NMOS reference diode to vss |
 | clk | input | 100 MHz |
-| rst_n | input | low resets, release starts calibration. Held low for 2 us after the supply is up, while the DAC starts |
+| rst_n | input | low resets, release starts calibration. Held low for 2 us after the supply is up, while the DAC starts, and for at least 100 ns to restart |
 | done | output | high once the final code is held and the filter is Type-II |
 | code[4:0] | output | final DAC code |
 | vdd, vss | supply | 1.2 V +/-10 %, -20 to 85 C |
