@@ -320,10 +320,11 @@ select lines, the opening and the closing hold overlapped through the
 integrating node. At fast with the 50 mV tone that gave 1.3 mV toward Q, and
 0.1 mV once they turned on through 10 kohm as the NMOS halves do (resolution
 testbench, 10 ps, before and after the change). The remaining offset toward I
-at the 50 mV tone was not traced. One candidate is the charge of the
-comparator's series caps, which sit on the detector output during auto-zero
-and meet an unloaded output at the start of the I phase and a loaded one at
-the start of the Q phase.
+at the 50 mV tone was not traced. The comparator's series caps sit on the
+detector output during auto-zero, and the output is unloaded before the I
+phase and loaded by hold_i before the Q phase, but with 250 fF instead of
+1 pF the offset at tt was still 0.76 mV (same bench, temporary copy), so they
+are not its main cause.
 
 The transient step was checked once at typical with the 50 mV tone and the
 same noise seed, by rerunning the bench with ``RESOLUTION_STEP=6e-12`` in its

@@ -8,12 +8,14 @@ calibrate-crossed``, tree of commit 821388e, extracted core). The same
 crossing had calibrated to 28 before the holds were cleared to ground and the
 comparator took them through series caps.
 
-The noise testbench at that crossing gives 2.8 V/V of gain to the holds, and
-a 0.1 dB step of about 0.25 mV between them, against 22 V/V at tt. The
-previous detector chain gave 3.9 V/V there, so the gain was already low. In
-the calibration the hold differences at codes 20, 22 and 24 (1.4 to 0.7 dB
-below balance) were 2.9, 2.0 and -0.4 mV, which puts the balance that the
-comparator sees near code 24.5. That is a hold offset of about 1.5 mV toward
+The noise testbench at that crossing gives a 0.1 dB step of -0.25 mV between
+the holds: the mean detector output over the Q phase, 0.1 dB larger, is
+below that over the I phase. Its magnitude is 2.8 V/V of gain against 22 V/V
+at tt. The previous detector chain gave +0.35 mV there (3.9 V/V), so the gain
+was already low, and the sign now comes from an offset toward I of the same
+size as the signal. In the calibration hold_i stood 2.9 and 2.0 mV below
+hold_q at codes 20 and 22 and 0.4 mV above it at code 24 (1.4 to 0.7 dB from
+balance), which puts the balance that the comparator sees near code 24.5. That is a hold offset of about 1.5 mV toward
 I, as large as 0.6 dB at this gain. At tt the offset is 0.9 mV toward I (see
 Resolution with noise in the Decision noise document), worth 0.05 dB there.
 
@@ -23,8 +25,8 @@ conversion falls with nVT at 85 C, and in the output pair's tail, which is
 out of saturation at 1.08 V (0.19 V across it against 0.26 V of saturation
 voltage, operating point at the crossing).
 
-One change was tried. The second stage's collector loads were raised from
-1.2 to 1.8 kohm (noise testbench, temporary copy of the detector). The gain to
+The second stage's collector loads were raised from 1.2 to 1.8 kohm (noise
+testbench, temporary copy of the detector). The gain to
 the holds rose at tt, slow and fast to 29.7, 22.6 and 23.6 V/V, with a
 decision noise of 0.031, 0.034 and 0.036 dB, and to 41.6 and 13.8 V/V at the
 cold and the hot low-supply crossings with every passive bcs. At ss, 1.08 V,
@@ -32,7 +34,13 @@ cold and the hot low-supply crossings with every passive bcs. At ss, 1.08 V,
 0.68 V with the bases near vdd, so the second pair is close to saturation and
 the RF gain to its collectors rose by only 12 %. The loads were left at 1.2 kohm.
 
+Two more changes were run at the crossing with the noise testbench and taken
+out. A twice as wide output tail at the same current gave a step of -0.19 mV,
+and four times the rectifier follower current -0.52 mV, both still of the
+wrong sign. Series caps of 250 fF in the comparator gave +0.01 mV there and
+left the offset at tt at 0.76 mV toward I.
+
 The crossing is not mended. It needs a detector whose conversion holds at hot
 and low supply (bias that rises with temperature in the rectifier and the
-output pair, and headroom for the second stage), or a comparator reference
-that does not load the detector output, which would remove the hold offset.
+output pair, and headroom for the second stage), and the offset toward I
+traced and removed.
