@@ -37,10 +37,20 @@ the RF gain to its collectors rose by only 12 %. The loads were left at 1.2 kohm
 Two more changes were run at the crossing with the noise testbench and taken
 out. A twice as wide output tail at the same current gave a step of -0.19 mV,
 and four times the rectifier follower current -0.52 mV, both still of the
-wrong sign. Series caps of 250 fF in the comparator gave +0.01 mV there and
-left the offset at tt at 0.76 mV toward I.
+wrong sign.
+
+The offset toward I comes from the comparator's series caps, which load the
+detector output through gate_bias for about 100 ns after each step of the
+output (see Comparator series caps loading the detector output). With the
+cap tops on their own divider during auto-zero, the step at the crossing
+came out +0.23 mV and the whole calibration there ended on the AC balance
+code 28, with 0.069 dB of residual and 44.0 dB of image rejection (``make
+calibrate-crossed`` on a temporary copy). That change made one resolution
+mismatch sample at tt wrong, and it was taken out.
 
 The crossing is not mended. It needs a detector whose conversion holds at hot
 and low supply (bias that rises with temperature in the rectifier and the
-output pair, and headroom for the second stage), and the offset toward I
-traced and removed.
+output pair, and headroom for the second stage), and a comparator reference
+that leaves the detector output alone without giving up the mismatch margin.
+Even with the offset removed, the decision noise at the crossing is 0.19 dB
+one sigma (noise testbench with the divider), against 0.033 dB.
