@@ -174,7 +174,11 @@ Results
      - 0.043 dB
 
 The decision noise is 0.034 to 0.043 dB, against the 0.033 dB at which 0.1 dB
-is three sigma, so the project row on it is not met. The first landing gave
+is three sigma, so the project row on it is not met. The step between the two
+phases also carries the drift that the comparator's series caps put on the
+detector output, +0.23 mV at tt with no amplitude step (see the design failure
+note Comparator series caps loading the detector output). Without it the
+signal at tt is 1.76 mV and the decision noise 0.038 dB. The first landing gave
 0.91 dB at typical with the same method and a 5 ns tracking hold.
 
 Where the noise comes from
@@ -320,11 +324,10 @@ select lines, the opening and the closing hold overlapped through the
 integrating node. At fast with the 50 mV tone that gave 1.3 mV toward Q, and
 0.1 mV once they turned on through 10 kohm as the NMOS halves do (resolution
 testbench, 10 ps, before and after the change). The remaining offset toward I
-at the 50 mV tone was not traced. The comparator's series caps sit on the
-detector output during auto-zero, and the output is unloaded before the I
-phase and loaded by hold_i before the Q phase, but with 250 fF instead of
-1 pF the offset at tt was still 0.76 mV (same bench, temporary copy), so they
-are not its main cause.
+at the 50 mV tone comes from the comparator's series caps, which load the
+detector output through gate_bias for about 100 ns after every step of the
+output, and so load the I and the Q phase differently (see the design failure
+note Comparator series caps loading the detector output).
 
 The transient step was checked once at typical with the 50 mV tone and the
 same noise seed, by rerunning the bench with ``RESOLUTION_STEP=6e-12`` in its
