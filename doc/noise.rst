@@ -176,9 +176,10 @@ Results
 The decision noise is 0.034 to 0.043 dB, against the 0.033 dB at which 0.1 dB
 is three sigma, so the project row on it is not met. The step between the two
 phases also carries the drift that the comparator's series caps put on the
-detector output, +0.23 mV at tt with no amplitude step (see the design failure
-note Comparator series caps loading the detector output). Without it the
-signal at tt is 1.76 mV and the decision noise 0.038 dB. The first landing gave
+detector output, 0.23 mV at tt with no amplitude step, which adds 0.20 mV to
+the signal between the holds (see the design failure note Comparator series
+caps loading the detector output). Without it the signal at tt is 1.79 mV and
+the decision noise 0.037 dB. The first landing gave
 0.91 dB at typical with the same method and a 5 ns tracking hold.
 
 Where the noise comes from
