@@ -32,3 +32,13 @@ and the comparator turned that into 2 mV the wrong way at the latch inputs
 all right, so the divider was taken out and the offset stays. The whole
 calibration at the hot crossing with the divider is given in Detector gain
 hot at the low supply.
+
+A reference sampled from the detector output in the compare phase, when no
+hold loads it, onto 1 pF that the cap tops then share during auto-zero, gave
+the same crossing figures and the same calibrations at the three crossings
+(28 against 28 at the hot one). Sample 8 of the 10 at tt and the 50 mV tone
+then read -0.17 and -1.30 mV, a signal of 0.56 mV under an offset of 0.73 mV
+toward Q, and made the I-above-Q decision wrong. It was taken out as well.
+The margin of the mismatch row at 50 mV is thin in every variant: the samples'
+gain to the holds spreads from 12 to 28 V/V and their hold offsets reach
+1.6 mV.

@@ -45,8 +45,9 @@ output (see Comparator series caps loading the detector output). With the
 cap tops on their own divider during auto-zero, the step at the crossing
 came out +0.23 mV and the whole calibration there ended on the AC balance
 code 28, with 0.069 dB of residual and 44.0 dB of image rejection (``make
-calibrate-crossed`` on a temporary copy). That change made one resolution
-mismatch sample at tt wrong, and it was taken out.
+calibrate-crossed`` on a temporary copy), as it did with a reference sampled
+from the detector output in the compare phase. Each of the two changes made
+one resolution mismatch sample at tt wrong, and both were taken out.
 
 The crossing is not mended. It needs a detector whose conversion holds at hot
 and low supply (bias that rises with temperature in the rectifier and the
