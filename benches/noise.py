@@ -244,7 +244,7 @@ def time_constant(ratio, short, long):
 
 
 def estimate(folder, tone, vdd, ratio=PAIR_RATIO, step=STEP_S):
-    """Decision noise near balance at the lowest pair level, from .noise and one transient."""
+    """Decision noise near balance at the given pair level, from .noise and one transient."""
     folder = Path(folder)
     source = source_amplitude(tone, ratio)
     common = dict(rf=R_FILTER, cf=C_FILTER, rm=R_MIXER, cm=C_MIXER)
