@@ -71,8 +71,10 @@ of rst_n.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 821388e
-(2026-12-20), whose `signoff run` simulates the drawn filter and mux from
+Every figure below comes from `.ci/run` on a clean clone of commit 2942c4f
+(2026-12-20), which gave the same figures to the last digit as the earlier
+clean-clone run of commit 821388e that the other documents name. Its
+`signoff run` simulates the drawn filter and mux from
 their extraction and every other block as a schematic (transistors with
 estimated wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives
 and npn wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
@@ -123,29 +125,30 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. On a clean clone of commit 821388e it
+`.ci/run` calls `make setup test`. On a clean clone of commit 2942c4f it
 ended SIGNOFF PASS for core and crossed and SIGNOFF OPEN for elliq, and took
-26 minutes on 8 cores and 169 CPU minutes in all (user and system time of
-the whole run), within the 200 CPU minutes in which a 2-core machine would
-finish in 120 minutes. `make test` ends by printing the minutes that each
-bench's runs took, summed over its runs, an upper bound on their CPU time:
+23 minutes on 8 cores and 151 CPU minutes in all (user and system time of
+the whole run; 169 on commit 821388e), within the 200 CPU minutes in which a
+2-core machine would finish in 120 minutes. `make test` ends by printing the
+minutes that each bench's runs took, summed over its runs, an upper bound on
+their CPU time:
 
 | Configuration | Bench | Runs | Minutes run |
 |---|---|---|---|
-| core | fault mux_stub_polarity | 6 | 2.0 |
+| core | fault mux_stub_polarity | 6 | 2.2 |
 | core | core | 3 | 1.2 |
-| crossed | filter_ac | 5 | 5.0 |
+| crossed | filter_ac | 5 | 4.9 |
 | crossed | tuning | 5 | 0.3 |
-| elliq | fault dac_offset_resistor | 9 | 0.5 |
+| elliq | fault dac_offset_resistor | 9 | 0.4 |
 | elliq | bias_op | 3 | 0.0 |
-| elliq | calibration | 6 | 72.2 |
-| elliq | dac_settling | 3 | 0.8 |
+| elliq | calibration | 6 | 66.2 |
+| elliq | dac_settling | 3 | 0.6 |
 | elliq | dac_startup | 3 | 0.1 |
-| elliq | filter_ac | 21 | 9.6 |
-| elliq | noise | 3 | 2.8 |
-| elliq | resolution | 26 | 72.5 |
-| elliq | tuning | 29 | 1.9 |
-| total | | 122 | 168.9 |
+| elliq | filter_ac | 21 | 8.8 |
+| elliq | noise | 3 | 2.5 |
+| elliq | resolution | 26 | 61.7 |
+| elliq | tuning | 29 | 1.7 |
+| total | | 122 | 150.8 |
 
 The calibration transient runs at a 6 ps step with its tone prewarped, and
 the resolution testbench at 10 ps (see Transient step check in the datasheet).
