@@ -20,16 +20,17 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(ELLIQ_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(ELLIQ_ROOT)/flow/fastroute.tcl
 
-# Only the gated clock gets a tree. The free clock runs unbuffered from its pin
-# to the clock gate and the synchroniser, and is not delayed to match the
-# gated tree, because every buffer on it would keep running after done.
+# Only step_clk, the one clock with more than 8 loads, gets a tree. The free
+# clock runs unbuffered from its pin to the first clock gate, and gclk,
+# phase_clk and each select_clk drive their 5 to 8 loads straight from their
+# gate, because a buffer on gclk would run on every cycle.
 # Liberty limits every fanout to 8, the tree's leaves and root included.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 export CTS_BUF_LIST = sg13g2_buf_4
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
     -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
-    -buf_list $(CTS_BUF_LIST) -clk_nets {gclk step_clk}
+    -buf_list $(CTS_BUF_LIST) -clk_nets {step_clk}
 
 # The flow repairs on a nominal extraction, which the timing check widens by
 # the wire RC spread, so setup is repaired 0.2 ns beyond zero.

@@ -41,11 +41,11 @@ module tb_elliq_model;
     endtask
 
     // outputs of the SAR as one vector, for the quiet check after done
-    function automatic logic [60:0] sar_state();
+    function automatic logic [58:0] sar_state();
         return {dut.sar.sel_b, dut.sar.code, dut.sar.done, dut.sar.type2, dut.sar.mux_i,
                 dut.sar.mux_q, dut.sar.samp_i, dut.sar.samp_q, dut.sar.az, dut.sar.latch,
-                dut.sar.clear, dut.sar.en, dut.sar.phase, dut.sar.decision, dut.sar.cycle,
-                dut.sar.trial};
+                dut.sar.clear, dut.sar.en, dut.sar.reset_sync, dut.sar.count, dut.sar.decision,
+                dut.sar.up, dut.sar.latch_rise, dut.sar.latch_fall};
     endfunction
 
     // complementary outputs and the one-hot-low tap select
@@ -172,7 +172,7 @@ module tb_elliq_model;
 
     // nothing may move once done is high, because the clock is gated
     task automatic quiet(input int cycles);
-        logic [60:0] held;
+        logic [58:0] held;
         logic [4:0]  held_code;
 
         held = sar_state();

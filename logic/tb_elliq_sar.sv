@@ -57,8 +57,8 @@ module tb_elliq_sar;
     // activity after done
     always @(posedge dut.gclk) gated_edges++;
 
-    always @(dut.reset_sync or dut.phase or dut.decision or dut.cycle or dut.trial
-             or dut.compare or dut.latch_rise or dut.latch_fall or sel_b or code or done
+    always @(dut.reset_sync or dut.count or dut.decision or dut.up
+             or dut.latch_rise or dut.latch_fall or sel_b or code or done
              or type2 or mux_i or mux_q or samp_i or samp_q or az or latch or clear or en)
         register_changes++;
 
