@@ -3,7 +3,7 @@ Logic flow
 
 The SAR (``logic/elliq_sar.sv``, top module ``elliq_sar``) is placed and routed
 by the stock OpenROAD flow on the ihp-sg13g2 platform's sg13g2_stdcell library.
-Its clock gate is instantiated as the kit's ``sg13g2_lgcp_1`` and reaches the
+Its clock gates are instances of the kit's ``sg13g2_lgcp_1`` and reach the
 netlist as that cell, while ``logic/sg13g2_lgcp_1.sv`` is read only by the
 simulators. ``flow/run.sh`` runs the flow through routing and the final report
 in ``build/flow``, then times the routed block at each corner alone and
@@ -38,7 +38,7 @@ differ from the platform are:
      - layer adjustment of 0.3
    * - ``CTS_ARGS``
      - clusters of 8, buffers every 50 um, ``sg13g2_buf_4`` only,
-       ``-no_insertion_delay``, ``-clk_nets gclk``
+       ``-no_insertion_delay``, ``-clk_nets step_clk``
      - see Clock tree
    * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
      - 0.2 ns, 0.1 ns
@@ -93,17 +93,52 @@ same deck at 85 C gave 0.74 ns on the decision that flipped the latch.
 Clock tree
 ----------
 
-The clock gate ``clock_gate`` turns ``clk`` into ``gclk``, which stops when
-done rises. A second gate, ``step_gate``, turns ``gclk`` into ``step_clk``,
-which runs only on the cycles where a decision ends or the rounding decision
-moves Q one code up. Of the 60 registers, 45 (the search state, the code, the
-32 tap selects and done) are clocked by ``step_clk``, and the cycle count, the
-switch drives, the strobe pair and the reset synchroniser by ``gclk``. The
-complements of the switch drives and the mode drives (type2, en) are gates on
-those registers, not registers of their own. Both gated clocks get a tree of
-``sg13g2_buf_4`` with at most 8 loads a buffer, as Liberty requires. The
-free-running clock reaches only the first clock gate, unbuffered from the pin,
-because every buffer on it would keep running after done.
+The SAR runs on seven gated clocks, and only the cycle count sees every cycle.
+The switch drives hold the phase of the decision (clear, track I, track Q,
+compare), so they change only where a phase ends, and the count of the
+cycles left in the phase marks that end. The search state changes only where
+a decision ends or the rounding decision moves Q one code up, and each group
+of eight tap selects only where a step can move the code into or out of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Gate, clock and enable
+     - Registers
+     - Rising edges in a calibration
+   * - ``gclk``
+     - ``clock_gate`` on ``clk``, open until done
+     - ``count`` (3)
+     - 78
+   * - ``phase_clk``
+     - ``phase_gate`` on ``gclk``, open where ``count`` is 0
+     - ``clear``, ``mux_i``, ``samp_i``, ``mux_q``, ``samp_q``, ``az``,
+       ``latch_rise`` (falling edge), ``latch_fall``
+     - 27
+   * - ``step_clk``
+     - ``step_gate`` on ``gclk``, open at the end of a compare cycle, where
+       the rounding decision moves Q up, and in reset
+     - ``reset_sync`` (2), ``decision`` (3), ``up``, ``code`` (5), ``done``
+     - 9
+   * - ``select_clk[0]`` to ``select_clk[3]``
+     - ``select_gate`` on ``step_clk``, open for the group of eight that
+       holds the code or either code that the step can give
+     - ``taps`` (8 each), which drive ``sel_b``
+     - 1, 7, 3 and 1
+
+The edges are those of the activity testbench below, whose calibration
+stays near code 15, and the two synchroniser cycles after the release of
+rst_n are counted. In reset the phase and step gates are open, and a select
+gate only where its group is not at its reset value yet. The complements of
+the switch drives, the mode drives (type2, en) and ``compare`` are gates on
+the registers, not registers of their own.
+
+Only ``step_clk`` gets a tree, of ``sg13g2_buf_4`` with at most 8 loads a
+buffer, as Liberty requires. Every other gate drives its 5 to 8 loads
+directly, because a tree buffer on ``gclk`` would run on every cycle, and the
+free-running clock reaches only the first clock gate, unbuffered from the
+pin, because every buffer on it would keep running after done.
 
 Timing check
 ------------
@@ -130,9 +165,8 @@ Results
 -------
 
 Every figure comes from the routed layout with the OpenRCX parasitics of the
-flow, in one run of ``signoff sim signoff/elliq.toml flow`` on commit 462e14b,
-which took 3.0 CPU minutes. The clean-clone sign-off run of commit 91dff48
-gave the same figures.
+flow, in one run of ``signoff sim signoff/elliq.toml flow`` on commit 84238b3
+(the flow's own steps took 2.0 CPU minutes of it).
 
 .. list-table::
    :header-rows: 1
@@ -147,23 +181,24 @@ gave the same figures.
      -
    * - ``flow.slack_slow_ns``
      - at least 0
-     - 0.202 ns
-     - setup, done to the ``en`` output through both clock gates
+     - 0.189 ns
+     - setup, a tap select register to its ``sel_b`` output through the
+       step tree and a select gate
    * - ``flow.slack_fast_ns``
      - at least 0
-     - 0.120 ns
-     - removal, synchronised reset to the tap select registers
+     - 0.097 ns
+     - hold, a bit of the cycle count to itself
    * - ``flow.power_cal_uw``
      - stretch
-     - 289.3 uW
+     - 130.3 uW
      -
    * - ``flow.power_done_uw``
      - stretch
      - 1.8 uW
      -
 
-The block holds 480 cells, 60 of them registers, on 7546 um2 at 47 %
-utilisation.
+The block holds 430 cells, 55 of them registers and 7 clock gates, on
+7038 um2 at 47 % utilisation.
 
 Power and activity
 ------------------
@@ -179,12 +214,13 @@ and 200 cycles after done with the clock gated.
 
 ``flow/power.tcl`` reads the routed block with the typical Liberty (1.2 V,
 25 C) and the flow's parasitics, and each VCD with ``read_vcd``, which
-annotates the ports. Synthesis keeps each register's name in its instance
+annotates the ports and the internal nets that keep a scalar RTL name, among
+them ``gclk``, ``phase_clk``, ``step_clk`` and the enables of their gates.
+Synthesis keeps each register's name in its instance
 (``code[3]$_DFF_PN0_``), but buffering renames its output net, so
 ``read_vcd`` cannot reach it. ``flow/activity.py`` therefore reads the same VCD
 for every register bit, and the script sets each register output's
-transition density and duty from it. OpenSTA propagates the rest, the gated
-clock through the clock gate's enable included.
+transition density and duty from it. OpenSTA propagates the rest.
 
 .. list-table::
    :header-rows: 1
@@ -192,24 +228,35 @@ clock through the clock gate's enable included.
    * - Window
      - Registers
      - Combinational
-     - Clock tree
+     - Clock gates and tree
      - Total
    * - calibrating
-     - 151.1 uW
-     - 85.7 uW
-     - 52.4 uW
-     - 289.3 uW
+     - 66.9 uW
+     - 40.4 uW
+     - 23.0 uW
+     - 130.3 uW
    * - after done
-     - 0.2 uW
+     - 0.1 uW
      - 0.1 uW
      - 1.6 uW
      - 1.8 uW
 
-While calibrating, a register clocked every cycle costs about 6.5 uW, almost
-all of it the clock pin's internal power. The 15 registers on ``gclk`` take
-most of the register figure, and the 45 on ``step_clk`` are clocked on 8 of
-the 78 cycles. After done only the first clock gate's clock pin and leakage
-remain.
+While calibrating, a register clocked on every cycle costs 6 to 9 uW, almost
+all of it the clock pin's internal power, and the three bits of the count
+take 22.2 uW. A register on ``phase_clk`` costs 2.3 to 2.8 uW, one on
+``step_clk`` about 1 uW and a tap select 0.2 to 0.8 uW. Of the 18.2 uW of the
+seven clock gates, ``clock_gate`` takes 7.1 uW, because it drives ``gclk``
+without a buffer, and ``phase_gate`` 4.9 uW. The buffers that placement,
+repair and hold fixing add take about 17 uW of the combinational figure, the
+largest of them on the bits of the next code, which fan out to the 32 tap
+select decoders. After done only the first clock gate's clock pin and
+leakage remain.
+
+The select clocks are bits of a vector, which ``read_vcd`` does not reach,
+so OpenSTA estimates them from their gates' enables. It gives them 16 rising
+edges in all where the testbench has 12. With the select clocks set from the
+VCD instead, the same routed block reads 126.7 uW while calibrating, so the
+bench's figure is the higher of the two.
 
 Note that OpenSTA adds a pin's unconditional internal power group to its
 state-dependent ones. The kit's registers carry both on ``CLK``, ``D`` and
@@ -219,16 +266,74 @@ two states of a register, plus 3.1 uW from the unconditional group, in
 OpenSTA's power debug print). The bench prints OpenSTA's figures as they are,
 so the register figure is an upper bound.
 
-The after-done goal is met with these figures: the calibration testbench's
-144.9 uW at typical (clean-clone sign-off run of commit 2942c4f) and 1.8 uW of
-logic make 146.7 uW against 150 uW. The calibrating goal is not: 4.34 mW and
-0.29 mW make 4.63 mW against 4.5 mW. Of the analog figure the detector chain
-takes 3.45 mA (noise testbench at tt), and it sets the decision noise, which
-is itself just short of its target, so the logic has 160 uW. The first routed
-block read 684.6 uW while calibrating and 14.4 uW after done, with every
-register on the gated clock and the synchroniser on the free-running clock.
-The trials that brought the figures down are recorded in the design failure
-note Clock tree power after done.
+Both goals are met with these figures. The calibration testbench with this
+SAR in d_cosim (tt, 50 mV tone, commit 84238b3) read 4.343 mW while
+calibrating and 145.0 uW after done, as the clean-clone sign-off run of
+commit 3ac4651 did, and with 0.13 mW and 1.8 uW of logic that makes 4.47 mW
+against 4.5 mW and 146.7 uW against 150 uW. The project's own target of
+4.0 mW is not met, and the analog figure holds most of the gap, because the
+detector chain takes 3.45 mA (noise testbench at tt) for its decision noise.
+
+Power trials
+------------
+
+The first routed block read 684.6 uW while calibrating and 14.4 uW after
+done, with every register on the gated clock and the synchroniser on the
+free-running clock. The trials that brought it to 289.3 uW and 1.8 uW, with
+the search state and the tap selects on a second gate and the cycle count,
+the switch drives, the strobe pair and the synchroniser on ``gclk``, are
+recorded in the design failure note Clock tree power after done. That SAR
+had 15 registers clocked on every cycle, and they took most of its power.
+
+The present SAR came from the trials below. Each figure is from the flow
+testbench, on the tree named in the first column, and the after-done figure
+was 1.8 uW in every trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - SAR and flow
+     - Calibrating
+     - Slack slow, fast
+   * - commit 58547c5
+     - 15 registers on ``gclk``, the rest on one step gate
+     - 289.3 uW
+     - 0.202 ns, 0.120 ns
+   * - uncommitted, on 58547c5
+     - drives on ``phase_clk``, only the count on ``gclk``, tap selects in
+       four gated groups, ``gclk`` still given a tree
+     - 138.1 uW
+     - 0.026 ns, 0.091 ns
+   * - uncommitted, on 58547c5
+     - no tree on ``gclk``, the code encoded from the tap selects,
+       ``latch_fall`` on ``step_clk``
+     - 108.0 uW
+     - -0.686 ns, 0.098 ns
+   * - uncommitted, on 58547c5
+     - the code a register again
+     - 128.5 uW
+     - 0.162 ns, 0.098 ns
+   * - uncommitted, on 58547c5
+     - as above, with ``count[2:1]`` on a gate that opens where ``count[0]``
+       is low
+     - 126.4 uW
+     - 0.147 ns, 0.113 ns
+   * - commit 84238b3
+     - the code a register, ``latch_fall`` on ``phase_clk``
+     - 130.3 uW
+     - 0.189 ns, 0.097 ns
+
+The tree on ``gclk`` took 18.3 uW with five loads (see the design failure
+note Buffers on the free-running gated clock), and the encoded code missed
+its output budget (see Code encoded from the tap selects misses the output
+budget). The gate for the upper bits of the count took 5.1 uW itself and
+saved 3.3 uW on the two bits, so it was taken out. The rest of the 2.1 uW
+between those two trials is in the buffers that placement and repair add,
+which move by several microwatts from one netlist to the next. On
+``step_clk``, ``latch_fall`` would change behind the step tree and end the
+strobe about 0.4 ns after the switch drives change, so it is kept on
+``phase_clk`` with the drives, for 1.8 uW.
 
 Checks not made
 ---------------
@@ -236,5 +341,5 @@ Checks not made
 The routed block gets no LVS here, because the flow's ``make lvs`` fails as
 installed, and no metal fill, so its layer densities are left to the chip.
 The parasitics are one nominal extraction, widened only through the net
-derate. The activity of combinational nets is propagated by OpenSTA, not
-simulated.
+derate. The activity of combinational nets and of the select clocks is
+propagated by OpenSTA, not simulated.

@@ -132,21 +132,24 @@ Planted fault
 -------------
 
 ``tests/faults/sar_track_length.patch`` turns the track-length compare of the
-SAR from ``>=`` into ``>``, so the last SAR decision tracks I and Q for 4
+SAR (``track_length``, which sets the count loaded at the start of each track
+phase) from ``>=`` into ``>``, so the last SAR decision tracks I and Q for 4
 cycles instead of 7. It is listed in signoff/elliq.toml against the row
-logic_bench. On a copy of the tree with the patch applied, ``signoff sim
-signoff/elliq.toml logic`` printed 43 failures of 43 checks, each at the
-fifth cycle of decision 4, where Q starts 3 cycles early.
+logic_bench. On a copy of the tree of commit 84238b3 with the patch applied
+by ``patch -p1``, ``signoff sim signoff/elliq.toml logic`` printed 43
+failures of 43 checks, each at the fifth cycle of decision 4, where Q starts
+3 cycles early.
 
 Results
 -------
 
-``signoff sim signoff/elliq.toml logic`` on commit da244cd, with the model of
-commit 84c5dee, gave the figures below. They come from RTL simulation of the
-SAR and the real-number model, not from a schematic or a layout. The
-clean-clone sign-off run of commit 91dff48, whose SAR clocks the code and the
-tap selects through a second clock gate, gave the same three figures, and
-caught the planted fault there with 43 failures.
+``signoff sim signoff/elliq.toml logic`` on commit 84238b3 gave the figures
+below. Its SAR clocks the switch drives, the search state and the tap selects
+through gates that open only where they change (see the Logic flow
+document). The figures come from RTL simulation of the SAR and the
+real-number model, not from a schematic or a layout. The clean-clone
+sign-off run of commit 91dff48, whose SAR ran the cycle count and the switch
+drives on every cycle, gave the same three figures.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +167,17 @@ caught the planted fault there with 43 failures.
      - 0 (5370 samples)
      - at most 0
 
-The run took 14.2 s of CPU time, most of it in the Verilator build.
+The run took 26.0 s of CPU time, most of it in the Verilator build, while a
+calibration ran beside it.
+
+The same SAR ran the whole calibration on transistors in d_cosim once
+(``signoff sim signoff/elliq.toml calibration --corner tt --at tone=0.05
+--samples 0``, commit 84238b3). It ended on code 16, the AC balance code,
+with done at 0.775 us, 0.031 dB of residual Type-I imbalance and 50.1 dB of
+Type-II image rejection, as in the clean-clone sign-off run of commit
+3ac4651. The model ended on the same code, with its residual 0.008 dB from
+the transistors'.
 
 ``make logic-test`` still runs the older Icarus testbench of the SAR
-(``logic/tb_elliq_sar.sv``) with a stand-in comparator, outside sign-off.
+(``logic/tb_elliq_sar.sv``) with a stand-in comparator, outside sign-off. On
+commit 84238b3 it passed all 19 of its cases.

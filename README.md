@@ -67,10 +67,12 @@ The SAR makes five decisions and one rounding decision. Each decision
 clears the holds with its new code applied, tracks I, then Q, and compares.
 The jumps of 8 and 4 codes get two and one more clear cycles, so the gate
 has settled before I is tracked. Done rises 78 clock edges after the release
-of rst_n. The logic stops its own clock at done, and clocks the code, the
-tap selects and the search state through a second clock gate that opens only
-where the code can change. It is placed and routed by the stock OpenROAD flow
-on sg13g2_stdcell (see the Logic flow document).
+of rst_n. The logic stops its own clock at done. Behind that gate only a
+3-bit count of the cycles left in each phase runs on every cycle, and the
+switch drives, the search state and each group of eight tap selects are
+clocked through gates that open only where they change. It is placed and
+routed by the stock OpenROAD flow on sg13g2_stdcell (see the Logic flow
+document).
 
 A real-number SystemVerilog model of the loop runs the same SAR RTL against
 tables and figures that short block runs extract at the corner of each
