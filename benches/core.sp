@@ -49,45 +49,41 @@ xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
 
 * detector input stage and its dummy as the mux load
 * The detector itself stays a schematic, so its input devices are written out here, sized as
-* in the detector cell up to its second rf stage, which sets the load at 8 GHz.
-xccp det_p basep cap_cmim w=8u l=8u
-xccn det_n basen cap_cmim w=8u l=8u
-xrbp vdd basep 0 rppd w=0.5u l=19.2u
-xrbn vdd basen 0 rppd w=0.5u l=19.2u
+* in the detector cell up to its second rf stage, which sets the load at 8 GHz. The tails
+* mirror idet at the currents that the detector's own reference sets at typical.
+xbfeed vdd vbase 0 rppd w=1u l=19.2u
+xqcl vbase vbase clamp 0 npn13G2 nx=1 selft=0
+xncl clamp clamp 0 0 sg13_lv_nmos w=1.5u l=1u ng=1
+xcbl vbase 0 cap_cmim w=12u l=12u
+xccp det_p basep cap_cmim w=11u l=11u
+xccn det_n basen cap_cmim w=11u l=11u
+xrbp vbase basep 0 rppd w=0.5u l=19.2u
+xrbn vbase basen 0 rppd w=0.5u l=19.2u
 xq1 col1 basep emit1 0 npn13G2 nx=2
 xq2 col2 basen emit2 0 npn13G2 nx=2
-xrde emit1 emit2 0 rppd w=4u l=0.46u
+xrde emit1 emit2 0 rppd w=24u l=0.46u
 xie1 emit1 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
 xie2 emit2 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
 xrc1 vdd col1 0 rppd w=1u l=2.5u
 xrc2 vdd col2 0 rppd w=1u l=2.5u
-xcc3 col1 base3 cap_cmim w=8u l=8u
-xcc4 col2 base4 cap_cmim w=8u l=8u
-xrb3 vdd base3 0 rppd w=0.5u l=9.6u
-xrb4 vdd base4 0 rppd w=0.5u l=9.6u
+xcc3 col1 base3 cap_cmim w=12u l=12u
+xcc4 col2 base4 cap_cmim w=12u l=12u
+xrb3 vbase base3 0 rppd w=0.5u l=9.6u
+xrb4 vbase base4 0 rppd w=0.5u l=9.6u
 xq3 col3 base3 emit3 0 npn13G2 nx=1
 xq4 col4 base4 emit3 0 npn13G2 nx=1
-xie3 emit3 idet 0 0 sg13_lv_nmos w=45u l=0.5u ng=9
-xrc3 vdd col3 0 rppd w=1u l=4.3u
-xrc4 vdd col4 0 rppd w=1u l=4.3u
+xie3 emit3 idet 0 0 sg13_lv_nmos w=65u l=0.5u ng=13
+xrc3 vdd col3 0 rppd w=1u l=3.2u
+xrc4 vdd col4 0 rppd w=1u l=3.2u
 
 xdcp dum_p dbasep cap_cmim w=8u l=8u
 xdcn dum_n dbasen cap_cmim w=8u l=8u
-xdrbp vdd dbasep 0 rppd w=0.5u l=19.2u
-xdrbn vdd dbasen 0 rppd w=0.5u l=19.2u
-xdq1 dcol1 dbasep demit1 0 npn13G2 nx=2
-xdq2 dcol2 dbasen demit2 0 npn13G2 nx=2
-xdrde demit1 demit2 0 rppd w=4u l=0.46u
-xdie1 demit1 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
-xdie2 demit2 idet 0 0 sg13_lv_nmos w=50u l=0.5u ng=10
-xdrc1 vdd dcol1 0 rppd w=1u l=2.5u
-xdrc2 vdd dcol2 0 rppd w=1u l=2.5u
-xdl1 dcol1 dload1 cap_cmim w=8u l=8u
-xdl2 dcol2 dload2 cap_cmim w=8u l=8u
-xdr1 dload1 0 0 rppd w=1u l=1.9u
-xdr2 dload2 0 0 rppd w=1u l=1.9u
-xdc1 dload1 0 cap_cmim w=4u l=4u
-xdc2 dload2 0 cap_cmim w=4u l=4u
+xdrbp vbase dbasep 0 rppd w=0.5u l=19.2u
+xdrbn vbase dbasen 0 rppd w=0.5u l=19.2u
+xdr dbasep dmid 0 rppd w=2u l=5u
+xdc dmid dbasen cap_cmim w=4.1u l=4.1u
+xdgp dbasep 0 cap_cmim w=2.2u l=2.2u
+xdgn dbasen 0 cap_cmim w=2.2u l=2.2u
 
 .control
 * vectors go with each new plot, so values that cross analyses are kept in variables
