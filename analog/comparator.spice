@@ -8,16 +8,16 @@ xnr vref vref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; reset level near 0.7 V and
 * gate level
 * The gates work near 0.4 V whatever the hold level, because the pmos pair loses its gain
 * above 0.55 V at slow, and at the 100 mV tone the holds reach 0.75 V.
-* A stiff source here would load the detector output with both series caps.
 xpv gate_bias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 10 uA
 xrv gate_bias vss vss rppd w=0.5u l=70u ; 36 kohm
 xcv gate_bias vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * input switches and series caps
 * The detector output rises with amplitude, so hold_i (inn) drives the side that sets out high.
-* During auto-zero the gates sit on gate_bias and the cap tops on the detector output. In the
-* compare phase each top moves to its hold, so each gate carries only its hold's distance from
-* the detector output at the end of auto-zero, whatever the hold level.
+* During auto-zero the gates sit on gate_bias and the cap tops on the reference, the samplehold's
+* follower copy of the detector output, which the caps therefore never load. In the compare phase
+* each top moves to its hold, so each gate carries only its hold's distance from the reference
+* at the end of auto-zero, whatever the hold level.
 xga1 gate_bias az gate_a vss sg13_lv_nmos w=1u l=0.13u ng=1
 xgb1 gate_bias az gate_b vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsa1 reference az top_a vss sg13_lv_nmos w=1u l=0.13u ng=1

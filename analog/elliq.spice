@@ -11,8 +11,8 @@ xdac vdd vss gate
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n vss mux
 xbias vdd vss ibias en en_b idet icmp bias
 xdetector vdd vss det_p det_n dum_p dum_n det_out idet en_b detector
-xsamplehold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd vss samplehold
-xcomparator vdd vss hold_q hold_i az az_b latch latch_b cmp icmp det_out comparator
+xsamplehold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q level icmp vdd vss samplehold
+xcomparator vdd vss hold_q hold_i az az_b latch latch_b cmp icmp level comparator
 
 * wire estimates
 cwire_ip ip vss 4f

@@ -94,7 +94,7 @@ vclear_b clear_b 0 {{vdd}}
 xbias vdd 0 ibias en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
 xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
-xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
+xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q level icmp vdd 0 samplehold
 
 * comparator in its compare phase, driven from an ideal source for the noise referral only
 vcmp_in cmp_p 0 dc {hold_level} ac 1
@@ -155,8 +155,8 @@ CHAIN = """\
 xbias vdd 0 ibias en en_b idet icmp bias
 xmux ip in qp qn mux_i mux_q det_p det_n dum_p dum_n 0 mux
 xdet vdd 0 det_p det_n dum_p dum_n det_out idet en_b detector
-xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q vdd 0 samplehold
-xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp det_out comparator
+xhold det_out samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q level icmp vdd 0 samplehold
+xcomp vdd 0 hold_q hold_i az az_b latch latch_b cmp_out icmp level comparator
 cload cmp_out 0 5f"""
 
 GAIN_PAIRS = """\

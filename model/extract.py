@@ -158,11 +158,15 @@ def readout_run(folder, tone, pair_v, decisions, name, step=READOUT_STEP_S):
 # Q 0.1 dB above I, then I 0.1 dB above Q
 NEAR_BALANCE = [(1.0, noise.SMALL_STEP), (noise.SMALL_STEP, 1.0)]
 
-# At the start of a Q phase the detector output still carries the load of the I
-# hold, so a decision with 4-cycle phases gets an offset of its own. It is read
-# at balance, which needs no detector gain, and from the second of two such
-# decisions, because in the search a 4-cycle decision follows a 4-cycle one and
-# after a 7-cycle one the offset reads 0.3 to 0.45 mV higher.
+# The run starts from an operating point without the tone, so the first decision
+# clears its holds onto a level that still lags the detector output. That decision
+# gives the hold time constant from its step and no offset.
+WARM_UP = (1.0, 1.0)
+
+# A 4-cycle decision keeps less of the I phase's settling than a 7-cycle one, so its
+# offset is read on its own, at balance, which needs no detector gain, and from the
+# second of two such decisions, because in the search a 4-cycle decision follows a
+# 4-cycle one.
 SHORT_BALANCE = (1.0, 1.0, SHORT_TRACK_CYCLES)
 
 
@@ -171,10 +175,12 @@ def readout(folder, tone, pair_v, name="readout", short=True):
 
     short=False leaves out the 4-cycle decisions and their offsets.
     """
-    decisions = NEAR_BALANCE + ([SHORT_BALANCE] * 2 if short else [])
+    decisions = [WARM_UP] + NEAR_BALANCE + ([SHORT_BALANCE] * 2 if short else [])
     runs = readout_run(folder, tone, pair_v, decisions, name)
-    first, second = runs[:2]
-    tau = noise.time_constant((first["short"] - first["cleared"]) / (first["level"] - first["cleared"]),
+    warm, first, second = runs[:3]
+    if warm["level"] - warm["cleared"] < 0.01:
+        raise spice.SimulationError(f"{name}: the first hold moves too little to give its time constant")
+    tau = noise.time_constant((warm["short"] - warm["cleared"]) / (warm["level"] - warm["cleared"]),
                               40e-9, PHASE_S)
     settled = 1 - math.exp(-PHASE_S / tau)
     step = pair_v * (noise.SMALL_STEP - 1)
@@ -191,6 +197,11 @@ def readout(folder, tone, pair_v, name="readout", short=True):
     offset_comparator = np.mean([run["latch"] / preamp - delta
                                  for run, delta in zip((first, second), difference)])
     first_comparator = first["latch"] / preamp - difference[0]
+
+    # whole offset of a decision at the latch inputs, referred to hold_i - hold_q, and the
+    # hold difference that 0.1 dB gives, both read from the holds themselves
+    offset = 0.5 * (first["latch"] + second["latch"]) / preamp
+    signal = 0.5 * (difference[1] - difference[0])
     read = {
         "detector_level_v": level,
         "detector_gain": gain,
@@ -204,13 +215,20 @@ def readout(folder, tone, pair_v, name="readout", short=True):
         "outputs": (first["out"], second["out"]),
         "hold_difference_v": difference[0],
         "comparator_first_v": first_comparator,
+        "offset_v": offset,
+        "hold_signal_v": signal,
+        "hold_mean_difference_v": 0.5 * (difference[0] + difference[1]),
     }
 
     # short offsets against the model's own hold at the end of a 4-cycle phase
     if short:
         settled_short = 1 - math.exp(-SHORT_TRACK_CYCLES * CLOCK_S / tau)
-        read["short_offset_i_v"] = runs[3]["hold_i"] - settled_short * level
-        read["short_offset_q_v"] = runs[3]["hold_q"] - settled_short * level
+        last = runs[-1]
+        read["short_offset_i_v"] = last["hold_i"] - settled_short * level
+        read["short_offset_q_v"] = last["hold_q"] - settled_short * level
+        read["short_offset_v"] = last["latch"] / preamp
+        read["short_difference_v"] = last["hold_i"] - last["hold_q"]
+        read["short_signal_v"] = signal * settled_short / settled
     return read
 
 
