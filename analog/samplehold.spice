@@ -1,7 +1,7 @@
 .subckt samplehold in samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q level ibias vdd vss
 
 * integrating resistors
-* With the detector's 8 kohm and the 2 pF hold each gives a time constant near 35 ns, so each
+* With the detector's 8 kohm and the 2 pF hold each gives a time constant near 37 ns, so each
 * hold weights its whole phase nearly evenly and still reaches 0.8 of a step in a 70 ns phase.
 * Each hold has its own resistor, because the I switch opens on the edge where the Q switch
 * closes, and a shared node handed the opening switch's kick to the Q hold.

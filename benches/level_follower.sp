@@ -65,7 +65,6 @@ foreach state 1 2 3
     meas ac phase_deg find loop_phase at=unity_hz
     let phase_margin_deg = 180 + phase_deg
     print phase_margin_deg
-    print unity_hz
   end
 end
 .endc

@@ -311,9 +311,11 @@ noise binds.
 
 The decision noise is just short of the 0.033 dB at which a 0.1 dB difference
 is three sigma. The attempts to reach it are in the Decision noise document.
-The residual offset after auto-zero, referred to the pair (model readout
-testbench, noiseless transient at the lowest pair level), is 0.006 dB at tt,
-0.010 dB at slow and 0.044 dB at fast.
+The whole readout offset, referred to the pair (model readout testbench,
+noiseless transient at the lowest pair level, commit 96060f7), is 0.009,
+0.025 and 0.002 dB at tt, slow and fast for the 7-cycle decisions and 0.001,
+0.030 and 0.013 dB for the 4-cycle ones. At slow it is the drawn mux's path
+difference (see the Decision noise document, Readout offset).
 
 Power
 -----

@@ -44,11 +44,13 @@ for a decision whose I phase integrated 7 cycles or more, and::
     cmp = (hold_i + short_offset_i_v) - (hold_q + short_offset_q_v)
           + comparator_offset_v + noise_v * n  >  0
 
-for the first four decisions, whose phases are 4 cycles long. The holds do
-not carry the same offset in both, because the detector output enters each Q
-phase at the level that the I hold's load left it, and after 4 cycles that
-history has not decayed (see the design failure note Offset of the 4-cycle
-decisions missed by the model). Here n is a standard normal draw, present only when noise_on is 1, taken from
+for the first four decisions, whose phases are 4 cycles long. A 4-cycle
+decision keeps more of the start of its phases than a 7-cycle one, so its
+offset is read on its own (see the design failure note Offset of the 4-cycle
+decisions missed by the model). The transistors clear their holds onto a
+follower copy of the detector output rather than to 0 V. Both holds start
+from that level, so it drops out of their difference, and the model's holds
+start from 0 V. Here n is a standard normal draw, present only when noise_on is 1, taken from
 a seeded xorshift generator and Box-Muller, so a seed always gives the same
 draws. A high output means I above Q and lowers the code. After done
 the model reports the Type-I imbalance ``i_db(gate) - q_db(gate)`` and the
@@ -131,13 +133,13 @@ shared ``build/model/elliq_model`` of ``make model`` through
      - readout transient, averaged output of each settled phase
    * - hold_tau_s
      - time constant of each hold
-     - readout transient, I hold 40 ns into its phase against its end
+     - readout transient, I hold of its first decision 40 ns into its phase against its end
    * - hold_offset_i_v, hold_offset_q_v
      - each hold at the strobe, less the ideal integral of the settled output
      - readout transient
    * - short_offset_i_v, short_offset_q_v
      - each hold at the strobe of a 4-cycle decision at balance, less the model's own hold there (detector_level_v integrated over 4 cycles)
-     - readout transient, its fourth decision
+     - readout transient, its last decision
    * - comparator_offset_v
      - residual offset after auto-zero, referred to hold_i - hold_q
      - readout transient, latch inputs through the preamp gain
@@ -150,20 +152,21 @@ shared ``build/model/elliq_model`` of ``make model`` through
 
 The readout transient (``model/extract.py``) runs the bias cell, mux,
 detector, holds and comparator, joined as in the top cell, from Thevenin
-sources with the mixer loads, at the pair level of the tone at balance. It
-makes two decisions near balance with 7-cycle phases, Q 0.1 dB above I and
-then I 0.1 dB above Q, with the controls driven through 100 ohm with 100 ps
-edges, at a 10 ps step. The two decisions give the detector gain, the preamp
-gain from hold difference to latch inputs, and each offset. Two more
-decisions with 4-cycle phases and equal I and Q follow, and the second gives
-the short offsets. They are taken at balance, so they need no detector gain of
-their own. Only the second is used, because in the search every 4-cycle
-decision but the first follows a 4-cycle one, and after a 7-cycle decision the
-offset reads 0.3 to 0.45 mV higher (readout transients at slow and fast). The
-two add 200 ns to the 330 ns transient. The model readout testbench leaves
-them out. The decision noise
-is an estimate from ``.noise``, because ngspice devices are silent in a
-transient.
+sources with the mixer loads, at the pair level of the tone at balance, with
+the controls driven through 100 ohm with 100 ps edges, at a 10 ps step. It
+starts from an operating point without the tone, so its first decision, at
+balance with 7-cycle phases, clears the holds onto a level that still lags the
+detector output. That decision gives the hold time constant from the I hold's
+step and nothing else (see the design failure note Readout and noise
+testbenches read right after the start). Two decisions near balance with
+7-cycle phases follow, Q 0.1 dB above I and then I 0.1 dB above Q. They give
+the detector gain, the preamp gain from hold difference to latch inputs, and
+each offset. Two more decisions with 4-cycle phases and equal I and Q follow,
+and the second gives the short offsets. They are taken at balance, so they
+need no detector gain of their own. Only the second is used, because in the
+search every 4-cycle decision but the first follows a 4-cycle one. The
+transient lasts 690 ns. The decision noise is an estimate from ``.noise``,
+because ngspice devices are silent in a transient.
 
 Comparison with the transistors
 -------------------------------
@@ -406,19 +409,45 @@ Readout testbench and planted fault
 
 The model readout testbench (``benches/model_readout.py``, bench
 model_readout) runs the readout transient alone at the lowest pair level
-(0.155 of the tone) in about a minute, and prints the extracted readout
-parameters and ``offset_db``, the hold and comparator offset referred to the
-pair. Its project row readout_offset holds that offset under 0.1 dB, because
-an offset of 0.1 dB would turn one of the two 0.1 dB decisions of the
-resolution rows even without noise.
+(0.155 of the tone) in about two minutes, and prints the extracted readout
+parameters with ``offset_db`` and ``offset_short_db``, the whole offsets of the
+7-cycle and the 4-cycle decisions referred to the pair (see Decision noise,
+Readout offset). Its project rows readout_offset and readout_offset_short hold
+them under 0.02 dB.
 
 The planted fault ``tests/faults/hold_dummy_size.patch`` draws the Q hold's
-charge dummy at the switch's full size, as if copied from the switch line, so
-hold_q takes back twice its share of the channel charge. Its [[fault]] entry
-names readout_offset. Runs at tt, with and without the patch applied to a copy
-of the tree (``signoff sim signoff/elliq.toml model_readout --corner tt`` on
-commit e0c5254, 1.15 CPU minutes each, and ``signoff sim signoff/elliq.toml yield --corner tt`` on
-commit 238719a, schematic blocks and extracted filter and mux):
+NMOS charge dummy at the switch's full size, as if copied from the switch
+line, so hold_q takes back twice its share of the channel charge. Its
+[[fault]] entry names readout_offset. Runs with and without the patch applied
+to a copy of the tree (``signoff sim signoff/elliq.toml model_readout`` on
+commit 96060f7, schematic blocks and extracted mux):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without, tt, slow, fast
+     - With the fault, tt, slow, fast
+   * - 7-cycle offset, referred to the pair (row readout_offset, at most 0.02 dB)
+     - 0.009, 0.025, 0.002 dB
+     - 0.182, 0.164, 0.332 dB
+   * - 4-cycle offset, referred to the pair (row readout_offset_short, at most 0.02 dB)
+     - 0.001, 0.030, 0.013 dB
+     - 0.175, 0.169, 0.323 dB
+   * - hold_i less hold_q, 7-cycle decisions
+     - -167, -388, -27 uV
+     - -3269, -2530, -4563 uV
+   * - 0.1 dB decisions right
+     - 2, 2, 2
+     - 1, 1, 1
+
+At slow the offsets without the fault are the drawn mux's path difference,
+and the rows stand in the pending list there (see the design failure note
+Readout offset at slow from the drawn mux).
+
+The yield testbench was last run with the fault on commit 238719a, while the
+holds were still cleared to ground (``signoff sim signoff/elliq.toml yield
+--corner tt``):
 
 .. list-table::
    :header-rows: 1
@@ -426,40 +455,24 @@ commit 238719a, schematic blocks and extracted filter and mux):
    * - Figure
      - Without
      - With the fault
-   * - readout offset, referred to the pair (row readout_offset, at most 0.1 dB)
-     - 0.006 dB
-     - 0.161 dB
-   * - hold_i less hold_q offset (model_readout)
-     - 126 uV
-     - -3375 uV
-   * - 0.1 dB decisions right (model_readout)
-     - 2
-     - 1
-   * - hold_offset_q_v of the model (yield)
+   * - hold_offset_q_v of the model
      - 41.24 mV
      - 44.76 mV
-   * - model's final code, noiseless (yield)
+   * - model's final code, noiseless
      - 16
      - 17
-   * - model's Type-I imbalance at its final code (yield)
+   * - model's Type-I imbalance at its final code
      - -0.023 dB
      - 0.129 dB
-   * - model's image rejection at its final code (yield)
+   * - model's image rejection at its final code
      - 50.1 dB
      - 44.3 dB
-   * - worst and median image rejection of 200 draws (yield)
+   * - worst and median image rejection of 200 draws
      - 40.8 dB, 47.5 dB
      - 37.6 dB, 45.0 dB
-   * - draws reaching 35 dB (yield)
+   * - draws reaching 35 dB
      - 100 %
      - 100 %
-
-Without the fault the readout offset is 0.006 dB at tt, 0.010 dB at slow and
-0.044 dB at fast (model_readout, schematic). The fast figure is above the
-0.033 dB that the ELLIQ architecture (Detector, comparator and decision noise)
-gives to the 3-sigma residual offset after auto-zero under mismatch. It is a systematic hold offset of 0.73 mV toward Q
-against 1.65 mV of hold difference for 0.1 dB, and it is a figure of the
-samplehold, not of the model.
 
 Use
 ---

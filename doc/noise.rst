@@ -20,21 +20,60 @@ full-wave rectifier work near their linear region. A PMOS differential stage
 with an NMOS mirror compares the rectifier with its replica on the collector
 midpoint, and its output rises with the amplitude from a quarter of vdd.
 
-Each hold integrates the detector output through 12 kohm of rppd into 2 pF
-for its whole phase, with a time constant near 34 ns at typical. Before every
-decision the logic spends at least one clock cycle on clearing both holds to
-ground through NMOS switches, while the new code already drives the DAC. The
-holds therefore start every decision equal and carry nothing of the previous
-one. Each hold switch is a transmission gate whose two halves turn on through
-10 kohm and off through a pull-down or pull-up, so one hold opens before the
-other closes.
+Each hold integrates the detector output through its own 12 kohm of rppd
+into 2 pF for its whole phase, with a time constant near 37 ns at typical.
+Before every decision the logic spends at least one clock cycle on clearing
+the holds, while the new code already drives the DAC. The clear shorts the two
+holds together and onto ``level``, the output of a follower of the detector
+output inside the samplehold. The holds therefore start every decision equal
+and carry nothing of the previous one, and they start at the detector
+output's own level. A hold that connects then draws almost no current from
+the detector output, so the I phase, which follows the clear, and the Q
+phase, which follows the I phase, find that output in the same state. Each
+hold switch is a transmission gate whose two halves turn on through 10 kohm
+and off through a pull-down or pull-up, so one hold opens before the other
+closes, and every switch half has a half-size dummy on each side.
+
+The follower is an NMOS and a PMOS differential pair in parallel, each with
+its own mirror and 5 uA of tail current mirrored from the comparator's bias
+diode, with both outputs and both inverting inputs on ``level``. The NMOS
+pair carries the upper part of the detector output's range and the PMOS pair,
+in its own wells, the lower part, so ``level`` follows the output from 0.25 to
+0.8 V at 1.08 V. Its offset and its lag move both holds and both comparator
+caps alike. It draws 15 uA and turns off with the comparator's bias after
+done. The whole calibration at tt with the 50 mV tone draws 4.36 mW while
+calibrating (4.34 mW before) and 145.0 uW after done, and ends on the AC
+balance code 16 with 0.031 dB of residual imbalance, as before (calibration
+testbench, commit 96060f7).
+
+.. list-table:: Samplehold ports
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - in
+     - detector output
+   * - samp_i, samp_i_b, samp_q, samp_q_b
+     - hold selects and their complements
+   * - clear, clear_b
+     - clear and its complement
+   * - hold_i, hold_q
+     - holds, to the comparator
+   * - level
+     - follower copy of the detector output, to the comparator's reference
+   * - ibias
+     - comparator bias diode (icmp), the follower's mirror gate
+   * - vdd, vss
+     - supply
 
 The comparator takes each hold through a 1 pF series cap. During auto-zero the
-preamp gates sit on a 0.4 V bias and the cap tops on the detector output, and
-in the compare phase each top moves to its hold. The gates therefore stay near
-0.4 V whatever the hold level, which reaches 0.75 V at the 100 mV tone, and
-the PMOS preamp keeps its gain. The preamp's own offset is stored at its
-output, and the second stage's at the latch inputs.
+preamp gates sit on a 0.4 V bias and the cap tops on ``level``, and in the
+compare phase each top moves to its hold. The caps therefore never load the
+detector output. The gates stay near 0.4 V whatever the hold level, which
+reaches 0.75 V at the 100 mV tone, and the PMOS preamp keeps its gain. Because
+the holds end near the level the tops sat on, the gates move by only a few
+millivolts at the start of the compare phase. The preamp's own offset is
+stored at its output, and the second stage's at the latch inputs.
 
 .. list-table:: Decision sequence (one decision)
    :header-rows: 1
@@ -125,7 +164,7 @@ kohm rppd into a 1 pF cap_cmim and prints its ratio to kT/C
 Results
 -------
 
-.. list-table:: Noise testbench, 50 mV tone, clean-clone sign-off run of commit 821388e (extracted mux, other blocks schematic)
+.. list-table:: Noise testbench, 50 mV tone, commit 96060f7 (``signoff sim CONFIG noise``, extracted mux, other blocks schematic)
    :header-rows: 1
 
    * - Quantity
@@ -133,54 +172,92 @@ Results
      - slow
      - fast
    * - Gain to the holds per volt of pin amplitude
-     - 22.2 V/V
-     - 17.3 V/V
-     - 16.5 V/V
+     - 18.7 V/V
+     - 16.7 V/V
+     - 13.9 V/V
    * - Hold time constant
-     - 33.8 ns
-     - 39.5 ns
-     - 28.6 ns
+     - 37.2 ns
+     - 43.2 ns
+     - 33.0 ns
    * - 0.1 dB signal between the holds
-     - 1.99 mV
-     - 1.55 mV
-     - 1.49 mV
+     - 1.68 mV
+     - 1.50 mV
+     - 1.25 mV
    * - RF noise at the source, 8 GHz
      - 6.49 nV/sqrt(Hz)
-     - 7.37 nV/sqrt(Hz)
+     - 7.36 nV/sqrt(Hz)
      - 6.61 nV/sqrt(Hz)
    * - Baseband noise, I-Q difference
-     - 384 uV
-     - 328 uV
-     - 439 uV
+     - 380 uV
+     - 326 uV
+     - 437 uV
    * - Comparator noise at its input
      - 158 uV
      - 114 uV
      - 184 uV
    * - RF part
      - 0.026 dB
-     - 0.029 dB
      - 0.028 dB
+     - 0.027 dB
    * - Baseband part
-     - 0.019 dB
-     - 0.021 dB
-     - 0.030 dB
+     - 0.023 dB
+     - 0.022 dB
+     - 0.035 dB
    * - Comparator part
+     - 0.009 dB
      - 0.008 dB
-     - 0.007 dB
-     - 0.012 dB
+     - 0.015 dB
    * - Decision noise, one sigma
+     - 0.036 dB
+     - 0.037 dB
+     - 0.047 dB
+
+The decision noise is 0.036 to 0.047 dB, against the 0.033 dB at which 0.1 dB
+is three sigma, so the project row on it is not met. The testbench takes the
+0.1 dB signal from the first I and Q phases after its start, and that step
+also carries whatever the start leaves between the two phases. Run with no
+amplitude step, it reads the part alone (see the design failure note Readout
+and noise testbenches read right after the start):
+
+.. list-table:: Noise testbench before and after the level follower, 50 mV tone (before: tree of commit 58547c5; after: commit 96060f7; no step: the same trees with the step set to 1)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - signal with no step, holds cleared to ground
+     - +197 uV
+     - -38 uV
+     - +105 uV
+   * - signal with no step, holds cleared onto the level
+     - -197 uV
+     - -146 uV
+     - -186 uV
+   * - decision noise, holds cleared to ground
      - 0.034 dB
      - 0.037 dB
      - 0.043 dB
+   * - decision noise, holds cleared onto the level
+     - 0.036 dB
+     - 0.037 dB
+     - 0.047 dB
+   * - decision noise with the no-step reading taken out of the signal, holds cleared to ground
+     - 0.037 dB
+     - 0.036 dB
+     - 0.046 dB
+   * - decision noise with the no-step reading taken out of the signal, holds cleared onto the level
+     - 0.032 dB
+     - 0.033 dB
+     - 0.041 dB
 
-The decision noise is 0.034 to 0.043 dB, against the 0.033 dB at which 0.1 dB
-is three sigma, so the project row on it is not met. The step between the two
-phases also carries the drift that the comparator's series caps put on the
-detector output, 0.23 mV at tt with no amplitude step, which adds 0.20 mV to
-the signal between the holds (see the design failure note Comparator series
-caps loading the detector output). Without it the signal at tt is 1.79 mV and
-the decision noise 0.037 dB. The first landing gave
-0.91 dB at typical with the same method and a 5 ns tracking hold.
+With the holds cleared to ground, the comparator's series caps drifted the
+detector output between the phases. With the holds cleared onto the level, the
+first decision after the start clears onto a level that still lags the
+detector output. With those readings taken out, the decision noise is lower
+after the change at every corner, because the 0.1 dB signal between the holds
+is about 4 % larger. The first landing gave 0.91 dB at
+typical with the same method and a 5 ns tracking hold.
 
 Where the noise comes from
 --------------------------
@@ -264,7 +341,7 @@ treats as a failure.
 In each run the mean of the two hold differences is the hold offset plus one
 draw of noise, and the half difference is the 0.1 dB signal.
 
-.. list-table:: Resolution testbench, 10 ps step, clean-clone sign-off run of commit 821388e
+.. list-table:: Resolution testbench, 10 ps step, commit 96060f7 (``signoff sim signoff/elliq.toml resolution``, extracted mux, other blocks schematic)
    :header-rows: 1
 
    * - Corner, tone
@@ -274,61 +351,149 @@ draw of noise, and the half difference is the 0.1 dB signal.
      - Decision noise of the estimate
    * - tt, 50 mV
      - 2 of 2
-     - 2.65 mV
-     - -0.83 mV
-     - 0.034 dB
+     - 1.61 mV
+     - -2.01 mV
+     - 0.036 dB
    * - slow, 50 mV
      - 2 of 2
-     - 2.02 mV
-     - -1.08 mV
-     - 0.038 dB
+     - 1.06 mV
+     - -2.04 mV
+     - 0.037 dB
    * - fast, 50 mV
      - 2 of 2
-     - 1.19 mV
-     - -1.41 mV
-     - 0.044 dB
+     - 1.30 mV
+     - -1.40 mV
+     - 0.048 dB
    * - tt, 100 mV
      - 2 of 2
-     - 3.67 mV
-     - -4.24 mV
-     - 0.011 dB
+     - 3.49 mV
+     - -4.34 mV
+     - 0.014 dB
    * - slow, 100 mV
      - 2 of 2
-     - 2.20 mV
-     - -4.29 mV
-     - 0.014 dB
+     - 1.64 mV
+     - -2.77 mV
+     - 0.017 dB
    * - fast, 100 mV
      - 2 of 2
-     - 3.94 mV
-     - -5.16 mV
-     - 0.012 dB
+     - 4.81 mV
+     - -5.50 mV
+     - 0.015 dB
    * - tt, 50 mV, 10 mismatch samples
      - 2 of 2 in each
-     - 1.85 to 3.58 mV
-     - -1.65 to -0.38 mV
-     - 0.031 to 0.083 dB
+     - 1.60 to 2.92 mV
+     - -2.98 to -0.54 mV
+     - 0.034 to 0.068 dB
    * - tt, 100 mV, 10 mismatch samples
      - 2 of 2 in each
-     - 2.49 to 4.73 mV
-     - -4.33 to -2.57 mV
-     - 0.011 to 0.015 dB
+     - 2.12 to 4.96 mV
+     - -4.79 to -2.32 mV
+     - 0.014 to 0.027 dB
 
-The hold offset is 0.9 mV toward I at tt and 50 mV and 0.5 mV at slow, and
-up to 1.0 mV toward Q at the 100 mV tone. Over the 50 mV mismatch samples the
-offset lies between 0.5 and 1.6 mV toward I, against signals of 1.2 to
-2.5 mV, and the closest decision (sample 8, Q above I) kept 0.38 mV. The
-decision noise estimate of the samples spreads with their detector gain (12
-to 28 V/V). The offset after auto-zero was not separated from the noise.
+.. list-table:: Resolution testbench, mismatch samples at tt, 10 ps step, commit 96060f7
+   :header-rows: 1
+
+   * - Sample
+     - 50 mV, I above Q
+     - 50 mV, Q above I
+     - 50 mV, noise
+     - 100 mV, I above Q
+     - 100 mV, Q above I
+     - 100 mV, noise
+   * - 1
+     - 2.13 mV
+     - -2.11 mV
+     - 0.049 dB
+     - 4.06 mV
+     - -4.51 mV
+     - 0.018 dB
+   * - 2
+     - 2.92 mV
+     - -0.54 mV
+     - 0.053 dB
+     - 4.96 mV
+     - -3.19 mV
+     - 0.019 dB
+   * - 3
+     - 2.41 mV
+     - -2.18 mV
+     - 0.034 dB
+     - 2.12 mV
+     - -2.32 mV
+     - 0.018 dB
+   * - 4
+     - 1.83 mV
+     - -2.98 mV
+     - 0.045 dB
+     - 2.23 mV
+     - -3.42 mV
+     - 0.021 dB
+   * - 5
+     - 2.35 mV
+     - -2.26 mV
+     - 0.059 dB
+     - 3.18 mV
+     - -3.58 mV
+     - 0.025 dB
+   * - 6
+     - 1.85 mV
+     - -2.33 mV
+     - 0.043 dB
+     - 3.57 mV
+     - -4.15 mV
+     - 0.017 dB
+   * - 7
+     - 2.14 mV
+     - -2.02 mV
+     - 0.037 dB
+     - 3.53 mV
+     - -3.77 mV
+     - 0.015 dB
+   * - 8
+     - 1.60 mV
+     - -1.49 mV
+     - 0.037 dB
+     - 4.38 mV
+     - -4.79 mV
+     - 0.014 dB
+   * - 9
+     - 2.34 mV
+     - -2.14 mV
+     - 0.050 dB
+     - 3.51 mV
+     - -3.71 mV
+     - 0.020 dB
+   * - 10
+     - 2.51 mV
+     - -2.37 mV
+     - 0.068 dB
+     - 3.67 mV
+     - -4.04 mV
+     - 0.027 dB
+
+The hold offset (with one draw of noise) is 0.20 mV toward Q at tt and 50 mV,
+where the design with the holds cleared to ground had 0.91 mV toward I in the
+same run (tree of commit 58547c5). At slow it is 0.49 mV toward Q, most of it
+the drawn mux's path difference (see Readout offset below). Over the 50 mV
+mismatch samples the offset lies between 0.58 mV toward Q and 1.19 mV toward
+I, and within 0.11 mV of zero in seven of them, against signals of 1.54 to
+2.44 mV. The same samples had offsets of 0.47 to 1.59 mV toward I and signals
+of 1.18 to 2.52 mV before. The closest decision (sample 2, Q above I) keeps
+0.54 mV, against 0.38 mV before. The decision noise estimate of the samples
+spreads with their detector gain (15 to 22 V/V at 50 mV). The bias cell, mux
+and detector keep their draws in each sample, but the samplehold's and the
+comparator's devices draw new numbers, so a sample is not the same draw as
+before.
+
+At slow with the 100 mV tone the hold signal is 2.2 mV against 3.2 mV before,
+because the detector output, no longer pulled down by holds starting from
+ground, sits higher, where the detector compresses.
 
 While the PMOS halves of the hold switches were driven straight from the
 select lines, the opening and the closing hold overlapped through the
 integrating node. At fast with the 50 mV tone that gave 1.3 mV toward Q, and
 0.1 mV once they turned on through 10 kohm as the NMOS halves do (resolution
-testbench, 10 ps, before and after the change). The remaining offset toward I
-at the 50 mV tone comes from the comparator's series caps, which load the
-detector output through gate_bias for about 100 ns after every step of the
-output, and so load the I and the Q phase differently (see the design failure
-note Comparator series caps loading the detector output).
+testbench, 10 ps, before and after the change).
 
 The transient step was checked once at typical with the 50 mV tone and the
 same noise seed, by rerunning the bench with ``RESOLUTION_STEP=6e-12`` in its
@@ -357,6 +522,98 @@ runs at 10 ps. Both ran with other runs on every core.
      - 53.3 and -16.6 mV
      - 4.8 min
 
+Readout offset
+--------------
+
+The model readout testbench (``benches/model_readout.py``) runs the readout
+transient of the model extraction at the lowest pair level (0.155 of the
+tone) with the 50 mV tone and no noise: one decision at balance that settles
+the level after the start, two 7-cycle decisions with Q and then I 0.1 dB
+higher, and two 4-cycle decisions at balance. The offset of a decision is its
+latch inputs referred to hold_i - hold_q through the preamp gain, so it holds
+the holds' offset, the comparator's residual offset and anything that the
+detector output carries from one phase to the next. The 7-cycle offset is the
+mean of the two 0.1 dB decisions, whose half difference is the hold signal
+for 0.1 dB, and the 4-cycle offset is the second 4-cycle decision's, against
+that signal scaled by the hold's settled fraction after 4 cycles. Both are
+referred to the pair in dB (``offset_db``, ``offset_short_db``), and the rows
+readout_offset and readout_offset_short hold them under 0.02 dB, which leaves
+0.08 dB of a 0.1 dB decision to the noise.
+
+.. list-table:: Model readout testbench, 50 mV tone, commit 96060f7 (extracted mux, other blocks schematic; hot points through a configuration with those corners)
+   :header-rows: 1
+
+   * - Corner
+     - 7-cycle offset
+     - 4-cycle offset
+     - Hold signal for 0.1 dB, 7 and 4 cycles
+     - Detector gain
+   * - tt
+     - -168 uV, 0.009 dB
+     - -16 uV, 0.001 dB
+     - 1.83 and 1.42 mV
+     - 23.9 V/V
+   * - slow
+     - -389 uV, 0.025 dB
+     - -349 uV, 0.030 dB
+     - 1.58 and 1.19 mV
+     - 22.0 V/V
+   * - fast
+     - -28 uV, 0.002 dB
+     - 151 uV, 0.013 dB
+     - 1.42 and 1.13 mV
+     - 17.6 V/V
+   * - ss, 1.08 V, 85 C
+     - -90 uV, 0.013 dB
+     - -18 uV, 0.003 dB
+     - 0.69 and 0.53 mV
+     - 9.0 V/V
+   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - -68 uV, 0.012 dB
+     - 0.3 uV, 0.000 dB
+     - 0.59 and 0.45 mV
+     - 7.5 V/V
+   * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
+     - -107 uV, 0.014 dB
+     - -33 uV, 0.006 dB
+     - 0.78 and 0.60 mV
+     - 10.2 V/V
+   * - sf, 1.08 V, 85 C
+     - -81 uV, 0.011 dB
+     - 3.7 uV, 0.001 dB
+     - 0.77 and 0.59 mV
+     - 10.0 V/V
+
+A negative offset leans toward Q. With the holds cleared to ground and the
+comparator's caps on the detector output, the same testbench gave 144 and
+3227 uV (0.007 and 0.192 dB) at tt and -633 and 2308 uV (0.040 and 0.173 dB)
+at fast (tree of commit 58547c5, without the settling decision). The
+comparator's residual offset is under 1.2 uV at every point.
+
+At slow both offsets are over the 0.02 dB of the rows, and nearly all of it is
+the drawn mux's. Through the whole Q phase the detector output stands 0.47 mV
+above its level in the I phase at balance, with no decay, and the same
+testbench with the schematic mux gives 17 and 8 uV (see the design failure note
+Readout offset at slow from the drawn mux). The rows stand in the pending list
+at slow. The hot points give the present detector, whose gain falls to 7.5 to
+10.2 V/V there, and are to be run again with the detector that holds its
+conversion hot at the low supply.
+
+The planted fault ``tests/faults/hold_dummy_size.patch`` draws the Q hold's
+NMOS dummy at the switch's full size. With it the testbench reads -3270,
+-2530 and -4566 uV for the 7-cycle decisions and -2445, -1961 and -3542 uV for
+the 4-cycle ones at tt, slow and fast (0.182, 0.164 and 0.332 dB, and 0.175,
+0.169 and 0.323 dB), and one of its two 0.1 dB decisions turns (commit
+96060f7 with the patch applied to a copy of the tree).
+
+The hold time constant rose from 34 to 37 ns at tt with the junctions of the
+clear network and the dummies. A shorter one does not pay: with 11 kohm
+resistors the noise testbench gave 0.0361 dB at tt against 0.0357 dB with
+12 kohm, and with 14 kohm 0.0350, 0.0360 and 0.0459 dB at tt, slow and fast
+against 0.0357, 0.0367 and 0.0467 dB (temporary copies of the tree, before the
+settling decision of the readout). The 14 kohm hold keeps 0.62 of a step in a
+4-cycle phase against 0.66, and the resistors stay at 12 kohm.
+
 Attempts
 --------
 
@@ -383,6 +640,10 @@ Attempts
    * - holds cleared to ground, series-cap comparator inputs, preamp at 100 uA
      - 0.034 dB (0.037 slow, 0.043 fast), clean-clone sign-off run of
        commit 821388e
+   * - holds cleared onto a follower copy of the detector output, each on
+       its own 12 kohm, comparator caps on the same follower
+     - 0.036 dB (0.037 slow, 0.047 fast), 0.032 dB (0.033 slow, 0.041 fast)
+       with the no-step reading taken out, commit 96060f7
 
 The failure notes on the square-law rectifier, the comparator input switches
 and common mode, the hold read at a switch edge, the filtered replica and the

@@ -297,12 +297,13 @@ def parameters(folder, tone, sweep):
 
 
 def readout_offsets(folder, tone, pair_v, preamp, name="readout_offset"):
-    """Hold difference and comparator offset of one decision with Q 0.1 dB above I.
+    """Hold difference and comparator offset of one decision with Q 0.1 dB above I,
+    after a decision at balance, as in the readout.
 
     The comparator offset is referred to hold_i - hold_q through the preamp gain
     of a two-decision readout run.
     """
-    (run,) = readout_run(folder, tone, pair_v, NEAR_BALANCE[:1], name)
+    _, run = readout_run(folder, tone, pair_v, [WARM_UP] + NEAR_BALANCE[:1], name)
     difference = run["hold_i"] - run["hold_q"]
     return {"hold_difference_v": difference, "comparator_offset_v": run["latch"] / preamp - difference}
 

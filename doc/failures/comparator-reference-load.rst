@@ -42,3 +42,7 @@ toward Q, and made the I-above-Q decision wrong. It was taken out as well.
 The margin of the mismatch row at 50 mV is thin in every variant: the samples'
 gain to the holds spreads from 12 to 28 V/V and their hold offsets reach
 1.6 mV.
+
+The comparator's cap tops and the holds' clear now both sit on a follower copy
+of the detector output (see Comparator caps on a follower with the holds
+cleared to ground and Holds sharing one integrating node).

@@ -49,10 +49,13 @@ and every bench simulates their extraction.
 
 The detector has two RF stages ahead of its full-wave rectifier, so the
 rectifier works on about 50 mV a side at the lowest pair level. Each hold
-capacitor integrates the detector output through its whole phase and is
-cleared to ground before every decision, so no decision keeps a trace of the
-one before. The comparator takes each hold through a series capacitor, so
-its preamplifier works at the same gate level at both tones. It stores the
+capacitor integrates the detector output through its whole phase. Before
+every decision both holds are shorted together and onto a follower copy of
+the detector output, so no decision keeps a trace of the one before, and a
+hold that connects draws almost no current from the detector output. The
+comparator takes each hold through a series capacitor whose top sits on the
+same follower during auto-zero, so its preamplifier works at the same gate
+level at both tones and never loads the detector output. It stores the
 preamplifier's offset at its output and ends in a StrongARM latch and an SR
 latch (see the Decision noise document).
 
