@@ -494,8 +494,9 @@ in both signs, repeatable seeded noise, the mismatch header, and that a
 missing, truncated, unreadable, incomplete or unsorted file, or a Type-II grid
 of the wrong length, stops both the reader and the model.
 
-In a whole sign-off run the model adds about 21 CPU minutes: the extraction in
-each of the six calibration runs (95 to 135 s), the yield testbench (about 4
-minutes), and the readout testbench at three corners and again under its
-fault (about 1.1 minutes each). The two 4-cycle decisions of the readout
-transient account for about 3.5 of those minutes.
+In a whole sign-off run the model adds the extraction in each of the six
+calibration runs (95 to 135 s before the readout gained its settling
+decision), the yield testbench (8.5 CPU minutes at tt) and the readout
+testbench at three corners and again under its fault (3.2 CPU minutes each at
+tt, against about 1.1 minutes while it ran two decisions). Those figures are
+from commit 186d280 on this machine.

@@ -164,7 +164,7 @@ kohm rppd into a 1 pF cap_cmim and prints its ratio to kT/C
 Results
 -------
 
-.. list-table:: Noise testbench, 50 mV tone, commit 96060f7 (``signoff sim CONFIG noise``, extracted mux, other blocks schematic)
+.. list-table:: Noise testbench, 50 mV tone, commit 96060f7 (``signoff sim`` of the noise bench at each corner, extracted mux, other blocks schematic)
    :header-rows: 1
 
    * - Quantity
@@ -485,9 +485,15 @@ and detector keep their draws in each sample, but the samplehold's and the
 comparator's devices draw new numbers, so a sample is not the same draw as
 before.
 
-At slow with the 100 mV tone the hold signal is 2.2 mV against 3.2 mV before,
-because the detector output, no longer pulled down by holds starting from
-ground, sits higher, where the detector compresses.
+At slow with the 100 mV tone the two decisions keep 1.64 and -2.77 mV against
+2.20 and -4.29 mV before (resolution testbench, tree of commit 58547c5), a
+hold signal of 2.2 mV against 3.2 mV. Near balance the hold signal there is
+3.47 mV against 3.12 mV before (model readout testbench at the 100 mV tone,
+commits 96060f7 and 58547c5), so the loss comes with the 3 dB decision ahead
+of each 0.1 dB one. By the detector gain the holds of a 3 dB decision end
+about 160 mV apart there, and the follower, at about 1 mV/ns into both holds,
+cannot bring their mean to the next detector output within one clear cycle.
+This was not separated further.
 
 While the PMOS halves of the hold switches were driven straight from the
 select lines, the opening and the closing hold overlapped through the
@@ -540,55 +546,63 @@ referred to the pair in dB (``offset_db``, ``offset_short_db``), and the rows
 readout_offset and readout_offset_short hold them under 0.02 dB, which leaves
 0.08 dB of a 0.1 dB decision to the noise.
 
-.. list-table:: Model readout testbench, 50 mV tone, commit 96060f7 (extracted mux, other blocks schematic; hot points through a configuration with those corners)
+.. list-table:: Model readout testbench, 50 mV tone, commit 96060f7, before: tree of commit 58547c5 with the same testbench (extracted mux, other blocks schematic; hot points through a configuration with those corners)
    :header-rows: 1
 
    * - Corner
      - 7-cycle offset
      - 4-cycle offset
+     - Before, 7 and 4 cycles
      - Hold signal for 0.1 dB, 7 and 4 cycles
      - Detector gain
    * - tt
      - -168 uV, 0.009 dB
      - -16 uV, 0.001 dB
+     - 606 and 3243 uV, 0.034 and 0.223 dB
      - 1.83 and 1.42 mV
      - 23.9 V/V
    * - slow
      - -389 uV, 0.025 dB
      - -349 uV, 0.030 dB
+     - 415 and 2746 uV, 0.026 and 0.224 dB
      - 1.58 and 1.19 mV
      - 22.0 V/V
    * - fast
      - -28 uV, 0.002 dB
      - 151 uV, 0.013 dB
+     - -310 and 2315 uV, 0.023 and 0.201 dB
      - 1.42 and 1.13 mV
      - 17.6 V/V
    * - ss, 1.08 V, 85 C
      - -90 uV, 0.013 dB
      - -18 uV, 0.003 dB
+     - 666 and 2667 uV, 0.102 and 0.505 dB
      - 0.69 and 0.53 mV
      - 9.0 V/V
    * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
      - -68 uV, 0.012 dB
      - 0.3 uV, 0.000 dB
+     - 680 and 2586 uV, 0.126 and 0.589 dB
      - 0.59 and 0.45 mV
      - 7.5 V/V
    * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
      - -107 uV, 0.014 dB
      - -33 uV, 0.006 dB
+     - 629 and 2656 uV, 0.085 and 0.440 dB
      - 0.78 and 0.60 mV
      - 10.2 V/V
    * - sf, 1.08 V, 85 C
      - -81 uV, 0.011 dB
      - 3.7 uV, 0.001 dB
+     - 641 and 2681 uV, 0.088 and 0.453 dB
      - 0.77 and 0.59 mV
      - 10.0 V/V
 
-A negative offset leans toward Q. With the holds cleared to ground and the
-comparator's caps on the detector output, the same testbench gave 144 and
-3227 uV (0.007 and 0.192 dB) at tt and -633 and 2308 uV (0.040 and 0.173 dB)
-at fast (tree of commit 58547c5, without the settling decision). The
-comparator's residual offset is under 1.2 uV at every point.
+A negative offset leans toward Q. Before, with the holds cleared to ground and
+the comparator's caps on the detector output, the 4-cycle decisions leaned
+2.3 to 3.3 mV toward I at every point, up to 0.59 dB at the hot crossing, and
+the 7-cycle ones between 0.31 mV toward Q and 0.68 mV toward I. The comparator's residual offset is under
+1.2 uV at every point.
 
 At slow both offsets are over the 0.02 dB of the rows, and nearly all of it is
 the drawn mux's. Through the whole Q phase the detector output stands 0.47 mV

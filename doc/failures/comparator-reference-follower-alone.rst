@@ -5,9 +5,10 @@ The comparator's cap tops were first moved during auto-zero from the detector
 output to a follower of it inside the comparator (an nmos and a pmos pair in
 parallel, 3 uA each), with the holds still cleared to ground. In the model
 readout testbench at tt with the 50 mV tone (schematic blocks with the
-extracted mux, temporary copy of the tree of commit 58547c5) the 4-cycle offset
-fell from 3.23 to 2.08 mV (0.19 to 0.14 dB), but the 7-cycle offset rose from
-0.14 to 0.40 mV (0.007 to 0.022 dB).
+extracted mux, temporary copy of the tree of commit 58547c5, before the
+testbench started with a settling decision) the 4-cycle offset fell from 3.23
+to 2.08 mV (0.19 to 0.14 dB), but the 7-cycle offset rose from 0.14 to
+0.40 mV (0.007 to 0.022 dB).
 
 With the caps gone the detector output still kept a history of 10 to 20 ns. A
 hold cleared to ground draws about 33 uA through 12 kohm when it connects. The
