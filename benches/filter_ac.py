@@ -158,7 +158,8 @@ def nearest_code(sweep):
 
 
 def type1_balance(folder=None):
-    """Balance code with the mux in each state, and the imbalance moved by the mux."""
+    """Balance code with the mux in each state, the imbalance moved by the mux, and the
+    lower of the two read pairs at balance as a fraction of the tone."""
     sweep = type1_code_sweep(folder)
     imbalance_i = sweep["i"][0] - sweep["i"][1]
     imbalance_q = sweep["q"][0] - sweep["q"][1]
@@ -166,7 +167,11 @@ def type1_balance(folder=None):
     if code_i is None or code_q is None:
         raise spice.SimulationError("Type-I balance lies outside the code range")
     shift = np.interp(code_i, np.arange(CODES), imbalance_q)
-    return code_i, code_q, shift
+
+    # the sweep's tone is 1 V differential, so a pair in dB is its fraction of the tone
+    codes = np.arange(CODES)
+    pair_db = min(np.interp(code_i, codes, sweep["i"][0]), np.interp(code_q, codes, sweep["q"][1]))
+    return code_i, code_q, shift, 10 ** (pair_db / 20)
 
 
 def _gate_control(voltages, type2=False):
@@ -297,7 +302,7 @@ def type1_transient_imbalance(folder, code, tone, cycles=24, settle_cycles=16, s
 def main():
     folder = spice.workdir()
 
-    code_i, code_q, shift = type1_balance(folder)
+    code_i, code_q, shift, pair_ratio = type1_balance(folder)
 
     balance, upper, lower = gate_for_imbalance([0.0, RESIDUAL_DB, -RESIDUAL_DB], folder)
     irr_balance = type2_irr(balance, folder, "type2_irr_balance")
@@ -314,6 +319,7 @@ def main():
         "code_muxi": code_i,
         "code_muxq": code_q,
         "mux_shift_db": shift,
+        "pair_ratio": pair_ratio,
         "irr_db": irr_residual,
         "irr_balance_db": irr_balance,
         "e_rad": error,

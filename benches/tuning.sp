@@ -74,11 +74,12 @@ rmix_qn qn mixcm 500
 cmix_qn qn 0 40f
 vmixcm mixcm 0 0.3
 
-* detector input estimate on both pairs
-cdet_ip ip 0 25f
-cdet_in in 0 25f
-cdet_qp qp 0 25f
-cdet_qn qn 0 25f
+* mux and detector input on both pairs, 92 to 102 fF a pin at 8 GHz in either phase
+* (pin load testbench, extracted mux, locked corners)
+cdet_ip ip 0 100f
+cdet_in in 0 100f
+cdet_qp qp 0 100f
+cdet_qn qn 0 100f
 
 * run temperature, read back by the control block
 btemp tsense 0 v=temper

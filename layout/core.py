@@ -21,7 +21,7 @@ SPINE = 0.29
 DEVICES = {
     "nmos_triode": ("nmos", "w=8u l=0.13u ng=2"),
     "nmos_switch": ("nmos", "w=40u l=0.13u ng=8"),
-    "nmos_mux": ("nmos", "w=10u l=0.13u ng=4"),
+    "nmos_mux": ("nmos", "w=20u l=0.13u ng=8"),
     "rppd_branch": ("rppd", "w=12u l=0.5u b=0"),
     "rppd_centre": ("rppd", "w=0.5u l=38u b=0"),
     "cmim_main": ("cmim", "w=11.5u l=11.5u"),
@@ -37,11 +37,13 @@ def generate_pcells():
     environment["KLAYOUT_PATH"] = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
     for name, (device, params) in DEVICES.items():
         target = PCELLS / f"{name}.gds"
-        if target.exists():
+        stamp = PCELLS / f"{name}.params"
+        if target.exists() and stamp.exists() and stamp.read_text() == params:
             continue
         subprocess.run(["klayout", "-zz", "-rd", f"device={device}", "-rd", f"name={name}",
                         "-rd", f"params={params}", "-rd", f"out={target}",
                         "-r", str(ROOT / "layout" / "pcell.py")], check=True, env=environment)
+        stamp.write_text(params)
 
 
 def load_pcells(library):
@@ -333,16 +335,18 @@ def draw_filter(library, devices):
 
 
 def draw_mux(library, devices):
+    fingers = 8
+    width = 0.3 + 0.51 * fingers
     left = ["vss", "mux_i", "in", "ip"]
     right = ["mux_q", "qn", "qp"]
     centre = ["det_p", "dum_p", "dum_n", "det_n"]
     pitch = 1.2
     x_left = 0.5 + pitch * len(left) + 1.0
-    x_centre = x_left + 2.34 + 1.2
+    x_centre = x_left + width + 1.2
     x_right = x_centre + pitch * len(centre) + 0.8
     spines = {net: 0.5 + pitch * k for k, net in enumerate(left)}
     spines.update({net: x_centre + 0.3 + pitch * k for k, net in enumerate(centre)})
-    right_edge = x_right + 2.34 + 1.0 + pitch * len(right)
+    right_edge = x_right + width + 1.0 + pitch * len(right)
     spines.update({net: right_edge - pitch * k for k, net in enumerate(right)})
     drawing = Drawing(library, "mux", spines)
 
@@ -360,18 +364,27 @@ def draw_mux(library, devices):
         base = y + index * 5.0
         gate_y = {"mux_i": base + 3.35, "mux_q": base + 3.9}
         outputs = []
-        middle = (x_left + x_right + 2.34) / 2
+        middle = (x_left + x_right + width) / 2
         for x, input_net, gate in ((x_left, left_input, left_gate), (x_right, right_input, right_gate)):
-            tracks = {input_net: base + 0.3, output: base + 1.25}
-            xs = mos(drawing, devices["nmos_mux"], x, base, 4, 2.5, (input_net, output), tracks)
-            drawing.track(input_net, base + 0.3, xs[0::2])
+            tracks = {input_net: base + 0.25, output: base + 1.5}
+            xs = mos(drawing, devices["nmos_mux"], x, base, fingers, 2.5, (input_net, output), tracks)
+            drawing.track(input_net, base + 0.25, xs[0::2])
             end = middle - 0.3 if x < middle else middle + 0.3
-            drawing.track(opposite[input_net], base + 1.75, [xs[0], xs[-1], end])
+            drawing.track(opposite[input_net], base + 2.0, [end])
+
+            # Eight fingers couple each output to its own input more than the stub above can
+            # balance, so a shorter stub below the output, over the device alone, joins it through
+            # a Metal3 jog. Routed to the spine beside the input track, it coupled the pair's pins.
+            outer, reach = (xs[0], xs[6]) if x < middle else (xs[-1], xs[-7])
+            drawing.rect(METAL[2], outer, base + 1.0 - TRACK / 2, reach, base + 1.0 + TRACK / 2)
+            drawing.via(2, outer, base + 1.0)
+            drawing.via(2, outer, base + 2.0)
+            drawing.rect(METAL[3], outer - TRACK / 2, base + 1.0, outer + TRACK / 2, base + 2.0)
             outputs.extend(xs[1::2])
-            connector = x + 2.34 / 2
+            connector = x + width / 2
             drawing.rect(METAL[1], connector - 0.13, base + 2.72, connector + 0.13, gate_y[gate] + 0.15)
             drawing.track(gate, gate_y[gate], [connector], pins=[connector])
-        drawing.track(output, base + 1.25, outputs)
+        drawing.track(output, base + 1.5, outputs)
     drawing.finish({net: max(ys) - 0.3 for net, ys in drawing.spine_y.items()})
     return drawing.cell
 
