@@ -426,7 +426,7 @@ and the mux adds 0.001 to 0.015 dB of imbalance over the three corners
 .. figure:: layout_mux.png
    :width: 45%
 
-   Mux, 22.2 um by 21.4 um.
+   Mux, 26.3 um by 21.4 um.
 
 Transient step check
 --------------------

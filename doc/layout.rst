@@ -123,16 +123,161 @@ Mux
 .. figure:: layout_mux.png
    :width: 40%
 
-   Mux, 22.2 um by 21.4 um. Rows from the bottom: det_p, dum_p, dum_n, det_n.
+   Mux, 26.3 um by 21.4 um. Rows from the bottom: det_p, dum_p, dum_n, det_n.
 
-The eight switches (w = 10 um, ng = 4) form four rows, one for each output.
-Every row holds the I-side switch on the left and the Q-side switch on the
-right, with the output track between them and its spine in the middle. The
-rows of det_p and dum_p (and of det_n and dum_n) draw their inputs and outputs
-with the same shapes and differ only in which gate track each switch takes,
-so the pair that is read and the pair that is parked meet the same wire. Each output runs beside an open stub of the opposite phase of
-the input on the same side, which cancels the leak of the parked pair into the
-output that is read.
+The eight switches (w = 20 um, l = 0.13 um, ng = 8) form four rows, one for
+each output. Every row holds the I-side switch on the left and the Q-side
+switch on the right, with the output track between them and its spine in the
+middle. The rows of det_p and dum_p (and of det_n and dum_n) draw their inputs
+and outputs with the same shapes and differ only in which gate track each
+switch takes, so the pair that is read and the pair that is parked meet the
+same wire.
+
+Each output runs between two open stubs of the opposite phase of the input on
+the same side, which cancel the leak of the parked pair into the output that
+is read. The upper stub runs from the input's spine to the middle of the row.
+The lower stub lies over the switch alone, from its outer strip across six of
+its eight finger pitches, and a Metal3 jog at the outer strip ties it to the
+upper stub, so it never runs beside the input track. Over each switch the
+input track, the lower stub, the output track and the upper stub lie 0.25,
+1.0, 1.5 and 2.0 um above the device's lower edge. Extracted, each output has
+2.35 fF to the input beside it and 2.36 to 2.39 fF to the stubs, and the two
+pins of a pair have 3.0 fF between them.
+
+Switch size and pin load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switches are 20 um wide, twice the first design, with the same 2.5 um
+fingers, which halves their share of the RF noise at the detector input (see
+the Decision noise document, section Where the noise comes from). The pin load
+testbench (``benches/pin_load.sp``) drives one quadrature pair differentially
+at 8 GHz, at the mixers' common mode, into the mux and the detector, and
+reads the admittance of one pin with the mux in each state. A pin is read when
+its switch to the detector is on, and parked when its switch to the dummy is
+on.
+
+.. list-table:: Capacitance of one quadrature pin at 8 GHz, ``signoff sim signoff/elliq.toml pin_load --corner C``, extracted mux, schematic detector
+   :header-rows: 1
+
+   * - Corner
+     - 10 um, read
+     - 10 um, parked
+     - 20 um, read
+     - 20 um, parked
+     - Added, read
+   * - tt
+     - 61.3 fF
+     - 59.0 fF
+     - 100.6 fF
+     - 97.7 fF
+     - 39.3 fF
+   * - slow
+     - 52.4 fF
+     - 51.5 fF
+     - 92.4 fF
+     - 90.6 fF
+     - 40.0 fF
+   * - fast
+     - 63.3 fF
+     - 60.5 fF
+     - 102.3 fF
+     - 99.1 fF
+     - 39.0 fF
+
+The 10 um figures come from the tree of commit 72ebdd0 and the 20 um figures
+from worktree commit 13173a4. At ss, 1.08 V and 85 C the read pin carries
+53.9 fF with 10 um and 93.8 fF with 20 um. In parallel each read pin has
+1.05 kohm at tt and 750 ohm at slow, and with the mux open each pin carries
+40.4 fF (22.7 fF with 10 um). Read and parked pins differ by 1.8 to 3.2 fF,
+within the 4 fF of the mux budget.
+
+An equal load on the four pins hardly moves the Type-I balance. The tuning
+testbench, which has no mux, now stands the mux and detector in with 100 fF a
+pin instead of 25 fF, and its balance code moved by -0.01 to -0.03 codes.
+Every crossing of signoff/crossed.toml keeps its spare codes
+(``signoff sim signoff/crossed.toml tuning --corner C``).
+
+.. list-table:: Tuning testbench at the crossings, 25 fF (before) and 100 fF (after) a pin
+   :header-rows: 1
+
+   * - Crossing
+     - Balance code, before
+     - Balance code, after
+     - Spare codes below and above, before and after
+   * - ff, rppd wcs, cmim bcs, 1.32 V, -20 C
+     - 2.69
+     - 2.67
+     - 2 and 28
+   * - ff, rppd wcs, cmim bcs, 1.32 V, 85 C
+     - 4.68
+     - 4.64
+     - 4 and 26
+   * - ss, rppd bcs, cmim wcs, 1.08 V, 85 C
+     - 28.42
+     - 28.41
+     - 28 and 2
+   * - ss, rppd and cmim bcs, 1.08 V, -20 C
+     - 16.49
+     - 16.48
+     - 16 and 14
+   * - sf, rppd bcs, cmim wcs, 1.08 V, 85 C
+     - 27.10
+     - 27.09
+     - 27 and 3
+   * - ss, 1.08 V, 85 C
+     - 21.29
+     - 21.27
+     - 21 and 9
+   * - ss, rppd wcs, cmim bcs, 1.08 V, 85 C
+     - 13.58
+     - 13.56
+     - 13 and 17
+   * - sf, 1.08 V, 85 C
+     - 19.75
+     - 19.73
+     - 19 and 11
+
+What does move the balance is the difference between the read and the parked
+load, which filter_ac measures with the real mux and detector. Its balance
+codes with the I pair read (``code_muxi``) and with the Q pair read
+(``code_muxq``) stay within 0.06 codes of the 10 um figures at the locked
+corners and at the two crossings at the ends of the range. The imbalance
+between the two mux states (``mux_shift_db``) rises by up to 0.018 dB at the
+slow end, and the pair at balance falls by 0.6 dB everywhere.
+
+.. list-table:: filter_ac, extracted filter and mux, 10 um (tree of commit 72ebdd0) and 20 um (worktree commit 13173a4)
+   :header-rows: 1
+
+   * - Corner
+     - code_muxi
+     - code_muxq
+     - mux_shift_db
+     - Pair at balance (pair_ratio)
+   * - tt
+     - 16.54, 16.53
+     - 15.82, 15.79
+     - 0.109, 0.112
+     - 0.170, 0.159
+   * - slow
+     - 23.68, 23.73
+     - 23.30, 23.24
+     - 0.066, 0.084
+     - 0.139, 0.130
+   * - fast
+     - 9.23, 9.19
+     - 8.28, 8.26
+     - 0.126, 0.124
+     - 0.179, 0.167
+   * - ff, rppd wcs, cmim bcs, 1.32 V, -20 C
+     - 3.03, 3.01
+     - 2.38, 2.36
+     - 0.105, 0.103
+     - 0.183, 0.170
+   * - ss, rppd bcs, cmim wcs, 1.08 V, 85 C
+     - 28.68, 28.71
+     - 28.19, 28.13
+     - 0.082, 0.099
+     - 0.142, 0.133
 
 Verification
 ------------
@@ -156,16 +301,17 @@ Extraction is capacitance only.
      - match
    * - Extracted wiring capacitance, all nets
      - 377 fF
-     - 49 fF
+     - 80 fF
    * - Area
      - 9495 um2
-     - 473 um2
+     - 560 um2
 
 Magic extracts every gate finger as its own transistor, so its filter netlist
 holds 128 MOS instances (64 triode fingers and 64 switch fingers) and its mux
-netlist 32, against 40 and 8 in the schematics. The runs below simulated
+netlist 64, against 40 and 8 in the schematics. The runs below simulated
 that netlist, before the merged netlist of the next section replaced it in
-the elliq configuration.
+the elliq configuration, and before the mux switches were widened (32 mux
+fingers, 49 fF of mux wiring, 473 um2).
 
 .. list-table:: Project benches at typical on Magic's netlist, one run each
    :header-rows: 1

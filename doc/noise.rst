@@ -89,8 +89,14 @@ Method
 
 The testbench contains the bias cell, the mux, the detector, the
 sample-and-hold and the comparator. The filter outputs are Thevenin sources of
-100 ohm and 200 fF with the mixer load of 500 ohm and 40 fF on every pin, and
-the pair is at 0.155 of the tone, the lowest level near balance.
+100 ohm and 200 fF with the mixer load of 500 ohm and 40 fF on every pin,
+sized so that the pair would be at 0.155 of the tone into the mixer load
+alone. The mux and detector in the testbench load the pins further, to 0.123
+of the tone at the slow corner with the 20 um mux. The Type-I code sweep of
+filter_ac at the slow corner, with the mixer, mux and detector loads, puts the
+lowest pair level near balance at 0.130 of the tone (``pair_ratio``), so the
+testbench drives the detector a little below it (see the design failure note
+Pair level of the noise testbench).
 
 1. A transient at 6 ps clears the holds, integrates the I pair for a 70 ns
    phase and the same pair 0.1 dB higher for the next. The hold's response
@@ -185,14 +191,78 @@ the decision noise 0.037 dB. The first landing gave
 Where the noise comes from
 --------------------------
 
-At 8 GHz the two input transistors make 41 % of the noise power at the
-rectifier input at typical, the two mux switches 36 %, the filter's own
-100 ohm sources 8 %, the degeneration resistor 4 % and the second stage 4 %
-(per-device summary of the same run). The mux switches alone, about 140 ohm
-each, put 3.7 nV/sqrt(Hz) at the source, so the 4.5 nV/sqrt(Hz) that the RF
-part of the target needs leaves under 2.6 nV/sqrt(Hz) for the detector. A
-quieter mux (wider switches, with their capacitance on the pairs) is needed
-before the RF part can fall much further.
+At 8 GHz the two input transistors make 46 % of the noise power at the
+rectifier input at typical, the two mux switches 19 %, the degeneration
+resistor 10 %, the filter's own 100 ohm sources 8 % and the second stage 5 %.
+At ss, 1.08 V and 85 C the input transistors make 41 % and the mux switches
+28 %. These shares come from the per-device summary that the noise testbench
+writes (``rf_parts.txt`` in each run folder) with the 50 mV tone, extracted
+mux and other blocks schematic, worktree commit 13173a4, run through a
+configuration under build/ that adds the hot low-supply points of
+signoff/crossed.toml to the locked corners.
+
+The mux switches sit in series between the quadrature pin, about 41 ohm
+resistive at 8 GHz, and the detector input, so their thermal noise adds to
+the pin's almost in full. With 10 um switches (about 140 ohm each at
+typical) they made 33 % of the noise power at typical and 43 % at ss, 1.08 V
+and 85 C, 3.98 nV/sqrt(Hz) each at the source there. At 20 um they put
+2.94 nV/sqrt(Hz) each at the source at that point, about half the noise
+power. Their capacitance loads all four pins alike (39 fF a pin, see the
+Drawn core document, section Switch size and pin load), which lowers the
+pair at the detector, so the detector's own noise referred to the source
+grows as the switches' falls.
+
+.. list-table:: Noise testbench, 50 mV tone, extracted mux, 10 um (tree of commit 72ebdd0), 20 um (worktree commit 13173a4) and 15 um (the same tree drawn with ng = 6)
+   :header-rows: 1
+
+   * - Quantity
+     - 10 um, ng = 4
+     - 15 um, ng = 6
+     - 20 um, ng = 8
+   * - Pin load at 8 GHz, read pin, tt
+     - 61.3 fF
+     - 81.2 fF
+     - 100.6 fF
+   * - RF noise at the source, tt and ss 1.08 V 85 C
+     - 6.49 and 8.58 nV/sqrt(Hz)
+     - 6.27 and 8.03 nV/sqrt(Hz)
+     - 6.24 and 7.84 nV/sqrt(Hz)
+   * - Mux share of the RF noise power, tt and ss 1.08 V 85 C
+     - 33 % and 43 %
+     - 24 % and 34 %
+     - 19 % and 28 %
+   * - RF part, tt, slow, fast
+     - 0.0264, 0.0289, 0.0280 dB
+     - 0.0254, 0.0270, 0.0273 dB
+     - 0.0253, 0.0264, 0.0274 dB
+   * - RF part, ss 1.08 V 85 C
+     - 0.0347 dB
+     - 0.0325 dB
+     - 0.0318 dB
+   * - Gain to the holds, tt, slow, fast
+     - 22.2, 17.3, 16.5 V/V
+     - 21.6, 19.1, 15.6 V/V
+     - 20.1, 18.8, 14.1 V/V
+   * - Decision noise, tt, slow, fast
+     - 0.0337, 0.0366, 0.0427 dB
+     - 0.0333, 0.0338, 0.0438 dB
+     - 0.0343, 0.0335, 0.0465 dB
+
+The 15 um layout was drawn and extracted for this comparison alone, with its
+lower stubs over three of six finger pitches. On the schematic mux a 30 um
+switch (ng = 12) gave 6.17 nV/sqrt(Hz) at typical against 6.08 at 20 um, and
+7.56 against 7.62 nV/sqrt(Hz) at ss, 1.08 V and 85 C, so the pin load then
+costs as much as the switches save. The mux uses 20 um, which gives the
+lowest RF part at typical, slow and ss, 1.08 V, 85 C, and within 0.0001 dB of
+15 um at fast. The RF part is the floor that the detector's conversion gain
+cannot lower, while the baseband and comparator parts fall with that gain. On
+today's detector the smaller pair costs more baseband noise than the switches
+save at typical and fast, where the decision noise rises by 0.0006 and
+0.004 dB, while it falls by 0.003 dB at slow (see the design failure note Pin
+load of wider mux switches). The switches now put 2.7 nV/sqrt(Hz)
+at the source at typical, so the 4.5 nV/sqrt(Hz) that the RF part of the
+target needs leaves 3.6 nV/sqrt(Hz) for the detector and the filter's
+sources, which make 5.6 nV/sqrt(Hz) today.
 
 Crossed corners
 ---------------
@@ -388,4 +458,4 @@ The failure notes on the square-law rectifier, the comparator input switches
 and common mode, the hold read at a switch edge, the filtered replica and the
 detector output stage give the cause of each step. After these attempts the
 decision noise row is not met at any locked corner. The largest remaining
-parts are the mux switches and the input pair at 8 GHz.
+parts are the input pair and the mux switches at 8 GHz.
