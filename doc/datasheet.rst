@@ -416,7 +416,9 @@ with dummies and mirrored I and Q routes (see the Drawn core document). DRC
 is clean with the kit's KLayout deck and LVS matches. On their own,
 extracted, the drawn filter gives 47.9 to 58.7 dB of Type-II image rejection
 and the mux adds 0.001 to 0.015 dB of imbalance over the three corners
-(signoff/core.toml).
+(signoff/core.toml). The mux switches have since been widened from 10 um to
+20 um, and the sign-off run of signoff/core.toml on worktree commit 57581b6
+gives 47.8 to 58.5 dB and 0.007 to 0.009 dB for the drawing below.
 
 .. figure:: layout_filter.png
    :width: 45%

@@ -148,7 +148,7 @@ Switch size and pin load
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The switches are 20 um wide, twice the first design, with the same 2.5 um
-fingers, which halves their share of the RF noise at the detector input (see
+fingers, which about halves their noise power at the detector input (see
 the Decision noise document, section Where the noise comes from). The pin load
 testbench (``benches/pin_load.sp``) drives one quadrature pair differentially
 at 8 GHz, at the mixers' common mode, into the mux and the detector, and
@@ -184,12 +184,14 @@ on.
      - 99.1 fF
      - 39.0 fF
 
-The 10 um figures come from the tree of commit 72ebdd0 and the 20 um figures
-from worktree commit 13173a4. At ss, 1.08 V and 85 C the read pin carries
-53.9 fF with 10 um and 93.8 fF with 20 um. In parallel each read pin has
-1.05 kohm at tt and 750 ohm at slow, and with the mux open each pin carries
-40.4 fF (22.7 fF with 10 um). Read and parked pins differ by 1.8 to 3.2 fF,
-within the 4 fF of the mux budget.
+The 20 um figures come from worktree commit 13173a4, and the 10 um figures
+from the same deck on the tree of commit 72ebdd0, run through a
+configuration under build/. At ss, 1.08 V and 85 C the read pin carries
+53.9 fF with 10 um and 93.8 fF with 20 um. With 20 um each read pin also has
+1.05 kohm in parallel at tt and 750 ohm at slow (1.11 kohm and 890 ohm with
+10 um), and with the mux open each pin carries 40.4 fF (22.7 fF with 10 um).
+Read and parked pins differ by 1.8 to 3.2 fF, within the 4 fF of the mux
+budget.
 
 An equal load on the four pins hardly moves the Type-I balance. The tuning
 testbench, which has no mux, now stands the mux and detector in with 100 fF a
@@ -468,29 +470,35 @@ the detector input with mux_i and then mux_q asserted, and last switches the
 filter to Type-II and drives the quadrature pins in both phase orders at the
 same gate.
 
-.. list-table:: Core rows, extracted layout, ``signoff sim signoff/core.toml core --corner C``
+.. list-table:: Core rows, extracted layout, ``signoff run signoff/core.toml`` on worktree commit 57581b6
    :header-rows: 1
 
    * - Corner
      - Balance gate
      - Type-II image rejection
-     - Mux imbalance
+     - Mux imbalance, 20 um
+     - Mux imbalance, 10 um
    * - tt, 1.2 V, 27 C
      - 0.908 V
-     - 58.7 dB
-     - 0.009 dB
+     - 58.5 dB
+     - 0.0089 dB
+     - 0.0027 dB
    * - slow, ss, 1.08 V, -20 C, res and cap wcs
      - 0.987 V
      - 47.8 dB
-     - 0.017 dB
+     - 0.0074 dB
+     - 0.0152 dB
    * - fast, ff, 1.32 V, 85 C, res and cap bcs
      - 0.815 V
      - 51.6 dB
-     - 0.007 dB
+     - 0.0089 dB
+     - 0.0006 dB
 
-The limits are at least 35 dB and at most 0.2 dB. Four crossings of the
-locked corners were run once on the same layout, with the same testbench and
-a configuration of those corners under build/. None of them is part of CI.
+The limits are at least 35 dB and at most 0.2 dB. The 10 um figures come
+from ``signoff sim signoff/core.toml core --corner C`` on the tree of commit
+72ebdd0. Four crossings of the locked corners were run once on the 20 um
+layout, with the same testbench and a configuration of those corners under
+build/. None of them is part of CI.
 
 .. list-table:: Core testbench at crossings, extracted layout
    :header-rows: 1
@@ -499,19 +507,20 @@ a configuration of those corners under build/. None of them is part of CI.
      - Type-II image rejection
      - Mux imbalance
    * - ss, 1.08 V, 85 C, res wcs, cap bcs
-     - 55.1 dB
-     - 0.016 dB
+     - 55.0 dB
+     - 0.0077 dB
    * - ff, 1.32 V, -20 C, res bcs, cap wcs
-     - 62.5 dB
-     - 0.007 dB
+     - 62.3 dB
+     - 0.0093 dB
    * - sf, 1.2 V, 85 C, res and cap bcs
      - 51.7 dB
-     - 0.010 dB
+     - 0.0087 dB
    * - fs, 1.2 V, -20 C, res and cap wcs
      - 47.8 dB
-     - 0.008 dB
+     - 0.0087 dB
 
 The core testbench takes about 10 to 13 CPU seconds a corner. The planted
-layout fault (the mux stubs drawn on the switched input instead of its
-opposite phase) keeps LVS matching and raises the mux imbalance to 0.32,
-0.58 and 0.26 dB at typical, slow and fast.
+layout fault (both mux stubs drawn on the switched input instead of its
+opposite phase) keeps LVS matching and raises the mux imbalance to 0.33,
+0.56 and 0.28 dB at typical, slow and fast, and the same sign-off run catches
+it.

@@ -390,6 +390,16 @@ offset lies between 0.5 and 1.6 mV toward I, against signals of 1.2 to
 decision noise estimate of the samples spreads with their detector gain (12
 to 28 V/V). The offset after auto-zero was not separated from the noise.
 
+With the 20 um mux switches the ten samples at typical and the 50 mV tone
+still decide right, but sample 8 keeps 31 uV on its Q-above-I decision
+against 380 uV with 10 um, and sample 1 keeps 84 uV against 509 uV
+(``signoff sim signoff/elliq.toml resolution --corner tt --at tone=0.05
+--samples 10``, worktree commit 13173a4, and the same on the tree of commit
+72ebdd0). The smaller pair lowers the signal between the holds, and the seeded
+noise, sized from a larger estimate, moves these samples further toward I.
+The nominal runs decide right with 2.79 and -0.51 mV at tt and 1.22 and
+-1.15 mV at fast.
+
 While the PMOS halves of the hold switches were driven straight from the
 select lines, the opening and the closing hold overlapped through the
 integrating node. At fast with the 50 mV tone that gave 1.3 mV toward Q, and
