@@ -91,10 +91,11 @@ calibrate: logic layout model
 step-check: logic layout
 	signoff sim signoff/elliq.toml step_check --corner tt
 
-CROSSED_CALIBRATION := ff_res_wcs_cap_bcs_cold,ss_res_bcs_cap_wcs_hot,ss_res_bcs_cap_bcs_cold
+# three crossings that bound the tuning range and the four hot low-supply points
+CROSSED_CALIBRATION := ff_res_wcs_cap_bcs_cold,ss_res_bcs_cap_wcs_hot,ss_res_bcs_cap_bcs_cold,ss_hot,ss_res_wcs_cap_bcs_hot,sf_hot,sf_res_bcs_cap_wcs_hot
 
-calibrate-crossed: logic layout
-	signoff sim signoff/crossed.toml calibration --corner $(CROSSED_CALIBRATION) --at tone=0.05 -j 3
+calibrate-crossed: logic layout model
+	signoff sim signoff/crossed.toml calibration --corner $(CROSSED_CALIBRATION) --at tone=0.05 -j 7 --out build/calibrate-crossed
 
 # flow: the SAR through the stock OpenROAD flow, with slack and power
 flow:
