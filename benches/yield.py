@@ -65,10 +65,8 @@ def draw(nominal, spread, index, generator):
     power = 10 ** (-np.asarray(nominal["irr_db"]) / 10) + float(np.sum(error ** 2)) / 4
     values["irr_db"] = list(-10 * np.log10(power))
 
-    # the hold mismatch moves the short decisions alike
-    hold = generator.normal(0, spread["hold_offset_v"])
-    values["hold_offset_i_v"] = nominal["hold_offset_i_v"] + hold
-    values["short_offset_i_v"] = nominal["short_offset_i_v"] + hold
+    # hold mismatch
+    values["hold_offset_i_v"] = nominal["hold_offset_i_v"] + generator.normal(0, spread["hold_offset_v"])
     values["comparator_offset_v"] = (nominal["comparator_offset_v"]
                                      + generator.normal(0, spread["comparator_offset_v"]))
     values["noise_on"] = 1

@@ -39,15 +39,13 @@ On the rising edge of the latch strobe the comparator output becomes::
     cmp = (hold_i + hold_offset_i_v) - (hold_q + hold_offset_q_v)
           + comparator_offset_v + noise_v * n  >  0
 
-for a decision whose I phase integrated 7 cycles or more, and::
-
-    cmp = (hold_i + short_offset_i_v) - (hold_q + short_offset_q_v)
-          + comparator_offset_v + noise_v * n  >  0
-
-for the first four decisions, whose phases are 4 cycles long. A 4-cycle
-decision keeps more of the start of its phases than a 7-cycle one, so its
-offset is read on its own (see the design failure note Offset of the 4-cycle
-decisions missed by the model). The transistors clear their holds onto a
+for every decision, whether its phases are 7 cycles or 4 cycles long. The
+4-cycle decisions once took offsets of their own, because the holds kept the
+detector output's history (see the design failure note Offset of the 4-cycle
+decisions missed by the model). Since the holds are cleared onto the level
+follower, a 4-cycle decision at balance reads within 0.02 dB of the pair
+(row readout_offset_short) as a 7-cycle one does (row readout_offset), and
+the model lost them. The transistors clear their holds onto a
 follower copy of the detector output rather than to 0 V. Both holds start
 from that level, so it drops out of their difference, and the model's holds
 start from 0 V. Here n is a standard normal draw, present only when noise_on is 1, taken from
@@ -137,9 +135,6 @@ shared ``build/model/elliq_model`` of ``make model`` through
    * - hold_offset_i_v, hold_offset_q_v
      - each hold at the strobe, less the ideal integral of the settled output
      - readout transient
-   * - short_offset_i_v, short_offset_q_v
-     - each hold at the strobe of a 4-cycle decision at balance, less the model's own hold there (detector_level_v integrated over 4 cycles)
-     - readout transient, its last decision
    * - comparator_offset_v
      - residual offset after auto-zero, referred to hold_i - hold_q
      - readout transient, latch inputs through the preamp gain
@@ -161,11 +156,10 @@ step and nothing else (see the design failure note Readout and noise
 testbenches read right after the start). Two decisions near balance with
 7-cycle phases follow, Q 0.1 dB above I and then I 0.1 dB above Q. They give
 the detector gain, the preamp gain from hold difference to latch inputs, and
-each offset. Two more decisions with 4-cycle phases and equal I and Q follow,
-and the second gives the short offsets. They are taken at balance, so they
-need no detector gain of their own. Only the second is used, because in the
-search every 4-cycle decision but the first follows a 4-cycle one. The
-transient lasts 690 ns. The decision noise is an estimate from ``.noise``,
+each offset. The transient lasts 480 ns. The model readout testbench adds
+two decisions with 4-cycle phases and equal I and Q, and reads the offset of
+the second, because in the search every 4-cycle decision but the first
+follows a 4-cycle one. The decision noise is an estimate from ``.noise``,
 because ngspice devices are silent in a transient.
 
 Comparison with the transistors
@@ -191,7 +185,7 @@ stops the bench with a non-zero exit.
      - Type-I imbalance at the final code, of the model (AC table) and of the transistors (transient)
    * - model_imbalance_error_db
      - \|model_imbalance_db - imbalance_signed_db\|, limit 0.1 dB
-   * - model_pair_mv, model_detector_gain, model_hold_tau_ns, model_hold_offset_uv, model_short_offset_uv, model_comparator_offset_uv, model_noise_uv, model_noise_db
+   * - model_pair_mv, model_detector_gain, model_hold_tau_ns, model_hold_offset_uv, model_comparator_offset_uv, model_noise_uv, model_noise_db
      - the extracted parameters, each hold offset as hold_i less hold_q
 
 The signed imbalances are compared, so a model that ends one code away on the
@@ -349,7 +343,7 @@ switched to their mismatch variants and its own ``.option seed``.
      - two normal parts of m add m^2/4 to the Type-II error power
    * - hold offset, comparator offset
      - one readout decision, seeds 1 to 3, against the first decision of the nominal readout
-     - normal offsets added to hold_offset_i_v and comparator_offset_v, and the same hold draw to short_offset_i_v
+     - normal offsets added to hold_offset_i_v and comparator_offset_v
    * - decision noise
      - the nominal .noise estimate
      - noise_on, with the draw's number as seed
@@ -483,10 +477,9 @@ its run folder in about 9 s. A parameter file is run with::
 
     build/model/elliq_model +params=model.params
 
-``tests/test_model.py`` checks the parameter file written and read back, the
-short offsets turning the four 4-cycle decisions in both signs and on either
-hold while the same offset on the 7-cycle decisions leaves the search near the
-balance, the readout schedule with 4-cycle phases, the
+``tests/test_model.py`` checks the parameter file written and read back, a
+large hold offset on either hold and in either sign turning every decision
+and sending the search to the end of the range, the readout schedule with 4-cycle phases, the
 interpolation between two table points against its known answer on the shared
 grid and on a Type-II grid of its own, the search ending within one code of a
 balance placed at five codes, a comparator offset moving the code its own way

@@ -8,8 +8,6 @@ module elliq_model (
 
     localparam int CODES = 32;
     localparam int POINTS_MAX = 64;
-    // decisions that integrate fewer cycles take the short offsets
-    localparam int LONG_TRACK = 7;
 
     // outputs that the model has no use for
     /* verilator lint_off UNUSEDSIGNAL */
@@ -54,8 +52,6 @@ module elliq_model (
     real hold_tau_s;
     real hold_offset_i_v;
     real hold_offset_q_v;
-    real short_offset_i_v;
-    real short_offset_q_v;
     real comparator_offset_v;
     real noise_v;
     int  noise_on;
@@ -74,7 +70,6 @@ module elliq_model (
     real    pair_v;
     real    detector_v;
     real    hold_i, hold_q;
-    int     track_cycles;
     /* verilator lint_off UNUSEDSIGNAL */
     real    decision_v;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -107,9 +102,8 @@ module elliq_model (
         bit    seen [string];
         string required [$] = '{"tone_v", "clock_period_s", "pair_level_v", "detector_level_v",
                                 "detector_gain", "hold_tau_s", "hold_offset_i_v",
-                                "hold_offset_q_v", "short_offset_i_v", "short_offset_q_v",
-                                "comparator_offset_v", "noise_v", "noise_on",
-                                "seed", "taps_v", "gate_v", "i_db", "q_db", "irr_db"};
+                                "hold_offset_q_v", "comparator_offset_v", "noise_v",
+                                "noise_on", "seed", "taps_v", "gate_v", "i_db", "q_db", "irr_db"};
 
         file = $fopen(path, "r");
         if (file == 0) fail({"cannot open ", path});
@@ -130,8 +124,6 @@ module elliq_model (
                 "hold_tau_s":          hold_tau_s = read_real(file, name);
                 "hold_offset_i_v":     hold_offset_i_v = read_real(file, name);
                 "hold_offset_q_v":     hold_offset_q_v = read_real(file, name);
-                "short_offset_i_v":    short_offset_i_v = read_real(file, name);
-                "short_offset_q_v":    short_offset_q_v = read_real(file, name);
                 "comparator_offset_v": comparator_offset_v = read_real(file, name);
                 "noise_v":             noise_v = read_real(file, name);
                 "noise_on":            noise_on = int'(read_real(file, name));
@@ -213,7 +205,6 @@ module elliq_model (
         random_state = 64'h9e3779b97f4a7c15 ^ longint'(seed);
         hold_i = 0.0;
         hold_q = 0.0;
-        track_cycles = 0;
         cmp = 1'b0;
         decisions = 0;
     end
@@ -238,9 +229,7 @@ module elliq_model (
         if (clear) begin
             hold_i <= 0.0;
             hold_q <= 0.0;
-            track_cycles <= 0;
         end else begin
-            if (samp_i) track_cycles <= track_cycles + 1;
             if (samp_i) hold_i <= hold_i + (detector_v - hold_i) * (1.0 - $exp(-clock_period_s / hold_tau_s));
             if (samp_q) hold_q <= hold_q + (detector_v - hold_q) * (1.0 - $exp(-clock_period_s / hold_tau_s));
         end
@@ -249,11 +238,7 @@ module elliq_model (
     // comparator, high when I is above Q
     always @(posedge latch) begin
         real difference;
-        if (track_cycles < LONG_TRACK)
-            difference = (hold_i + short_offset_i_v) - (hold_q + short_offset_q_v);
-        else
-            difference = (hold_i + hold_offset_i_v) - (hold_q + hold_offset_q_v);
-        difference += comparator_offset_v;
+        difference = (hold_i + hold_offset_i_v) - (hold_q + hold_offset_q_v) + comparator_offset_v;
         if (noise_on != 0) difference += noise_v * gaussian();
         decision_v <= difference;
         cmp <= difference > 0.0;

@@ -220,12 +220,10 @@ def readout(folder, tone, pair_v, name="readout", short=True):
         "hold_mean_difference_v": 0.5 * (difference[0] + difference[1]),
     }
 
-    # short offsets against the model's own hold at the end of a 4-cycle phase
+    # 4-cycle decision at balance, against its own share of the 7-cycle signal
     if short:
         settled_short = 1 - math.exp(-SHORT_TRACK_CYCLES * CLOCK_S / tau)
         last = runs[-1]
-        read["short_offset_i_v"] = last["hold_i"] - settled_short * level
-        read["short_offset_q_v"] = last["hold_q"] - settled_short * level
         read["short_offset_v"] = last["latch"] / preamp
         read["short_difference_v"] = last["hold_i"] - last["hold_q"]
         read["short_signal_v"] = signal * settled_short / settled
@@ -266,7 +264,7 @@ def parameters(folder, tone, sweep):
     nearest = int(round(position))
     codes = range(max(0, nearest - IRR_CODES), min(filter_ac.CODES - 1, nearest + IRR_CODES) + 1)
     irr = filter_ac.type2_irr_codes(codes, folder)
-    read = readout(folder, tone, pair_v)
+    read = readout(folder, tone, pair_v, short=False)
     noise_v, estimate = decision_noise(folder, tone, pair_v, read)
     params = {
         "tone_v": tone,
@@ -277,8 +275,6 @@ def parameters(folder, tone, sweep):
         "hold_tau_s": read["hold_tau_s"],
         "hold_offset_i_v": read["hold_offset_i_v"],
         "hold_offset_q_v": read["hold_offset_q_v"],
-        "short_offset_i_v": read["short_offset_i_v"],
-        "short_offset_q_v": read["short_offset_q_v"],
         "comparator_offset_v": read["comparator_offset_v"],
         "noise_v": noise_v,
         "noise_on": 0,

@@ -74,25 +74,18 @@ def test_comparator_offset_moves_the_code_its_way(program, tmp_path, sign):
     assert figures["model_code"] == pytest.approx(15 - 4 * sign, abs=1)
 
 
-@pytest.mark.parametrize("sign, code", [(1, 2), (-1, 30)])
-def test_short_offsets_turn_only_the_short_decisions(program, tmp_path, sign, code):
-    # about 30 codes of hold difference, so every 4-cycle decision follows the offset
+@pytest.mark.parametrize("sign, code", [(1, 0), (-1, 31)])
+def test_hold_offsets_turn_every_decision(program, tmp_path, sign, code):
+    # about 30 codes of hold difference, so every decision follows the offset
     values = params.synthetic(15.0)
-    values["short_offset_i_v"] = sign * 0.1
-    figures = model_run(program, tmp_path, values, "short.params")
-    # 16, 8, 4, 2, 1 or 16, 24, 28, 30, 31, then the 7-cycle decisions see the balance
+    values["hold_offset_i_v"] = sign * 0.1
+    figures = model_run(program, tmp_path, values, "hold_i.params")
     assert figures["model_code"] == code
 
     values = params.synthetic(15.0)
-    values["short_offset_q_v"] = sign * 0.1
-    figures = model_run(program, tmp_path, values, "short_q.params")
-    assert figures["model_code"] == 32 - code
-
-    # the same offset on the 7-cycle decisions leaves the search near the balance
-    values = params.synthetic(15.0)
-    values["hold_offset_i_v"] = sign * 0.1
-    figures = model_run(program, tmp_path, values, "long.params")
-    assert abs(figures["model_code"] - 15) <= 2
+    values["hold_offset_q_v"] = sign * 0.1
+    figures = model_run(program, tmp_path, values, "hold_q.params")
+    assert figures["model_code"] == 31 - code
 
 
 def test_readout_schedule_phases():
@@ -123,7 +116,7 @@ def test_missing_file_fails(program, tmp_path):
         params.read(tmp_path / "absent.params")
 
 
-@pytest.mark.parametrize("cut", ["truncated", "bad_value", "missing_table", "missing_short", "unsorted",
+@pytest.mark.parametrize("cut", ["truncated", "bad_value", "missing_table", "missing_offset", "unsorted",
                                  "irr_grid"])
 def test_garbled_file_fails(program, tmp_path, cut):
     path = params.write(tmp_path / "good.params", params.synthetic(15.0))
@@ -134,8 +127,8 @@ def test_garbled_file_fails(program, tmp_path, cut):
         text = text.replace("hold_tau_s 3.4", "hold_tau_s x3.4")
     elif cut == "irr_grid":
         text += "irr_gate_v 3 0.90 0.95 1.00\n"
-    elif cut == "missing_short":
-        text = "\n".join(line for line in text.splitlines() if not line.startswith("short_offset_q_v"))
+    elif cut == "missing_offset":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("hold_offset_q_v"))
     elif cut == "missing_table":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("irr_db"))
     else:
