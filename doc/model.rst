@@ -412,8 +412,9 @@ them under 0.02 dB.
 The planted fault ``tests/faults/hold_dummy_size.patch`` draws the Q hold's
 NMOS charge dummy at the switch's full size, as if copied from the switch
 line, so hold_q takes back twice its share of the channel charge. Its
-[[fault]] entry names readout_offset. Runs with and without the patch applied
-to a copy of the tree (``signoff sim signoff/elliq.toml model_readout`` on
+[[fault]] entry names the hold offset testbench's row hold_offset (see
+Decision noise, Readout offset). The model readout testbench sees it too, in
+runs with and without the patch applied to a copy of the tree (``signoff sim signoff/elliq.toml model_readout`` on
 commit 96060f7, schematic blocks and extracted mux):
 
 .. list-table::
@@ -435,9 +436,9 @@ commit 96060f7, schematic blocks and extracted mux):
      - 2, 2, 2
      - 1, 1, 1
 
-At slow the offsets without the fault are the drawn mux's path difference,
-and the rows stand in the pending list there (see the design failure note
-Readout offset at slow from the drawn mux).
+At slow the offsets without the fault were then the drawn mux's path
+difference (see the design failure note Readout offset at slow from the drawn
+mux).
 
 The yield testbench was last run with the fault on commit 238719a, while the
 holds were still cleared to ground (``signoff sim signoff/elliq.toml yield

@@ -693,12 +693,45 @@ at slow. The hot points give the present detector, whose gain falls to 7.5 to
 10.2 V/V there, and are to be run again with the detector that holds its
 conversion hot at the low supply.
 
+The hold offset testbench (``benches/hold_offset.sp``) isolates the holds'
+own share. It drives the samplehold and the comparator from a quiet source of
+0.45 V through 8 kohm, the detector output's level and resistance at the
+lowest pair level, with the controls of two 7-cycle and two 4-cycle
+decisions, and reads hold_i less hold_q at the strobe of the second of each.
+What it reads is the switches' and the clear network's own charge, and the
+rows hold_offset and hold_offset_short hold it within 400 uV, about 0.02 dB
+of the hold difference that 0.1 dB gives at the lowest pair level at tt. A
+run takes about 17 CPU seconds.
+
+.. list-table:: Hold offset testbench, schematic, tree of commit faeb7ef
+   :header-rows: 1
+
+   * - Corner
+     - 7-cycle
+     - 4-cycle
+     - With the planted fault, 7 and 4 cycles
+   * - tt
+     - 84.7 uV
+     - 158.8 uV
+     - -2855 and -2036 uV
+   * - slow
+     - 50.4 uV
+     - 60.7 uV
+     - -1977 and -1401 uV
+   * - fast
+     - 150.1 uV
+     - 259.1 uV
+     - -4041 and -2971 uV
+
 The planted fault ``tests/faults/hold_dummy_size.patch`` draws the Q hold's
-NMOS dummy at the switch's full size. With it the testbench reads -3270,
--2530 and -4566 uV for the 7-cycle decisions and -2445, -1961 and -3542 uV for
-the 4-cycle ones at tt, slow and fast (0.182, 0.164 and 0.332 dB, and 0.175,
-0.169 and 0.323 dB), and one of its two 0.1 dB decisions turns (commit
-96060f7 with the patch applied to a copy of the tree).
+NMOS dummy at the switch's full size, and its [[fault]] entry names
+hold_offset. Applied to a copy of the tree of commit 96060f7, the model
+readout testbench read -3270, -2530 and -4566 uV for the 7-cycle decisions
+and -2445, -1961 and -3542 uV for the 4-cycle ones at tt, slow and fast
+(0.182, 0.164 and 0.332 dB, and 0.175, 0.169 and 0.323 dB), and one of its
+two 0.1 dB decisions turned. The fault was aimed at readout_offset until the
+hold offset testbench gave the same catch for under a CPU minute, where the
+model readout testbench took six runs of about 2.6 CPU minutes.
 
 The hold time constant rose from 34 to 37 ns at tt with the junctions of the
 clear network and the dummies. A shorter one does not pay: with 11 kohm
