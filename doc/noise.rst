@@ -67,13 +67,17 @@ testbench, commit 96060f7).
      - supply
 
 The comparator takes each hold through a 1 pF series cap. During auto-zero the
-preamp gates sit on a 0.4 V bias and the cap tops on ``level``, and in the
+preamp gates sit on ``gate_bias`` and the cap tops on ``level``, and in the
 compare phase each top moves to its hold. The caps therefore never load the
-detector output. The gates stay near 0.4 V whatever the hold level, which
-reaches 0.75 V at the 100 mV tone, and the PMOS preamp keeps its gain. Because
-the holds end near the level the tops sat on, the gates move by only a few
-millivolts at the start of the compare phase. The preamp's own offset is
-stored at its output, and the second stage's at the latch inputs.
+detector output. ``gate_bias`` is a replica of one PMOS preamp input standing
+59 kohm below vdd, so it lies from 0.23 V at slow to 0.57 V at fast and the
+150 uA preamp tail keeps at least 0.24 V across it at 1.08 V, whatever the hold
+level, which reaches 0.25 to 0.8 V. Because the holds end near the level the
+tops sat on, the gates move by only a few millivolts at the start of the
+compare phase. The preamp's own offset is stored at its output, and the second
+stage's at the latch inputs, which are reset to a replica of one second-stage
+input on 50 kohm, so the second-stage tail stays saturated as well (see the
+design failure note Comparator tails starved at the low supply).
 
 .. list-table:: Decision sequence (one decision)
    :header-rows: 1
@@ -148,9 +152,10 @@ Pair level of the noise testbench).
 3. A ``.noise`` analysis of hold_i with its switch closed gives the baseband
    noise through the hold's pole.
 4. A ``.noise`` analysis of the latch inputs, with the comparator in its
-   compare phase and its inputs moved to the gate bias, where auto-zero
-   leaves the preamp gates, gives the comparator noise, referred to its input
-   by the gain to the latch inputs at 1 MHz.
+   compare phase and its inputs moved to the gate bias, gives the comparator
+   noise, referred to its input by the gain to the latch inputs at 1 MHz. The
+   comparator's keepers hold its floating nodes where auto-zero leaves them,
+   so the operating point is that of the compare phase.
 5. The RF and baseband spectra are weighted by the response of a hold cleared
    at the start of its phase and read at its end,
    ``|1 - exp(-T/tau - j 2 pi f T)|^2``, and by ``4 sin^2(pi f T)`` for the
@@ -341,6 +346,144 @@ at the source at typical, so the 4.5 nV/sqrt(Hz) that the RF part of the
 target needs leaves 3.6 nV/sqrt(Hz) for the detector and the filter's
 sources, which make 5.6 nV/sqrt(Hz) today.
 
+Comparator noise and bias
+-------------------------
+
+The comparator part is set by the PMOS preamp pair and the hold switches. The
+pair runs at 75 uA a side in moderate inversion into 6 kohm, the hold switches
+are 16 um transmission gates, and 141 fF on each second-stage drain narrows the
+band at the latch inputs. Before, the preamp tail and the second-stage tail
+both lost saturation at 1.08 V, and the noise testbench's operating point left
+the floating preamp gates near 0.78 V, which starved the preamp further. Both
+tails now take their margin from replicas of their own input pairs, and long
+keepers tie the floating nodes to their reset levels. At ss, 1.08 V, 85 C the
+pair now makes about 70 % of the comparator noise and the hold switches 8 %.
+
+.. list-table:: Noise testbench, 50 mV tone, extracted mux, other blocks schematic (before: tree of commit 3ff0ec3; after: commit 3b2de9a)
+   :header-rows: 1
+
+   * - Corner
+     - Comparator part, before and after
+     - Decision noise, before and after
+     - Supply current of the testbench, before and after
+   * - tt
+     - 0.0069 and 0.0036 dB
+     - 0.0273 and 0.0267 dB
+     - 2.554 and 2.661 mA
+   * - slow
+     - 0.0082 and 0.0047 dB
+     - 0.0324 and 0.0318 dB
+     - 1.956 and 2.043 mA
+   * - fast
+     - 0.0064 and 0.0035 dB
+     - 0.0273 and 0.0268 dB
+     - 3.346 and 3.404 mA
+   * - ss, 1.08 V, 85 C
+     - 0.0227 and 0.0072 dB
+     - 0.0443 and 0.0389 dB
+     - 2.636 and 2.741 mA
+   * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
+     - 0.0272 and 0.0077 dB
+     - 0.0474 and 0.0397 dB
+     - 2.467 and 2.575 mA
+   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 0.0214 and 0.0071 dB
+     - 0.0435 and 0.0386 dB
+     - 2.832 and 2.933 mA
+   * - sf, 1.08 V, 85 C
+     - 0.0161 and 0.0074 dB
+     - 0.0403 and 0.0378 dB
+     - 2.697 and 2.780 mA
+
+The comparator part now meets 0.008 dB at the four hot points, but the
+decision noise there stays between 0.038 and 0.040 dB, over the 0.033 dB of
+the row, because the RF part (0.028 dB) and the baseband part (0.026 dB)
+already add to 0.038 dB. Most of the rise in the testbench's supply current
+comes from the starved operating point that it used to read. At the auto-zero
+operating point the comparator and the bias cell draw 254 uA at typical
+against 205 uA before (operating-point deck under build, schematic).
+
+The testbench refers the comparator noise by the gain at 1 MHz, while the
+drain caps let a step reach only 0.88 of its final value at the strobe at ss,
+1.08 V, 85 C and 0.92 at typical. Referred by the gain at the strobe, the
+comparator noise is 111 and 94 uV at those corners, about a fifth above the
+testbench's 93 and 80 uV, and 0.0087 dB at ss, 1.08 V, 85 C.
+
+.. list-table:: Model readout testbench, 50 mV tone, commit 3b2de9a (extracted mux, other blocks schematic; hot points through a configuration with those corners)
+   :header-rows: 1
+
+   * - Corner
+     - 7-cycle offset
+     - 4-cycle offset
+     - Comparator residual offset
+   * - tt
+     - 96 uV, 0.004 dB
+     - 191 uV, 0.010 dB
+     - -4.7 uV
+   * - slow
+     - 59 uV, 0.004 dB
+     - 66 uV, 0.006 dB
+     - -3.8 uV
+   * - fast
+     - 96 uV, 0.003 dB
+     - 212 uV, 0.009 dB
+     - -4.5 uV
+   * - ss, 1.08 V, 85 C
+     - 67 uV, 0.005 dB
+     - 92 uV, 0.009 dB
+     - -2.8 uV
+   * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
+     - 73 uV, 0.005 dB
+     - 101 uV, 0.010 dB
+     - -3.6 uV
+   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 62 uV, 0.005 dB
+     - 86 uV, 0.009 dB
+     - -2.1 uV
+   * - sf, 1.08 V, 85 C
+     - 72 uV, 0.005 dB
+     - 106 uV, 0.010 dB
+     - -3.5 uV
+
+Both offsets stay under the 0.02 dB of the readout rows at every point, and
+nearly all of each is the holds' own. The comparator's residual offset is 2 to
+5 uV, against under 1.2 uV at commit 96060f7, and every decision of the
+testbench is right.
+
+.. list-table:: Resolution testbench, 10 ps step, commit 3b2de9a (``signoff sim signoff/elliq.toml resolution``, extracted mux, other blocks schematic)
+   :header-rows: 1
+
+   * - Corner, tone
+     - Decisions right
+     - Hold differences
+     - Latch inputs
+   * - tt, 50 mV
+     - 2 of 2
+     - 2.33 and -2.40 mV
+     - 32.2 and -33.1 mV
+   * - slow, 50 mV
+     - 2 of 2
+     - 1.36 and -1.52 mV
+     - 21.3 and -23.7 mV
+   * - fast, 50 mV
+     - 2 of 2
+     - 2.93 and -3.02 mV
+     - 36.0 and -37.0 mV
+   * - tt, 100 mV
+     - 2 of 2
+     - 1.93 and -1.95 mV
+     - 27.0 and -27.0 mV
+
+The 3 dB decisions ahead of the counted ones were right in every run too. A
+comparator-alone transient with 100 uV between two 2 pF holds, strobed 5 ns
+into the compare phase, decides right both ways at tt, slow, fast and ss,
+1.08 V, 85 C, and 0.2 ns after the strobe the latch inputs keep 77 to 79 % of
+their difference, against 66 and 59 % before at tt and ss, 1.08 V, 85 C,
+because the drain caps stiffen the storage caps' far side (decision deck
+under build, schematic, commit 3b2de9a and tree of commit 3ff0ec3). The latch
+inputs carry 12.4 mV per mV at the strobe at tt against 17.8 before, so the
+latch's own offset and noise weigh about 40 % more against the input.
+
 Crossed corners
 ---------------
 
@@ -379,8 +522,8 @@ of commit 821388e, extracted mux, other blocks schematic).
 
 At the slow, cold crossing an earlier comparator lost its first preamplifier
 to a tail out of saturation when the holds sat at 0.41 V, and the comparator
-part was then 0.114 dB. The series caps now hold the preamp gates near 0.4 V
-at every hold level. Hot at low supply the rectifier followers and the
+part was then 0.114 dB. The series caps now hold the preamp gates on the gate
+bias at every hold level. Hot at low supply the rectifier followers and the
 second RF stage lose gain together, and the detector gain falls to 8.1 V/V,
 under the 10 V/V of the plan. That crossing still decides right, with about
 half the margin of the locked corners, and is not mended.
@@ -738,9 +881,14 @@ Attempts
        its own 12 kohm, comparator caps on the same follower
      - 0.036 dB (0.037 slow, 0.047 fast), 0.032 dB (0.033 slow, 0.041 fast)
        with the no-step reading taken out, commit 96060f7
+   * - comparator tails biased from replicas of their pairs, preamp at
+       150 uA, drain caps on the second stage
+     - 0.027 dB (0.032 slow, 0.027 fast, 0.039 at ss 1.08 V 85 C), against
+       0.027 dB (0.032 slow, 0.027 fast, 0.044) on the tree of commit
+       3ff0ec3, commit 3b2de9a
 
 The failure notes on the square-law rectifier, the comparator input switches
-and common mode, the hold read at a switch edge, the filtered replica and the
-detector output stage give the cause of each step. After these attempts the
-decision noise row is not met at any locked corner. The largest remaining
-parts are the input pair and the mux switches at 8 GHz.
+and common mode, the hold read at a switch edge, the filtered replica, the
+detector output stage and the starved comparator tails give the cause of each
+step. The largest remaining parts are the input pair and the mux switches at
+8 GHz, and the baseband noise on the holds.
