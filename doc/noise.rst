@@ -846,7 +846,7 @@ rows hold_offset and hold_offset_short hold it within 400 uV, about 0.02 dB
 of the hold difference that 0.1 dB gives at the lowest pair level at tt. A
 run takes about 17 CPU seconds.
 
-.. list-table:: Hold offset testbench, schematic, tree of commit faeb7ef
+.. list-table:: Hold offset testbench, schematic, tree of commit 1ddf5fe
    :header-rows: 1
 
    * - Corner
@@ -854,17 +854,17 @@ run takes about 17 CPU seconds.
      - 4-cycle
      - With the planted fault, 7 and 4 cycles
    * - tt
-     - 84.7 uV
-     - 158.8 uV
-     - -2855 and -2036 uV
+     - 89.6 uV
+     - 177.7 uV
+     - -2769 and -1976 uV
    * - slow
-     - 50.4 uV
-     - 60.7 uV
-     - -1977 and -1401 uV
+     - 38.8 uV
+     - 75.2 uV
+     - -1918 and -1357 uV
    * - fast
-     - 150.1 uV
-     - 259.1 uV
-     - -4041 and -2971 uV
+     - 136.2 uV
+     - 292.4 uV
+     - -3910 and -2918 uV
 
 The planted fault ``tests/faults/hold_dummy_size.patch`` draws the Q hold's
 NMOS dummy at the switch's full size, and its [[fault]] entry names
