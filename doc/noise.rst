@@ -12,16 +12,99 @@ transient.
 Detector chain
 --------------
 
-The I or Q pair reaches the detector through the mux. An emitter-degenerated
-npn13G2 pair (two emitters, 500 uA a side, 30 ohm) and its dummy load the two
-pairs equally. A second, undegenerated pair in the main path alone lifts the
-signal to about 50 mV a side, so the weak-inversion NMOS followers of the
-full-wave rectifier work near their linear region. A PMOS differential stage
-with an NMOS mirror compares the rectifier with its replica on the collector
-midpoint, and its output rises with the amplitude from a quarter of vdd.
+The I or Q pair reaches the detector through the mux and a 180 fF cmim on
+each side. The input pair is an npn13G2 pair with two emitters a side, 600 uA
+a side at tt and 5 ohm of rppd between the emitters, and a passive dummy of
+its input admittance loads the parked pair alike. A second, undegenerated pair
+on a 1.03 mA tail, in the main path alone, lifts the tone to about 90 mV a
+side at tt and 65 mV at ss, 1.08 V, 85 C. The full-wave rectifier is a pair of
+8 um NMOS followers on a common 20 uA source, near weak inversion at the peaks of the tone,
+with a replica on the collector midpoint. A PMOS differential stage of 240 um
+a side with an NMOS mirror compares the rectifier with the replica, and its
+output rises with the amplitude from a quarter of vdd. A diode-connected NMOS
+on the output conducts more as the output rises, so the output compresses at
+the fast corner and at the 100 mV tone instead of running into the output
+pair's tail.
+
+The RF tails and the output pair's tails are mirrored from a PTAT current,
+two Widlar cells in cascade off the bias mirror, so the HBT transconductance
+holds over temperature. The bases of both RF pairs sit on vdd through
+5 kohm until a vbe and an NMOS threshold clamp them, hot and at the high
+supply. The RF tails are sized for 0.2 V of saturation voltage at ss,
+1.08 V, 85 C, where the emitters sit lowest. At the 50 mV tone the rectifier
+still works near its square-law region, so the conversion follows the square
+of the RF gain. The RF gain from the pins to the second stage's collectors at
+8 GHz is 29.5 at tt, 22.8 at slow, 21.8 to 22.9 at the hot low-supply points
+and 32.9 at fast (AC, schematic), and the conversion spreads about as its
+square (see the design failure note Detector conversion at the slow and hot
+low-supply corners).
+
+.. list-table:: Detector conversion and decision noise, noise testbench, 50 mV tone, schematic with the extracted mux, worktree commit COMMIT
+   :header-rows: 1
+
+   * - Corner
+     - Gain to the holds
+     - RF part
+     - Baseband part
+     - Comparator part
+     - Decision noise
+   * - tt
+     - 33.5 V/V
+     - 0.0227 dB
+     - 0.0114 dB
+     - 0.0053 dB
+     - 0.0259 dB
+   * - slow
+     - 23.7 V/V
+     - 0.0243 dB
+     - 0.0143 dB
+     - 0.0054 dB
+     - 0.0287 dB
+   * - fast
+     - 41.3 V/V
+     - 0.0236 dB
+     - 0.0107 dB
+     - 0.0050 dB
+     - 0.0264 dB
+   * - ss, 1.08 V, 85 C
+     - 21.4 V/V
+     - 0.0280 dB
+     - 0.0188 dB
+     - 0.0154 dB
+     - 0.0371 dB
+   * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
+     - 20.9 V/V
+     - 0.0283 dB
+     - 0.0199 dB
+     - 0.0191 dB
+     - 0.0395 dB
+   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 21.7 V/V
+     - 0.0279 dB
+     - 0.0180 dB
+     - 0.0138 dB
+     - 0.0359 dB
+   * - sf, 1.08 V, 85 C
+     - 21.3 V/V
+     - 0.0275 dB
+     - 0.0188 dB
+     - 0.0114 dB
+     - 0.0351 dB
+
+The gain is 0.62 to 0.65 of tt at the hot points, 0.71 at slow and 1.23 at
+fast. The RF and baseband parts together come to 0.033 to 0.035 dB at the hot
+points, and with the comparator part as it stands the decision noise there is
+still over 0.033 dB. The detector draws 2.64 mA at tt.
+
+At the 100 mV tone, driven at 0.20 of the tone, the detector output stays
+between 0.64 and 0.74 V at the 1.08 V corners, 0.82 V at tt and 0.88 V at
+fast. The output diode compresses it, and its slope per volt of pair
+amplitude is 7.3 to 8.7 V/V at every corner, a fifth to a third of that at
+the 50 mV pair. A 0.1 dB step then moves the output by 1.7 to 2.0 mV, against
+2.3 to 4.3 mV at the 50 mV pair.
 
 Each hold integrates the detector output through its own 12 kohm of rppd
-into 2 pF for its whole phase, with a time constant near 37 ns at typical.
+into 2 pF for its whole phase, with a time constant near 35 ns at typical.
 Before every decision the logic spends at least one clock cycle on clearing
 the holds, while the new code already drives the DAC. The clear shorts the two
 holds together and onto ``level``, the output of a follower of the detector
