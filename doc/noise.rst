@@ -39,7 +39,7 @@ and 32.9 at fast (AC, schematic), and the conversion spreads about as its
 square (see the design failure note Detector conversion at the slow and hot
 low-supply corners).
 
-.. list-table:: Detector conversion and decision noise, noise testbench, 50 mV tone, schematic with the extracted mux, worktree commit COMMIT
+.. list-table:: Detector conversion and decision noise, noise testbench, 50 mV tone, schematic with the extracted mux, worktree commit 894b430
    :header-rows: 1
 
    * - Corner

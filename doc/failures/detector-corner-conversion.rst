@@ -157,7 +157,12 @@ points.
 Results
 -------
 
-.. list-table:: Noise testbench, 50 mV tone, schematic with the extracted mux, before (tree of commit 3ff0ec3) and after (worktree commit COMMIT)
+Every point was run with ``signoff sim`` of the noise testbench through a
+configuration under build/ that holds the locked corners and the hot
+low-supply points, and the figures before the change through the same
+configuration with the detector of commit 3ff0ec3.
+
+.. list-table:: Noise testbench, 50 mV tone, schematic with the extracted mux, before (tree of commit 3ff0ec3) and after (worktree commit 894b430)
    :header-rows: 1
 
    * - Corner
@@ -283,7 +288,7 @@ The dummy still matches the read input. filter_ac's imbalance between the
 two mux states is smaller than before at slow and at fast, and the pair at
 balance is unchanged.
 
-.. list-table:: filter_ac, extracted filter and mux, schematic detector, before (tree of commit 3ff0ec3) and after (worktree commit COMMIT)
+.. list-table:: filter_ac, extracted filter and mux, schematic detector, before (tree of commit 3ff0ec3) and after (worktree commit 894b430)
    :header-rows: 1
 
    * - Corner
