@@ -101,7 +101,10 @@ between 0.64 and 0.74 V at the 1.08 V corners, 0.82 V at tt and 0.88 V at
 fast. The output diode compresses it, and its slope per volt of pair
 amplitude is 7.3 to 8.7 V/V at every corner, a fifth to a third of that at
 the 50 mV pair. A 0.1 dB step then moves the output by 1.7 to 2.0 mV, against
-2.3 to 4.3 mV at the 50 mV pair.
+2.3 to 4.3 mV at the 50 mV pair. The resolution testbench at the 100 mV tone
+decides right at tt, slow and fast with hold differences of 1.1 to 1.7 mV,
+about half of what the previous detector gave, and its decision noise
+estimate there is 0.027 to 0.034 dB.
 
 Each hold integrates the detector output through its own 12 kohm of rppd
 into 2 pF for its whole phase, with a time constant near 35 ns at typical.

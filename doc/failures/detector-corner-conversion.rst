@@ -284,6 +284,14 @@ with the output at 0.79 and 0.88 V.
      - 13.3 V/V
      - 7.3 V/V
 
+The compression costs margin at the 100 mV tone. The resolution testbench at
+that tone (0.20 of the tone, 10 ps, schematic with the extracted mux) still
+decides both 0.1 dB decisions right at tt, slow and fast, with hold
+differences of 1.21 and -1.58 mV at tt, 1.09 and -1.33 mV at slow and 1.17
+and -1.74 mV at fast. Before the change slow gave 2.58 and -2.33 mV. Its
+decision noise estimate at that tone rose from 0.013 to 0.027 dB at slow, and
+is 0.027 dB at tt and 0.034 dB at fast.
+
 The dummy still matches the read input. filter_ac's imbalance between the
 two mux states is smaller than before at slow and at fast, and the pair at
 balance is unchanged.
