@@ -104,7 +104,10 @@ the 50 mV pair. A 0.1 dB step then moves the output by 1.7 to 2.0 mV, against
 2.3 to 4.3 mV at the 50 mV pair. The resolution testbench at the 100 mV tone
 decides right at tt, slow and fast with hold differences of 1.1 to 1.7 mV,
 about half of what the previous detector gave, and its decision noise
-estimate there is 0.027 to 0.034 dB.
+estimate there is 0.027 to 0.034 dB. Two of ten mismatch samples at tt each
+decide one 0.1 dB decision wrong at that tone, so the output's compression at
+the 100 mV pair is still too strong (see the design failure note Detector
+conversion at the slow and hot low-supply corners).
 
 Each hold integrates the detector output through its own 12 kohm of rppd
 into 2 pF for its whole phase, with a time constant near 35 ns at typical.

@@ -292,6 +292,18 @@ and -1.74 mV at fast. Before the change slow gave 2.58 and -2.33 mV. Its
 decision noise estimate at that tone rose from 0.013 to 0.027 dB at slow, and
 is 0.027 dB at tt and 0.034 dB at fast.
 
+With ten mismatch samples at tt and the 100 mV tone
+(``signoff sim signoff/elliq.toml resolution --corner tt --at tone=0.1
+--samples 10``, worktree commit 894b430) samples 7 and 8 each decide one of
+their two decisions wrong, at -0.64 mV and +0.63 mV, so the
+resolution_mismatch row at that tone is not met with this detector. Their
+decision noise estimates are 0.09 dB, from a gain of 5.6 V/V at that pair, and
+the seeded noise of the run is sized from them. The other samples decide right
+with 0.96 to 4.44 mV. The output diode has to give back slope at the 100 mV
+pair before this detector can stand. A diode of 3 um instead of 1.5 um raised
+the slope at the 50 mV pair by 10 % at fast and 5 % at ss, 1.08 V, 85 C
+(detector output transients above), which would take fast to about 45 V/V.
+
 The dummy still matches the read input. filter_ac's imbalance between the
 two mux states is smaller than before at slow and at fast, and the pair at
 balance is unchanged.
