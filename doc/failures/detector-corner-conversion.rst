@@ -302,7 +302,7 @@ the seeded noise of the run is sized from them. The other samples decide right
 with 0.96 to 4.44 mV. The output diode has to give back slope at the 100 mV
 pair before this detector can stand. A diode of 3 um instead of 1.5 um raised
 the slope at the 50 mV pair by 10 % at fast and 5 % at ss, 1.08 V, 85 C
-(detector output transients above), which would take fast to about 45 V/V.
+(detector output transients above), which would take fast to about 46 V/V.
 
 The dummy still matches the read input. filter_ac's imbalance between the
 two mux states is smaller than before at slow and at fast, and the pair at
