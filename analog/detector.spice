@@ -34,10 +34,10 @@ xoff2 ptat en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * base level
 * The bases sit on vdd through 5 kohm until a vbe and an nmos threshold above
-* ground take over, hot and at the high supply. At 1.08 V and 85 C the
-* base-collector junctions are then 0.42 V forward in the input pair and 0.49 V
-* in the second stage. A lower base level costs the tails more headroom than the
-* junctions lose gain.
+* ground take over. That happens hot and at the high supply, where the tails
+* have room to spare, so the collectors keep their base-collector junctions
+* within about 0.35 V forward at 1.08 V and 85 C, while at 1.08 V and -20 C
+* the bases stay near vdd for the tails.
 xbsw base_feed en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrbf base_feed vbase vss rppd w=1u l=19.2u
 xka_b vbase vss vdd vdd sg13_lv_pmos w=0.15u l=20u
@@ -47,7 +47,7 @@ xcbl vbase vss cap_cmim w=12u l=12u
 
 * rf tail reference
 xpnt ntail ptat vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmnt ntail ntail vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmnt ntail ntail vss vss sg13_lv_nmos w=2u l=1u ng=1
 xntoff ntail en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * input pair
@@ -58,8 +58,8 @@ xrbn vbase basen vss rppd w=0.5u l=19.2u
 xq1 col1 basep emit1 vss npn13G2 nx=2
 xq2 col2 basen emit2 vss npn13G2 nx=2
 xrde emit1 emit2 vss rppd w=24u l=0.46u ; 5 ohm, the input pair's re linearizes it
-xie1 emit1 ntail vss vss sg13_lv_nmos w=187.2u l=1u ng=36 ; 600 uA at tt, wide for 0.2 V of saturation voltage at ss 1.08 V 85 C
-xie2 emit2 ntail vss vss sg13_lv_nmos w=187.2u l=1u ng=36
+xie1 emit1 ntail vss vss sg13_lv_nmos w=52u l=1u ng=10 ; 600 uA at tt
+xie2 emit2 ntail vss vss sg13_lv_nmos w=52u l=1u ng=10
 xrc1 vdd col1 vss rppd w=1u l=2.5u ; 700 ohm
 xrc2 vdd col2 vss rppd w=1u l=2.5u
 
@@ -76,8 +76,8 @@ xdrbp vbase dbasep vss rppd w=0.5u l=19.2u
 xdrbn vbase dbasen vss rppd w=0.5u l=19.2u
 xdr dbasep dmid vss rppd w=2u l=5u
 xdc dmid dbasen cap_cmim w=4.1u l=4.1u
-xdgp dbasep vss cap_cmim w=2.0u l=2.0u ; common-mode part of the pair's input
-xdgn dbasen vss cap_cmim w=2.0u l=2.0u
+xdgp dbasep vss cap_cmim w=2.2u l=2.2u ; common-mode part of the pair's input
+xdgn dbasen vss cap_cmim w=2.2u l=2.2u
 
 * second rf stage
 xcc3 col1 base3 cap_cmim w=12u l=12u
@@ -86,19 +86,19 @@ xrb3 vbase base3 vss rppd w=0.5u l=9.6u
 xrb4 vbase base4 vss rppd w=0.5u l=9.6u
 xq3 col3 base3 emit3 vss npn13G2 nx=1
 xq4 col4 base4 emit3 vss npn13G2 nx=1
-xie3 emit3 ntail vss vss sg13_lv_nmos w=320u l=1u ng=56 ; 1.03 mA at tt
+xie3 emit3 ntail vss vss sg13_lv_nmos w=68u l=1u ng=12 ; 800 uA at tt
 xrc3 vdd col3 vss rppd w=1u l=3.2u ; 900 ohm
 xrc4 vdd col4 vss rppd w=1u l=3.2u
 
 * full-wave rectifier and replica
-xf1 vdd col3 rect vss sg13_lv_nmos w=8u l=0.13u ng=1 ; wide, so the tone's peaks stay near weak inversion
-xf2 vdd col4 rect vss sg13_lv_nmos w=8u l=0.13u ng=1
+xf1 vdd col3 rect vss sg13_lv_nmos w=4u l=0.13u ng=1 ; narrow against the collector load at 8 GHz
+xf2 vdd col4 rect vss sg13_lv_nmos w=4u l=0.13u ng=1
 xft rect ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 ; long for low noise current
 xcrect rect vss cap_cmim w=7u l=7u ; 16 GHz ripple
 xrm1 col3 mid vss rppd w=1u l=15u ; 4 kohm, quiet against the followers
 xrm2 col4 mid vss rppd w=1u l=15u
-xf3 vdd mid ref vss sg13_lv_nmos w=8u l=0.13u ng=1
-xf4 vdd mid ref vss sg13_lv_nmos w=8u l=0.13u ng=1
+xf3 vdd mid ref vss sg13_lv_nmos w=4u l=0.13u ng=1
+xf4 vdd mid ref vss sg13_lv_nmos w=4u l=0.13u ng=1
 xfrt ref ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
 xcref ref vss cap_cmim w=7u l=7u
 
@@ -106,19 +106,16 @@ xcref ref vss cap_cmim w=7u l=7u
 xt2a tail2a ptat vdd vdd sg13_lv_pmos w=48u l=1u ng=12 ; 125 uA a side at tt
 xt2b tail2b ptat vdd vdd sg13_lv_pmos w=48u l=1u ng=12
 xrs2 tail2a tail2b vss rppd w=1u l=0.5u
-xg2a drain2a rect tail2a vdd sg13_lv_pmos w=240u l=0.5u ng=48 ; weak inversion, gm/id near 15 at 85 C
-xg2b out ref tail2b vdd sg13_lv_pmos w=240u l=0.5u ng=48
+xg2a drain2a rect tail2a vdd sg13_lv_pmos w=120u l=0.5u ng=24
+xg2b out ref tail2b vdd sg13_lv_pmos w=120u l=0.5u ng=24
 xm2a drain2a drain2a vss vss sg13_lv_nmos w=30u l=1u ng=6
 xm2b out drain2a vss vss sg13_lv_nmos w=30u l=1u ng=6
 
 * output load
 * A divider sets the idle level, because a diode there would add its own 1/gm to the output resistance.
-* xlim carries 0.3 to 3 uA at the idle level and more as the output rises, so the output
-* compresses at the 100 mV tone and at the fast corner instead of running into tail2b.
 xrsw vdd en_b divider vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; opens the divider when disabled
-xrtop divider out vss rppd w=1u l=158u
-xrbot out vss vss rppd w=1u l=52.8u ; 10 kohm and a quarter of vdd
-xlim out out vss vss sg13_lv_nmos w=1u l=1.5u ng=1
+xrtop divider out vss rppd w=1u l=120u
+xrbot out vss vss rppd w=1u l=40u
 
 * wire estimates
 cw1 col1 vss 3f

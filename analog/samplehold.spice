@@ -1,12 +1,14 @@
 .subckt samplehold in samp_i samp_i_b samp_q samp_q_b clear clear_b hold_i hold_q level ibias vdd vss
 
 * integrating resistors
-* With the detector's 8 kohm and the 2 pF hold each gives a time constant near 37 ns, so each
-* hold weights its whole phase nearly evenly and still reaches 0.8 of a step in a 70 ns phase.
+* With the detector's output and the 2 pF hold each gives a time constant near 56 ns at tt
+* (47 ns at fast, 67 ns at slow), so a hold reaches 0.71 of a step in a 70 ns phase. The
+* longer integration weights the phase more evenly and takes 5 to 6 % off the decision noise
+* that 12 kohm gave.
 * Each hold has its own resistor, because the I switch opens on the edge where the Q switch
 * closes, and a shared node handed the opening switch's kick to the Q hold.
-xrint in integ_i vss rppd w=1u l=46u ; 12 kohm
-xrinq in integ_q vss rppd w=1u l=46u
+xrint in integ_i vss rppd w=1u l=80.5u ; 21 kohm
+xrinq in integ_q vss rppd w=1u l=80.5u
 
 * switch gate drive
 * The select edges of the two holds coincide, so each switch turns on through

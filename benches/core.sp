@@ -72,7 +72,7 @@ xrb3 vbase base3 0 rppd w=0.5u l=9.6u
 xrb4 vbase base4 0 rppd w=0.5u l=9.6u
 xq3 col3 base3 emit3 0 npn13G2 nx=1
 xq4 col4 base4 emit3 0 npn13G2 nx=1
-xie3 emit3 idet 0 0 sg13_lv_nmos w=85u l=0.5u ng=17
+xie3 emit3 idet 0 0 sg13_lv_nmos w=65u l=0.5u ng=13
 xrc3 vdd col3 0 rppd w=1u l=3.2u
 xrc4 vdd col4 0 rppd w=1u l=3.2u
 
@@ -82,8 +82,8 @@ xdrbp vbase dbasep 0 rppd w=0.5u l=19.2u
 xdrbn vbase dbasen 0 rppd w=0.5u l=19.2u
 xdr dbasep dmid 0 rppd w=2u l=5u
 xdc dmid dbasen cap_cmim w=4.1u l=4.1u
-xdgp dbasep 0 cap_cmim w=2.0u l=2.0u
-xdgn dbasen 0 cap_cmim w=2.0u l=2.0u
+xdgp dbasep 0 cap_cmim w=2.2u l=2.2u
+xdgn dbasen 0 cap_cmim w=2.2u l=2.2u
 
 .control
 * vectors go with each new plot, so values that cross analyses are kept in variables
