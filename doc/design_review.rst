@@ -6,8 +6,9 @@ as a concrete case by hand or by nodal arithmetic, then the plan was changed.
 A second reading of the plan added cases 11 to 14. The first landed circuit
 was then read as netlists and measured in review runs on the schematic, which
 added cases 15 to 20, and a reading of the revised plan added cases 21 to 25.
-The table keeps the failing case, its severity, the fix and the run that
-covers it.
+Review runs of the second landing added cases 26 to 33, and a reading of the
+plan's third revision cases 34 to 40. The table keeps the failing case, its
+severity, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +246,160 @@ covers it.
      - serious
      - The budget is rebuilt from measured run times.
      - The README's table of run times.
+   * - 26
+     - At ss, 1.08 V, 85 C with rppd bcs and cmim wcs the detector's
+       conversion to the holds is 2.8 V/V against 22 V/V at tt, and the whole
+       calibration ends at code 24 against 28 with 0.72 dB and 27.1 dB. With
+       the passives typical the same point gives 0.56 V/V.
+     - fatal at those points
+     - The RF and output tails are mirrored from a PTAT current (two Widlar
+       cells off the bias mirror), the RF bases sit on a vbe-referenced
+       level, and the holds integrate through 21 kohm. The conversion is
+       12.0 to 12.9 V/V at the hot low-supply points against 22.0 V/V at tt,
+       and the whole calibration ends within one code of the AC code there.
+       The decision noise there, 0.036 to 0.037 dB, stands in the pending
+       list.
+     - signoff/crossed.toml holds the four hot low-supply points (ss at
+       1.08 V and 85 C with the passives typical, with rppd bcs and cmim wcs
+       and with rppd wcs and cmim bcs, and sf at 1.08 V and 85 C) with the
+       noise testbench's rows detector_gain and decision_noise and the
+       readout testbench's offset rows. ``make calibrate-crossed`` runs the
+       whole calibration there, recorded in the datasheet.
+   * - 27
+     - The comparator's series caps load the detector output for about 100 ns
+       after each of its steps, so hold_q starts behind hold_i: 0.9 mV toward
+       I at tt, 1.5 mV at the hot crossing, and several millivolts in the
+       4-cycle decisions, which the model had to learn separately.
+     - serious
+     - The holds are cleared together onto ``level``, the output of a
+       follower of the detector output in the samplehold, and the
+       comparator's caps auto-zero on the same node, so no phase starts by
+       charging a load from the detector output. A quiet-output testbench
+       holds the holds' own offset (rows hold_offset and hold_offset_short),
+       and the model lost its separate 4-cycle offsets.
+     - Rows readout_offset and readout_offset_short (0.02 dB, 7-cycle and
+       4-cycle decisions) at the locked corners and the hot low-supply points,
+       rows hold_offset and hold_offset_short at the locked corners, and rows
+       resolution and resolution_mismatch.
+   * - 28
+     - 4.34 mW of analog and 0.29 mW of routed logic come to 4.63 mW while
+       calibrating at tt, against 4.5 mW. The detector's dummy input pair
+       draws 1 mA only to load the parked pair.
+     - serious, binding
+     - The SAR's registers are clocked through gates that open only where
+       they change (130 uW of routed logic while calibrating against 289 uW),
+       and the dummy input pair became a passive copy of the input's
+       admittance at 8 GHz, which also brought the two mux states closer.
+     - The power goals of the specification (power_calibrating_total_mw,
+       power_done_total_uw), and the goals of the project's own at 4.0 mW and
+       130 uW. filter_ac's ``mux_shift_db`` holds the dummy to the active
+       input.
+   * - 29
+     - With the code held, 0.1 dB of Type-I imbalance follows 9.4 mV of vdd,
+       8.8 mV of filter common mode or 17 K, so the datasheet asks for a new
+       calibration after 15 K.
+     - serious in use
+     - The span from the string top to the replica gate held by an error
+       amplifier, and the replica current and the span reference on one
+       temperature coefficient. Not built yet.
+     - Tuning rows on the vdd (60 mV), common-mode (20 mV) and temperature
+       (50 K) changes for 0.1 dB at every locked corner at -20 and 85 C. Not
+       built yet; common_mode_tolerance stands in the pending list.
+   * - 30
+     - The crossings put the balance at codes 2.52 and 28.29 while the code
+       spread over mismatch is 1.58 codes sigma, so about one part in twenty
+       has its balance beyond the last code there.
+     - serious for yield
+     - A replica with the area for 1 code sigma, paid for with the power
+       saved after done. Not built yet.
+     - Row code_spread (pending) and the crossed range rows.
+   * - 31
+     - The same commit took 173 CPU minutes on the clean clone and 454 on
+       another machine, against a 120-minute limit on whichever runs CI.
+     - serious for landing
+     - The total measured on the clean clone is held within 200 CPU minutes
+       whatever is added.
+     - The README's table of run times from the final clean-clone run.
+   * - 32
+     - A process id file was committed at the project's root.
+     - minor
+     - Removed, and ``*.pid`` is in .gitignore.
+     - None beyond reading the tree.
+   * - 33
+     - The logic drives every analog control input through an ideal bridge
+       with 100 ps edges and no supply current, so the edges, kickback and
+       driver current at the mode switches, the mux and the holds are not
+       those of the routed SAR's cells.
+     - serious
+     - Between each bridge and its analog input, the standard cell that
+       drives that pin in the routed SAR, as transistors on the IP's supply.
+       Not built yet.
+     - The calibration, resolution and dac_settling testbenches with those
+       drivers, and the readout offset rows. Not built yet.
+   * - 34
+     - At 1.08 V and -20 C the string's top sits about 70 mV below vdd, where
+       no cascode or weak-inversion feed holds its current.
+     - serious
+     - An error amplifier that holds the span against a reference from ibias
+       and a matched rppd, with 30 dB of loop gain at 1.08 V and -20 C. Not
+       built yet.
+     - The vdd and common-mode tuning rows at slow and -20 C, and the loop's
+       stability and start-up rows. Not built yet.
+   * - 35
+     - 4.5 nV/sqrt(Hz) at the tone source needs 1.5 to 2.5 mA even in an
+       ideal input pair, while the mux switches and the filter resistors add
+       noise that the pair does not divide.
+     - serious
+     - The mux switches are 20 um wide and the holds integrate through
+       21 kohm, which leaves an RF part of 0.021 to 0.023 dB at the locked
+       corners and 0.026 dB at the hot points. Raising the lowest pair level
+       through the filter's impedance level is the remaining lever, and it
+       reopens the drawn filter. Not built yet.
+     - The noise testbench's RF part and total (row decision_noise) at every
+       locked corner and hot low-supply point.
+   * - 36
+     - A code found at -20 C with 0.1 dB of residual, plus 105 K of drift at
+       0.1 dB per 50 K, plus 0.05 dB of large-signal term, gives 32.8 to
+       34.0 dB, so a 50 K drift figure alone does not keep 35 dB over the
+       temperature range.
+     - serious for the datasheet
+     - The datasheet states the temperature change after which a new
+       calibration is needed, from the residual at calibration and the
+       measured drift. Not built yet.
+     - The tuning temperature row and the datasheet's interval. Not built
+       yet.
+   * - 37
+     - Drawn cells in configurations of their own would add about 30 CPU
+       minutes of DRC, LVS and extraction before parasitics grow the two long
+       transients.
+     - serious
+     - Every drawn cell joins core.toml with one row on a seconds-long bench,
+       and the extracted calibration's cost is measured after the DAC is
+       drawn. Not built yet.
+     - The README's table of run times. Not built yet.
+   * - 38
+     - One rest cycle before each of the twelve track phases puts done at
+       0.805 us and still leaves most of a 100 ns memory.
+     - minor
+     - Removed from the readout options.
+     - Row done_time.
+   * - 39
+     - The hold integrates its whole phase, so a gate that reaches a quarter
+       step only at the end of the I phase after a jump of 8 codes biases that
+       decision by about 1.1 codes.
+     - serious
+     - The gate error averaged over each I and Q phase held to a quarter step.
+       Not built yet.
+     - dac_settling's phase-averaged error for the start-up, the largest jump
+       and one-code steps at every corner. Not built yet.
+   * - 40
+     - With the string current's coefficient chosen at code 15, code 2 drifts
+       0.1 dB in 11 K and code 29 in 29 K.
+     - serious
+     - The replica current and the span reference on one coefficient near
+       T^1.5, with the passives' coefficients counted. Not built yet.
+     - The tuning temperature row at codes 2, 15 and 29 at both temperature
+       ends. Not built yet.
 
 The first plan asked for a dummy switch against the leak of an off switch from
 ifp into A2. A4 carries the opposite leak, so the Type-I balance does not move

@@ -14,103 +14,72 @@ Detector chain
 
 The I or Q pair reaches the detector through the mux and a 180 fF cmim on
 each side. The input pair is an npn13G2 pair with two emitters a side, 600 uA
-a side at tt and 5 ohm of rppd between the emitters, and a passive dummy of
-its input admittance loads the parked pair alike. A second, undegenerated pair
-on a 1.03 mA tail, in the main path alone, lifts the tone to about 90 mV a
-side at tt and 65 mV at ss, 1.08 V, 85 C. The full-wave rectifier is a pair of
-8 um NMOS followers on a common 20 uA source, near weak inversion at the peaks of the tone,
-with a replica on the collector midpoint. A PMOS differential stage of 240 um
-a side with an NMOS mirror compares the rectifier with the replica, and its
-output rises with the amplitude from a quarter of vdd. A diode-connected NMOS
-on the output conducts more as the output rises, so the output compresses at
-the fast corner and at the 100 mV tone instead of running into the output
-pair's tail.
+a side at tt and 5 ohm of rppd between the emitters, into 700 ohm loads. A
+passive copy of its input admittance at 8 GHz (about 30 fF and 0.7 mS a side)
+loads the parked pair alike, where a second input pair drawing 1 mA did
+before. A second, undegenerated pair on an 800 uA tail, in the main path
+alone, lifts the tone into 900 ohm loads. The full-wave rectifier is a pair of
+4 um NMOS followers on a common source, with a replica on the collector
+midpoint, and a PMOS differential stage of 120 um a side with an NMOS mirror
+compares the rectifier with the replica. Its output rises with the amplitude
+from a quarter of vdd, set by a divider rather than a diode so that no 1/gm
+adds to the output resistance.
 
-The RF tails and the output pair's tails are mirrored from a PTAT current,
-two Widlar cells in cascade off the bias mirror, so the HBT transconductance
-holds over temperature. The bases of both RF pairs sit on vdd through
-5 kohm until a vbe and an NMOS threshold clamp them, hot and at the high
-supply. The RF tails are sized for 0.2 V of saturation voltage at ss,
-1.08 V, 85 C, where the emitters sit lowest. At the 50 mV tone the rectifier
-still works near its square-law region, so the conversion follows the square
-of the RF gain. The RF gain from the pins to the second stage's collectors at
-8 GHz is 29.5 at tt, 22.8 at slow, 21.8 to 22.9 at the hot low-supply points
-and 32.9 at fast (AC, schematic), and the conversion spreads about as its
-square (see the design failure note Detector conversion at the slow and hot
-low-supply corners).
+The passive dummy matches the read input within 1 fF at every locked corner
+and hot low-supply point, against the 4 fF that the mux allows, and it moved
+the imbalance between the two mux states (filter_ac's ``mux_shift_db``) from
+0.112, 0.084 and 0.124 dB with the dummy pair to -0.008, -0.025 and 0.074 dB
+at tt, slow and fast (tree of commit 3ff0ec3).
 
-.. list-table:: Detector conversion and decision noise, noise testbench, 50 mV tone, schematic with the extracted mux, worktree commit 894b430
+.. list-table:: Pin load at 8 GHz, pair read and pair parked (pin load testbench, schematic detector, extracted mux, tree of commit 27889c1)
    :header-rows: 1
 
    * - Corner
-     - Gain to the holds
-     - RF part
-     - Baseband part
-     - Comparator part
-     - Decision noise
+     - Read
+     - Parked
    * - tt
-     - 33.5 V/V
-     - 0.0227 dB
-     - 0.0114 dB
-     - 0.0053 dB
-     - 0.0259 dB
+     - 103.6 fF, 802 ohm
+     - 103.9 fF, 789 ohm
    * - slow
-     - 23.7 V/V
-     - 0.0243 dB
-     - 0.0143 dB
-     - 0.0054 dB
-     - 0.0287 dB
+     - 92.8 fF, 640 ohm
+     - 92.5 fF, 598 ohm
    * - fast
-     - 41.3 V/V
-     - 0.0236 dB
-     - 0.0107 dB
-     - 0.0050 dB
-     - 0.0264 dB
+     - 107.2 fF, 874 ohm
+     - 106.2 fF, 966 ohm
    * - ss, 1.08 V, 85 C
-     - 21.4 V/V
-     - 0.0280 dB
-     - 0.0188 dB
-     - 0.0154 dB
-     - 0.0371 dB
+     - 95.0 fF, 635 ohm
+     - 95.0 fF, 638 ohm
    * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
-     - 20.9 V/V
-     - 0.0283 dB
-     - 0.0199 dB
-     - 0.0191 dB
-     - 0.0395 dB
+     - 94.6 fF, 648 ohm
+     - 94.1 fF, 686 ohm
    * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
-     - 21.7 V/V
-     - 0.0279 dB
-     - 0.0180 dB
-     - 0.0138 dB
-     - 0.0359 dB
+     - 95.5 fF, 625 ohm
+     - 96.0 fF, 596 ohm
    * - sf, 1.08 V, 85 C
-     - 21.3 V/V
-     - 0.0275 dB
-     - 0.0188 dB
-     - 0.0114 dB
-     - 0.0351 dB
+     - 97.0 fF, 655 ohm
+     - 96.9 fF, 661 ohm
 
-The gain is 0.62 to 0.65 of tt at the hot points, 0.71 at slow and 1.23 at
-fast. The RF and baseband parts together come to 0.033 to 0.035 dB at the hot
-points, and with the comparator part as it stands the decision noise there is
-still over 0.033 dB. The detector draws 2.64 mA at tt.
+The RF tails and the output pair's tails are mirrored from a PTAT current,
+two Widlar cells in cascade off the bias mirror, so the HBT transconductance
+holds over temperature. The cells run from the bias cell's current and are
+not self-biased, so they need no start-up. The bases of both RF pairs sit on
+vdd through 5 kohm until a vbe and an NMOS threshold clamp them, which
+happens hot and at the high supply, where the tails have room to spare. At
+the 50 mV tone the rectifier works near its square-law region, so the
+conversion follows the square of the RF gain.
 
-At the 100 mV tone, driven at 0.20 of the tone, the detector output stays
-between 0.64 and 0.74 V at the 1.08 V corners, 0.82 V at tt and 0.88 V at
-fast. The output diode compresses it, and its slope per volt of pair
-amplitude is 7.3 to 8.7 V/V at every corner, a fifth to a third of that at
-the 50 mV pair. A 0.1 dB step then moves the output by 1.7 to 2.0 mV, against
-2.3 to 4.3 mV at the 50 mV pair. The resolution testbench at the 100 mV tone
-decides right at tt, slow and fast with hold differences of 1.1 to 1.7 mV,
-about half of what the previous detector gave, and its decision noise
-estimate there is 0.027 to 0.034 dB. Two of ten mismatch samples at tt each
-decide one 0.1 dB decision wrong at that tone, so the output's compression at
-the 100 mV pair is still too strong (see the design failure note Detector
-conversion at the slow and hot low-supply corners).
+The conversion still falls at the slow and hot low-supply points, to about
+0.55 of tt, because both RF tails sit below their saturation voltage at
+1.08 V and 85 C. A detector with tails four times as wide, a 1.03 mA second
+stage, wider followers and output pair and a compressing diode on the output
+held the hot points at 0.62 to 0.65 of tt, but it compressed the 100 mV tone
+so far that one or two of ten mismatch samples turned a 0.1 dB decision at
+that tone, with the diode 1.5 um or 3 um long. It was taken out (see the
+design failure note Detector conversion at the slow and hot low-supply
+corners).
 
-Each hold integrates the detector output through its own 12 kohm of rppd
-into 2 pF for its whole phase, with a time constant near 35 ns at typical.
+Each hold integrates the detector output through its own 21 kohm of rppd
+into 2 pF for its whole phase, with a time constant near 56 ns at typical.
 Before every decision the logic spends at least one clock cycle on clearing
 the holds, while the new code already drives the DAC. The clear shorts the two
 holds together and onto ``level``, the output of a follower of the detector
@@ -573,49 +542,119 @@ under build, schematic, commit 3b2de9a and tree of commit 3ff0ec3). The latch
 inputs carry 12.4 mV per mV at the strobe at tt against 17.8 before, so the
 latch's own offset and noise weigh about 40 % more against the input.
 
-Crossed corners
----------------
+Hot low-supply points
+---------------------
 
-The noise and resolution testbenches were run once outside CI at two
-crossings of the locked corners, through a temporary configuration with its
-own corners (``signoff sim CONFIG noise resolution --at tone=0.05,0.1``, tree
-of commit 821388e, extracted mux, other blocks schematic).
+The detector chain runs out of headroom where the slow NMOS corner, the low
+supply and the hot end meet, not at the crossings that bound the tuning
+range. signoff/crossed.toml therefore holds four hot low-supply points (ss at
+1.08 V and 85 C with the passives typical, with rppd bcs and cmim wcs, and with
+rppd wcs and cmim bcs, and sf at 1.08 V and 85 C), and CI runs the noise and
+model readout testbenches there with the rows detector_gain, decision_noise,
+readout_offset and readout_offset_short, as at the locked corners.
 
-.. list-table:: Noise and resolution testbenches at crossed corners
+.. list-table:: Noise testbench, 50 mV tone, schematic with the extracted mux, tree of commit 27889c1
    :header-rows: 1
 
-   * - Quantity
-     - ss, 1.08 V, -20 C, res/cap/hbt bcs
-     - ff, 1.08 V, 85 C, res/cap/hbt bcs
-   * - Gain to the holds per volt of pin amplitude, 50 mV tone
-     - 30.1 V/V
-     - 8.1 V/V
-   * - RF part
-     - 0.029 dB
-     - 0.032 dB
-   * - Baseband part
-     - 0.013 dB
-     - 0.056 dB
-   * - Comparator part
-     - 0.007 dB
-     - 0.029 dB
-   * - Decision noise, one sigma, 50 mV tone
-     - 0.033 dB
-     - 0.071 dB
-   * - Decisions right, 50 mV tone (hold differences)
-     - 2 of 2 (1.68 and -1.82 mV)
-     - 2 of 2 (0.52 and -1.04 mV)
-   * - Decisions right, 100 mV tone at 0.20 (hold differences)
-     - 2 of 2 (1.04 and -4.25 mV)
-     - 2 of 2 (2.58 and -3.89 mV)
+   * - Corner
+     - Gain to the holds
+     - RF part
+     - Baseband part
+     - Comparator part
+     - Decision noise
+   * - tt
+     - 21.95 V/V
+     - 0.0210 dB
+     - 0.0130 dB
+     - 0.0041 dB
+     - 0.0250 dB
+   * - slow
+     - 13.06 V/V
+     - 0.0230 dB
+     - 0.0187 dB
+     - 0.0055 dB
+     - 0.0301 dB
+   * - fast
+     - 28.47 V/V
+     - 0.0214 dB
+     - 0.0119 dB
+     - 0.0039 dB
+     - 0.0248 dB
+   * - ss, 1.08 V, 85 C
+     - 12.40 V/V
+     - 0.0262 dB
+     - 0.0242 dB
+     - 0.0084 dB
+     - 0.0366 dB
+   * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
+     - 12.55 V/V
+     - 0.0264 dB
+     - 0.0250 dB
+     - 0.0089 dB
+     - 0.0374 dB
+   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 12.02 V/V
+     - 0.0261 dB
+     - 0.0241 dB
+     - 0.0082 dB
+     - 0.0364 dB
+   * - sf, 1.08 V, 85 C
+     - 12.94 V/V
+     - 0.0256 dB
+     - 0.0233 dB
+     - 0.0085 dB
+     - 0.0356 dB
 
-At the slow, cold crossing an earlier comparator lost its first preamplifier
-to a tail out of saturation when the holds sat at 0.41 V, and the comparator
-part was then 0.114 dB. The series caps now hold the preamp gates on the gate
-bias at every hold level. Hot at low supply the rectifier followers and the
-second RF stage lose gain together, and the detector gain falls to 8.1 V/V,
-under the 10 V/V of the plan. That crossing still decides right, with about
-half the margin of the locked corners, and is not mended.
+The conversion holds 10 V/V and half of its tt value at every point, and the
+decision noise meets 0.033 dB at the locked corners but not at the hot points,
+where it stands in the pending list. There the RF part alone is 0.026 dB, and
+the baseband part, which falls about as one over the conversion, is nearly as
+large.
+
+.. list-table:: Decision noise at the hot low-supply points, worst of the four (noise testbench, 50 mV tone, schematic with the extracted mux)
+   :header-rows: 1
+
+   * - Design
+     - Worst hot point
+     - Conversion there
+   * - NMOS rectifier stages from the bias mirror, holds cleared to ground, 1 mA dummy pair (review run of the previous landing)
+     - 0.17 to 0.90 dB
+     - 0.56 to 2.8 V/V
+   * - PTAT RF tails, vbe-referenced base level, passive dummy, holds cleared onto the level follower, 20 um mux (tree of commit 3ff0ec3)
+     - 0.0474 dB
+     - 14.0 to 15.1 V/V
+   * - the same with the comparator biased from replicas of its pairs (commit 3b2de9a)
+     - 0.0397 dB
+     - 14.0 to 15.1 V/V
+   * - and RF tails four times as wide, a 1.03 mA second stage, wider followers and output pair, a 1.5 um output diode (tree of commit c28b7c3)
+     - 0.0351 dB
+     - 20.7 to 21.5 V/V
+   * - and 21 kohm integrating resistors with a 3 um output diode (temporary copy of that tree)
+     - 0.0327 dB, met
+     - 18.7 to 19.5 V/V
+   * - the PTAT detector of the second row with the replica-biased comparator and 21 kohm integrating resistors (tree of commit 27889c1)
+     - 0.0374 dB
+     - 12.0 to 12.9 V/V
+
+The fourth and fifth designs raise the conversion by compressing the
+detector output near the top of its range, and at the 100 mV tone that
+compression left too little slope. With ten mismatch samples at tt and that
+tone, two samples turned a 0.1 dB decision with the 1.5 um diode and one
+(sample 1, with a noise estimate of 0.146 dB) with the 3 um diode, against
+the locked row resolution_mismatch, while the design of the last row decides
+right in every sample (resolution testbench, ``--samples 10``). With 24 kohm
+integrating resistors the fifth design gave 0.0324 dB at the worst hot point.
+The longer integration lowers the decision noise by 5 to 6 % at every point,
+because the hold then weights its phase more evenly, and costs about a sixth
+of the settled signal (a 56 ns time constant at tt keeps 0.71 of a step in a
+70 ns phase, against 0.85 at 35 to 37 ns).
+
+The next lever is a detector whose conversion at the lowest pair level rises
+without compressing the highest, for example a rectifier nearer to linear at
+the 50 mV pair, which the 6.7 to 1 output range of a square-law rectifier over
+the two pair levels does not allow. The RF part, 0.026 dB at the hot points,
+falls only slowly with input pair current, and raising the lowest pair level
+through the filter's impedance level reopens the drawn filter.
 
 Resolution with noise
 ---------------------
@@ -858,72 +897,62 @@ referred to the pair in dB (``offset_db``, ``offset_short_db``), and the rows
 readout_offset and readout_offset_short hold them under 0.02 dB, which leaves
 0.08 dB of a 0.1 dB decision to the noise.
 
-.. list-table:: Model readout testbench, 50 mV tone, commit 96060f7, before: tree of commit 58547c5 with the same testbench (extracted mux, other blocks schematic; hot points through a configuration with those corners)
+.. list-table:: Model readout testbench, 50 mV tone, schematic with the extracted mux, tree of commit 27889c1
    :header-rows: 1
 
    * - Corner
      - 7-cycle offset
      - 4-cycle offset
-     - Before, 7 and 4 cycles
      - Hold signal for 0.1 dB, 7 and 4 cycles
      - Detector gain
    * - tt
-     - -168 uV, 0.009 dB
-     - -16 uV, 0.001 dB
-     - 606 and 3243 uV, 0.034 and 0.223 dB
-     - 1.83 and 1.42 mV
-     - 23.9 V/V
+     - 0.0078 dB
+     - 0.0138 dB
+     - 1.95 and 1.39 mV
+     - 31.9 V/V
    * - slow
-     - -389 uV, 0.025 dB
-     - -349 uV, 0.030 dB
-     - 415 and 2746 uV, 0.026 and 0.224 dB
-     - 1.58 and 1.19 mV
-     - 22.0 V/V
+     - 0.0070 dB
+     - 0.0075 dB
+     - 1.15 and 0.80 mV
+     - 20.7 V/V
    * - fast
-     - -28 uV, 0.002 dB
-     - 151 uV, 0.013 dB
-     - -310 and 2315 uV, 0.023 and 0.201 dB
-     - 1.42 and 1.13 mV
-     - 17.6 V/V
+     - 0.0069 dB
+     - 0.0133 dB
+     - 2.54 and 1.88 mV
+     - 38.5 V/V
    * - ss, 1.08 V, 85 C
-     - -90 uV, 0.013 dB
-     - -18 uV, 0.003 dB
-     - 666 and 2667 uV, 0.102 and 0.505 dB
-     - 0.69 and 0.53 mV
-     - 9.0 V/V
-   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
-     - -68 uV, 0.012 dB
-     - 0.3 uV, 0.000 dB
-     - 680 and 2586 uV, 0.126 and 0.589 dB
-     - 0.59 and 0.45 mV
-     - 7.5 V/V
+     - 0.0081 dB
+     - 0.0113 dB
+     - 1.10 and 0.79 mV
+     - 18.1 V/V
    * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
-     - -107 uV, 0.014 dB
-     - -33 uV, 0.006 dB
-     - 629 and 2656 uV, 0.085 and 0.440 dB
-     - 0.78 and 0.60 mV
-     - 10.2 V/V
+     - 0.0088 dB
+     - 0.0124 dB
+     - 1.11 and 0.79 mV
+     - 18.4 V/V
+   * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 0.0076 dB
+     - 0.0108 dB
+     - 1.08 and 0.77 mV
+     - 17.4 V/V
    * - sf, 1.08 V, 85 C
-     - -81 uV, 0.011 dB
-     - 3.7 uV, 0.001 dB
-     - 641 and 2681 uV, 0.088 and 0.453 dB
-     - 0.77 and 0.59 mV
-     - 10.0 V/V
+     - 0.0086 dB
+     - 0.0127 dB
+     - 1.15 and 0.82 mV
+     - 18.9 V/V
 
-A negative offset leans toward Q. Before, with the holds cleared to ground and
-the comparator's caps on the detector output, the 4-cycle decisions leaned
-2.3 to 3.3 mV toward I at every point, up to 0.59 dB at the hot crossing, and
-the 7-cycle ones between 0.31 mV toward Q and 0.68 mV toward I. The comparator's residual offset is under
-1.2 uV at every point.
+Both offsets lean toward I at every point, by 84 to 178 uV of hold difference
+for the 7-cycle decisions and 61 to 250 uV for the 4-cycle ones, and the
+comparator's residual offset is 2 to 4 uV. The detector gain here is the
+readout's own, the slope of the settled detector output at the lowest pair
+level, which the noise testbench reads after the hold's settled fraction.
 
-At slow both offsets are over the 0.02 dB of the rows, and nearly all of it is
-the drawn mux's. Through the whole Q phase the detector output stands 0.47 mV
-above its level in the I phase at balance, with no decay, and the same
-testbench with the schematic mux gives 17 and 8 uV (see the design failure note
-Readout offset at slow from the drawn mux). The rows stand in the pending list
-at slow. The hot points give the present detector, whose gain falls to 7.5 to
-10.2 V/V there, and are to be run again with the detector that holds its
-conversion hot at the low supply.
+Before the holds were cleared onto the level follower, the 4-cycle decisions
+leaned 2.3 to 3.3 mV toward I at every point, up to 0.59 dB at the hot
+crossing. With the follower and the mux of 10 um, slow gave 0.025 and
+0.030 dB (commit 96060f7), the drawn mux's path difference (see the design
+failure note Readout offset at slow from the drawn mux). The 20 um mux with
+the passive dummy input removed it, and the rows left the pending list.
 
 The hold offset testbench (``benches/hold_offset.sp``) isolates the holds'
 own share. It drives the samplehold and the comparator from a quiet source of
@@ -935,7 +964,7 @@ rows hold_offset and hold_offset_short hold it within 400 uV, about 0.02 dB
 of the hold difference that 0.1 dB gives at the lowest pair level at tt. A
 run takes about 17 CPU seconds.
 
-.. list-table:: Hold offset testbench, schematic, tree of commit 1ddf5fe
+.. list-table:: Hold offset testbench, schematic, tree of commit 27889c1
    :header-rows: 1
 
    * - Corner
@@ -943,17 +972,20 @@ run takes about 17 CPU seconds.
      - 4-cycle
      - With the planted fault, 7 and 4 cycles
    * - tt
-     - 89.6 uV
-     - 177.7 uV
-     - -2769 and -1976 uV
+     - 109.3 uV
+     - 168.4 uV
+     - -2300 and -1514 uV
    * - slow
-     - 38.8 uV
-     - 75.2 uV
-     - -1918 and -1357 uV
+     - 29.8 uV
+     - 53.9 uV
+     - -1577 and -1062 uV
    * - fast
-     - 136.2 uV
-     - 292.4 uV
-     - -3910 and -2918 uV
+     - 233.4 uV
+     - 332.4 uV
+     - -3325 and -2235 uV
+
+With 12 kohm integrating resistors the fast corner gave 136.2 and 292.4 uV
+(tree of commit 1ddf5fe).
 
 The planted fault ``tests/faults/hold_dummy_size.patch`` draws the Q hold's
 NMOS dummy at the switch's full size, and its [[fault]] entry names
@@ -971,7 +1003,10 @@ resistors the noise testbench gave 0.0361 dB at tt against 0.0357 dB with
 12 kohm, and with 14 kohm 0.0350, 0.0360 and 0.0459 dB at tt, slow and fast
 against 0.0357, 0.0367 and 0.0467 dB (temporary copies of the tree, before the
 settling decision of the readout). The 14 kohm hold keeps 0.62 of a step in a
-4-cycle phase against 0.66, and the resistors stay at 12 kohm.
+4-cycle phase against 0.66, and the resistors stayed at 12 kohm. With the
+replica-biased comparator the comparator part no longer grows with a smaller
+hold signal, and 21 kohm took 5 to 6 % off the decision noise at every point
+(see Hot low-supply points).
 
 Attempts
 --------
@@ -1008,9 +1043,20 @@ Attempts
      - 0.027 dB (0.032 slow, 0.027 fast, 0.039 at ss 1.08 V 85 C), against
        0.027 dB (0.032 slow, 0.027 fast, 0.044) on the tree of commit
        3ff0ec3, commit 3b2de9a
+   * - wider RF tails, 1.03 mA second stage, output diode, then 21 kohm
+       integrating resistors
+     - 0.023 dB (0.026 slow, 0.024 fast, 0.033 at the worst hot point),
+       taken out for the 100 mV tone (see Hot low-supply points)
+   * - PTAT detector, replica-biased comparator, 21 kohm integrating
+       resistors
+     - 0.025 dB (0.030 slow, 0.025 fast, 0.037 at the worst hot point),
+       tree of commit 27889c1
 
 The failure notes on the square-law rectifier, the comparator input switches
 and common mode, the hold read at a switch edge, the filtered replica, the
-detector output stage and the starved comparator tails give the cause of each
-step. The largest remaining parts are the input pair and the mux switches at
-8 GHz, and the baseband noise on the holds.
+detector output stage, the starved comparator tails and the detector's
+conversion at the slow and hot low-supply corners give the cause of each
+step. The decision noise row is met at the locked corners and stands in the
+pending list at the hot low-supply points. The largest remaining parts are
+the input pair and the mux switches at 8 GHz, and the baseband noise on the
+holds, which falls with the detector's conversion.

@@ -342,3 +342,19 @@ The conversion at the hot points is 0.62 to 0.65 of tt, so the hot points are
 not within 25 % of tt. The RF and baseband parts together come to 0.033 to
 0.035 dB there, and the decision noise stays over 0.033 dB while the
 comparator part is 0.011 to 0.019 dB.
+
+Outcome
+-------
+
+With the replica-biased comparator and 21 kohm integrating resistors this
+detector met 0.033 dB at all four hot points (0.0312 to 0.0327 dB, with the
+output diode 3 um long), but the diode still took too much of the slope at
+the 100 mV pair. Ten mismatch samples at tt and that tone then turned one
+0.1 dB decision in sample 1, where the noise estimate was 0.146 dB (resolution
+testbench, ``--samples 10``, temporary copy of the tree of commit c28b7c3).
+The resolution_mismatch row is locked and binding, so the detector went back
+to the design of commit 6e019fd, with the comparator and the integrating
+resistors kept, and the hot points stand in the pending list at 0.0356 to
+0.0374 dB (see Decision noise, Hot low-supply points). A detector that lifts
+the lowest pair level without compressing the highest is the next step, and
+the RF tails in saturation at 1.08 V and 85 C belong in it.

@@ -21,3 +21,8 @@ decisions, put 29 and -34 uV at slow, but 0.028 dB at fast and 0.024 dB at the
 hot crossing for the 4-cycle decisions, because the path read with the holds
 open differed from the path seen while a hold integrates. It was taken out, and
 the readout rows stay open at slow.
+
+With the 20 um mux and the passive dummy input the offsets at slow fell to
+0.0041 and 0.0059 dB (model readout testbench, tree of commit 1ddf5fe) and,
+with 21 kohm integrating resistors, to 0.0070 and 0.0075 dB (tree of commit
+27889c1). The rows left the pending list.
