@@ -10,7 +10,10 @@ xnd nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1
 * below vdd, so the tail keeps at least 0.24 V across it at 1.08 V. It lies from 0.23 V at
 * slow to 0.57 V at fast, and the series caps keep it apart from the hold level.
 xns gate_bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 ; 5 uA
-xrg vdd gate_source vss rppd w=0.5u l=113u ; 59 kohm
+* The feed opens with the bias after done, or the 1 pF would charge through the diode for
+* hundreds of nanoseconds and add about 5 uW to the power after done.
+xgsw gate_feed ibias vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; a few tens of mV in triode
+xrg gate_feed gate_source vss rppd w=0.5u l=113u ; 59 kohm
 xpg gate_bias gate_bias gate_source vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; two thirds of the pair current density, same well bias
 xcv gate_bias vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
