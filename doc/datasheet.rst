@@ -201,47 +201,75 @@ The locked slow and fast corners pair the NMOS corner with passives that
 partly cancel it. signoff/crossed.toml holds the five crossings that bound
 the tuning range (ff with rppd wcs and cmim bcs at -20 and 85 C and 1.32 V,
 ss and sf with rppd bcs and cmim wcs at 85 C and 1.08 V, and ss with every
-passive bcs at -20 C and 1.08 V), and CI runs its tuning and filter_ac
-testbenches there, with 2 spare codes at each end at worst. The sweep of all
-64 crossings is in the Tuning DAC and bias document.
+passive bcs at -20 C and 1.08 V) and the four hot low-supply points, and CI
+runs its tuning and filter_ac testbenches at all nine, with 2 spare codes at
+each end at worst, and the noise and model readout testbenches at the hot
+points. The sweep of all 64 crossings is in the Tuning DAC and bias document.
 
-The whole calibration was run once at three crossings with the 50 mV tone
-(``make calibrate-crossed``, tree of commit 821388e, extracted core). The
-logic has been clock-gated since, with the same cycle sequence.
+The whole calibration was run once with the 50 mV tone at three crossings
+that bound the tuning range and at the four hot low-supply points
+(``make calibrate-crossed``, tree of commit 27889c1, extracted filter and mux,
+the other blocks schematic). Every run ends within one code of the AC balance
+code, with 0.2 dB or less of residual and 35 dB or more of image rejection,
+and the model's code agrees with the transistors' in each.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
+   * - Point
      - Final code
      - AC code
      - Residual (dB)
      - Image rejection (dB)
-     - Done (us)
+     - Calibrating power (mW)
    * - ff, 1.32 V, -20 C, rppd wcs, cmim bcs
      - 3
      - 3
-     - 0.036
+     - 0.038
      - 55.8
-     - 0.775
+     - 3.19
    * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
-     - 24
      - 28
-     - 0.725
-     - 27.1
-     - 0.775
+     - 28
+     - 0.073
+     - 44.0
+     - 3.23
    * - ss, 1.08 V, -20 C, rppd, cmim and hbt bcs
+     - 17
      - 16
-     - 16
-     - 0.068
-     - 45.5
-     - 0.775
+     - 0.076
+     - 46.0
+     - 2.66
+   * - ss, 1.08 V, 85 C
+     - 21
+     - 21
+     - 0.046
+     - 47.1
+     - 3.03
+   * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
+     - 14
+     - 14
+     - 0.064
+     - 52.1
+     - 2.86
+   * - sf, 1.08 V, 85 C
+     - 20
+     - 20
+     - 0.038
+     - 53.7
+     - 3.07
+   * - sf, 1.08 V, 85 C, rppd bcs, cmim wcs
+     - 27
+     - 27
+     - 0.020
+     - 48.0
+     - 3.28
 
-The hot, low-supply crossing misses the residual and image-rejection limits.
-There the detector gives only 2.8 V/V of gain to the holds, and a hold offset
-of about 1.5 mV toward I moves the balance that the comparator sees by about
-0.6 dB (see the design failure note Detector gain hot at the low supply). It
-stands in the pending list.
+Done rises 0.775 us after reset release at every point. The transient is
+noiseless, so these runs show the loop's offsets and conversion at each
+point, and the decision noise there is judged by the noise testbench (see
+Noise). Before the detector's PTAT bias the hot crossing ended at code 24
+against 28, with 0.72 dB and 27.1 dB (tree of commit 821388e).
 
 Conditions after calibration
 ----------------------------
@@ -279,43 +307,51 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient. The resolution testbench adds seeded noise of that size to its
 transient, so its 0.1 dB decisions are judged with noise. The 50 mV tone is
 driven at the lowest pair level near balance (0.155 of the tone), where the
-noise binds.
+noise binds. The hot low-supply points are ss at 1.08 V and 85 C with the
+passives typical, with rppd bcs and cmim wcs, and with rppd wcs and cmim bcs,
+and sf at 1.08 V and 85 C.
 
-.. list-table::
+.. list-table:: Noise testbench, 50 mV tone, schematic with the extracted mux, tree of commit 27889c1
    :header-rows: 1
 
-   * - Figure, one sigma, 50 mV tone
+   * - Figure, one sigma
      - tt
      - slow
      - fast
+     - hot low-supply points
    * - RF part (dB)
-     - 0.026
-     - 0.029
-     - 0.028
-   * - baseband part (dB)
-     - 0.019
      - 0.021
-     - 0.030
-   * - comparator part (dB)
-     - 0.008
-     - 0.007
+     - 0.023
+     - 0.021
+     - 0.026
+   * - baseband part (dB)
+     - 0.013
+     - 0.019
      - 0.012
+     - 0.023 to 0.025
+   * - comparator part (dB)
+     - 0.004
+     - 0.006
+     - 0.004
+     - 0.008 to 0.009
    * - decision noise (dB), 0.033 max
-     - 0.034
-     - 0.037
-     - 0.043
-   * - conversion gain to the holds (V/V)
-     - 22.2
-     - 17.3
-     - 16.5
+     - 0.025
+     - 0.030
+     - 0.025
+     - 0.036 to 0.037, not met
+   * - conversion gain to the holds (V/V), at least 10 and half of tt
+     - 22.0
+     - 13.1
+     - 28.5
+     - 12.0 to 12.9
 
-The decision noise is just short of the 0.033 dB at which a 0.1 dB difference
-is three sigma. The attempts to reach it are in the Decision noise document.
-The whole readout offset, referred to the pair (model readout testbench,
-noiseless transient at the lowest pair level, commit 96060f7), is 0.009,
-0.025 and 0.002 dB at tt, slow and fast for the 7-cycle decisions and 0.001,
-0.030 and 0.013 dB for the 4-cycle ones. At slow it is the drawn mux's path
-difference (see the Decision noise document, Readout offset).
+The decision noise meets the 0.033 dB at which a 0.1 dB difference is three
+sigma at the locked corners but not at the hot low-supply points, where it
+stands in the pending list (see the Decision noise document, Hot low-supply
+points). The whole readout offset, referred to the pair (model readout
+testbench, noiseless transient at the lowest pair level), is 0.007 to
+0.009 dB for the 7-cycle decisions and 0.008 to 0.014 dB for the 4-cycle ones
+at the locked corners and the hot low-supply points, against 0.02 dB.
 
 Power
 -----

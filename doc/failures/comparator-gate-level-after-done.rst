@@ -15,4 +15,4 @@ A PMOS switch in series with the 59 kohm, gated by the comparator's bias
 diode, now opens the feed when the bias cell clamps that diode to vdd after
 done. During calibration it carries the 5 uA in triode with a few tens of
 millivolts across it. The calibration testbench at tt with the 50 mV tone
-then reads 146.5 uW after done (schematic, tree of commit COMMIT).
+then reads 146.5 uW after done (schematic, tree of commit 772f496).

@@ -54,7 +54,10 @@ about the rppd drop across it, at least 0.24 V at 1.08 V. The reset level is a r
 second-stage input at its own current density on 50 kohm, and the second-stage
 tail takes its gate from a separate diode, so the tail keeps at least 0.23 V.
 Two long devices in series tie each floating node to its reset level, so the
-operating point of any analysis matches what auto-zero leaves. The preamp tail
+operating point of any analysis matches what auto-zero leaves. The level
+follower testbench, whose compare state leaves those nodes floating, needed
+ngspice's transient operating point at slow in all five of its compare-state
+points before, and needs it nowhere now (tree of commit 1ddf5fe). The preamp tail
 was raised to 150 uA on 6 kohm loads, the hold switches to 16 um, and 141 fF
 on each second-stage drain narrows the band at the latch inputs.
 

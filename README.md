@@ -127,10 +127,11 @@ The decision noise is an estimate from .noise, because ngspice devices are
 silent in a transient. The resolution testbench adds seeded noise of that
 size to its transient, so its decisions are judged with noise. It drives the
 50 mV tone at the lowest pair level near balance (0.155 of the tone) and the
-100 mV tone at the highest (0.20). Of three crossings calibrated once with the
-50 mV tone, two end on the AC balance code, and ss at 1.08 V and 85 C with
-rppd bcs and cmim wcs ends 4 codes off with 0.72 dB of residual, because the
-detector's gain there is 2.8 V/V (see the datasheet).
+100 mV tone at the highest (0.20). The whole calibration, run once with the
+50 mV tone at three crossings that bound the tuning range and at the four hot
+low-supply points (ss and sf at 1.08 V and 85 C), ends within one code of the
+AC balance code everywhere, with 0.020 to 0.076 dB of residual and 44.0 to
+55.8 dB of image rejection (see the datasheet, Crossed corners).
 
 Rows that are not met, and parts that are not built, stand in
 signoff/pending with their reasons.
@@ -182,7 +183,8 @@ The calibration transient runs at a 6 ps step with its tone prewarped, and
 the resolution testbench at 10 ps (see Transient step check in the datasheet).
 One-time checks stay out of
 `make test`: `make step-check` (the transient step check) and `make calibrate-crossed`
-(the whole calibration at three crossings), whose results are in the
+(the whole calibration at three crossings and four hot low-supply points),
+whose results are in the
 datasheet. `make plots` runs the curves testbench and draws the datasheet's
 curves from it and from the last sign-off run.
 
