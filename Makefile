@@ -89,7 +89,7 @@ calibrate: logic layout model
 
 # one-time checks, recorded in doc/ and kept out of make test
 step-check: logic layout
-	signoff sim signoff/elliq.toml step_check --corner tt
+	signoff sim signoff/elliq.toml step_check --corner tt,slow,fast
 
 # three crossings that bound the tuning range and the four hot low-supply points
 CROSSED_CALIBRATION := ff_res_wcs_cap_bcs_cold,ss_res_bcs_cap_wcs_hot,ss_res_bcs_cap_bcs_cold,ss_hot,ss_res_wcs_cap_bcs_hot,sf_hot,sf_res_bcs_cap_wcs_hot

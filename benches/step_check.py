@@ -15,7 +15,8 @@ def main():
     sweep = filter_ac.type1_sweep(folder)
     code = filter_ac.nearest_code(sweep)
     figures = {"code": code, "ac_imbalance_db": sweep[code]}
-    for label, step, warp in (("6ps_warped", 6e-12, True), ("3ps", 3e-12, False),
+    for label, step, warp in (("10ps_warped", 10e-12, True), ("8ps_warped", 8e-12, True),
+                              ("6ps_warped", 6e-12, True), ("3ps", 3e-12, False),
                               ("1p5ps", 1.5e-12, False)):
         value = filter_ac.type1_transient_imbalance(folder, code, TONE, step=step, warp=warp)
         figures[f"tran_{label}_db"] = value

@@ -9,7 +9,7 @@ calibration. The filter and the mux are drawn, and every figure below is
 simulated with their extracted layout and the other blocks as schematics
 (transistors with estimated wire loads), unless it says that it comes from the
 model or the routed logic. Unless a figure names another run, it comes from
-``.ci/run`` on a clean clone of commit 3ac4651 (``signoff run
+``.ci/run`` on a clean clone of commit 0b9eb05 (``signoff run
 signoff/elliq.toml``) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives
 and npn wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
@@ -80,9 +80,10 @@ calibration after done, while the detector and comparator power up again.
    :width: 70%
 
    Calibration at tt with the 50 mV tone (calibration transient of the
-   clean-clone sign-off run of commit 91dff48, extracted filter and mux).
-   The search goes 16, 8, 12, 14, 15 and rounds up to 16. Each hold is
-   cleared, then integrates the detector output through its phase.
+   clean-clone CI run of commit 0b9eb05, extracted filter and mux, drawn by
+   ``make plots``). The search goes 16, 24, 20, 18, 17 and 16, and the
+   rounding decision tracks Q at 17 and keeps 16. Each hold is cleared, then
+   integrates the detector output through its phase.
 
 Performance
 -----------
@@ -102,7 +103,7 @@ The whole calibration runs on transistors with the logic in d_cosim, with the
      -
      - 16 / 16
      - 23 / 23
-     - 8 / 9
+     - 9 / 9
    * - Code nearest the AC balance
      -
      - 16
@@ -110,14 +111,14 @@ The whole calibration runs on transistors with the logic in d_cosim, with the
      - 9
    * - Residual Type-I imbalance (dB, 50 / 100 mV)
      - 0.2 max
-     - 0.031 / 0.043
-     - 0.078 / 0.058
-     - 0.108 / 0.003
+     - 0.033 / 0.045
+     - 0.082 / 0.061
+     - 0.030 / 0.008
    * - Type-II image rejection, calibrated code (dB, 50 / 100 mV)
      - 35 min
      - 50.1 / 50.1
-     - 44.9 / 44.9
-     - 40.7 / 46.5
+     - 44.8 / 44.8
+     - 46.5 / 46.5
    * - Done after reset release (us)
      - 0.8 max
      - 0.775
@@ -139,23 +140,15 @@ The whole calibration runs on transistors with the logic in d_cosim, with the
      - 0.175
      - 0.142
 
-At the fast corner with the 50 mV tone the search ends one code below the AC
-balance code. Its second decision, a 4-cycle one at code 8 where the
-imbalance is -0.108 dB, read hold_i - hold_q = +0.61 mV and turned the search
-down. The 4-cycle decisions carry an offset toward I of 2.5 mV there, and
-1.8 to 4.4 mV over the corners and tones (readout transients of the
-calibration testbench, model_short_offset_uv). During the clear cycles the holds
-are disconnected and the detector output rests at its unloaded level, and the
-charge stored on that node, most of it on the comparator's series caps, goes
-into the I hold at the start of its phase. The Q phase starts from the lower
-level to which the charging I hold has pulled the output, so the Q hold lags
-(see the design failure note Offset of the 4-cycle decisions missed by the
-model). The lag decays with the hold's time constant, so the 7-cycle
-decisions, which resolve the last codes, see much less of it.
+Every corner and tone ends on the AC balance code. Before the holds were
+cleared onto the level follower, the fast corner with the 50 mV tone ended
+one code below it, because the 4-cycle decisions leaned 1.8 to 4.4 mV toward
+I (see the design failure note Offset of the 4-cycle decisions missed by the
+model).
 
 The figure below gives the Type-I imbalance and the Type-II image rejection
 against the code from AC sweeps of the filter through the DAC and the mux
-(curves testbench, ``make plots`` on commit 91dff48, extracted filter and
+(curves testbench, ``make plots`` on commit 0b9eb05, extracted filter and
 mux). The image rejection stays above 35 dB within about one code of the
 balance, so the loop must find the balance code or its neighbour.
 
@@ -179,13 +172,13 @@ seeds.
      - Result
    * - Type-II image rejection with the gate set 0.25 dB to either side of each sample's balance, 20 samples
      - 35 dB min
-     - 35.8 dB worst
+     - 35.9 dB worst
    * - 0.1 dB decisions right with seeded noise, 10 samples, both tones
      - 2 of 2
      - 2 in every sample
    * - Balance code over 20 samples, one sigma
      - 1 code max
-     - 1.58 codes, not met
+     - 1.57 codes, not met
    * - Model draws reaching 35 dB, 200 draws (model, stretch)
      - 95 % min
      - 100 %, worst draw 36.4 dB
@@ -202,7 +195,7 @@ partly cancel it. signoff/crossed.toml holds the five crossings that bound
 the tuning range (ff with rppd wcs and cmim bcs at -20 and 85 C and 1.32 V,
 ss and sf with rppd bcs and cmim wcs at 85 C and 1.08 V, and ss with every
 passive bcs at -20 C and 1.08 V) and the four hot low-supply points, and CI
-runs its tuning and filter_ac testbenches at all nine, with 2 spare codes at
+runs its tuning and filter_ac testbenches at all eight, with 2 spare codes at
 each end at worst, and the noise and model readout testbenches at the hot
 points. The sweep of all 64 crossings is in the Tuning DAC and bias document.
 
@@ -365,26 +358,26 @@ Power
      - Total
      - Limit
    * - calibrating
-     - 4.34 mW
-     - 0.29 mW
-     - 4.63 mW, not met
-     - 4.5 mW
+     - 3.32 mW
+     - 0.13 mW
+     - 3.45 mW
+     - 4.5 mW, and 4.0 mW of the project's own
    * - after done
-     - 144.9 uW
+     - 146.5 uW
      - 1.8 uW
-     - 146.7 uW
+     - 148.3 uW
      - 150 uW
 
 The analog figures are the mean of vdd times its current plus the ibias pin's
 power, from the calibration transient, between reset release and done while
 calibrating and from 30 ns after done to the end of the run after done. Of
-the calibrating figure, the detector chain takes 3.45 mA (noise testbench at
-tt), which its decision noise needs. After done the DAC's replica, its feed
-mirrors and its sink draw most of it. The logic figures are OpenSTA's power
-of the routed SAR at typical (1.2 V, 25 C) with the activity of an RTL
-calibration (see the Logic flow document). At the slow corner the analog
-power is 3.42 mW calibrating and 121 uW after done, and at the fast corner
-5.24 mW and 173 uW.
+the calibrating figure, the detector chain takes 2.66 mA (noise testbench at
+tt). After done the DAC's replica, its feed mirrors and its sink draw most of
+it. The logic figures are OpenSTA's power of the routed SAR at typical
+(1.2 V, 25 C) with the activity of an RTL calibration, with the registers
+clocked through gates that open only where they change (see the Logic flow
+document). At the slow corner the analog power is 2.31 mW calibrating and
+122 uW after done, and at the fast corner 4.64 mW and 172 uW.
 
 Model
 -----
@@ -403,47 +396,46 @@ runs there with its noise off.
      - Model: code, imbalance
      - Imbalance error (0.1 dB max)
    * - tt, 50 mV
-     - 16, -0.031 dB
-     - 16, -0.023 dB
+     - 16, -0.033 dB
+     - 16, -0.025 dB
      - 0.008 dB
    * - tt, 100 mV
-     - 16, -0.043 dB
-     - 16, -0.023 dB
-     - 0.020 dB
+     - 16, -0.045 dB
+     - 16, -0.025 dB
+     - 0.019 dB
    * - slow, 50 mV
-     - 23, -0.078 dB
-     - 23, -0.081 dB
-     - 0.002 dB
+     - 23, -0.082 dB
+     - 23, -0.085 dB
+     - 0.003 dB
    * - slow, 100 mV
-     - 23, -0.058 dB
-     - 23, -0.081 dB
-     - 0.023 dB
+     - 23, -0.061 dB
+     - 23, -0.085 dB
+     - 0.024 dB
    * - fast, 50 mV
-     - 8, -0.108 dB
-     - 8, -0.096 dB
+     - 9, +0.030 dB
+     - 9, +0.042 dB
      - 0.012 dB
    * - fast, 100 mV
-     - 9, +0.003 dB
-     - 9, +0.037 dB
+     - 9, +0.008 dB
+     - 9, +0.042 dB
      - 0.034 dB
 
-The model ends on the transistors' code at every corner and tone, including
-the one-code miss at fast with the 50 mV tone, because it gives the 4-cycle
-decisions the offset that a readout transient measures for them. Over 200
-mismatch draws at tt with noise on (yield testbench), every draw reaches
-35 dB, the worst 36.4 dB and the median 46.4 dB.
+The model ends on the transistors' code at every corner and tone. Its 4-cycle
+decisions take the 7-cycle offsets, since the holds cleared onto the level
+follower leave both within 0.02 dB. Over 200 mismatch draws at tt with noise
+on (yield testbench), every draw reaches 35 dB, the worst 42.6 dB and the median 47.7 dB.
 
 Logic
 -----
 
 The SAR is checked by a Verilator testbench around the model (43 cases over
 the whole code range, the comparator held high and low, rounding at 31, reset
-in mid-search and no register change after done: 0 failures) and by an
-Icarus reset test (0 unknown outputs). It is placed and routed by the stock
-OpenROAD flow on sg13g2_stdcell: 480 cells, 60 of them registers, on
-7546 um2, with no violation and a worst slack of 0.202 ns at the slow Liberty
-corner (1.08 V, 125 C) and 0.120 ns at the fast one (1.32 V, -40 C), each
-with a 5 % derate (see the Logic bench and Logic flow documents).
+in mid-search and no register change after done: 0 failures) and by an Icarus
+reset test (0 unknown outputs). It is placed and routed by the stock OpenROAD
+flow on sg13g2_stdcell: 430 cells, 55 of them registers and 7 clock gates, on
+7038 um2, with no violation and a worst slack of 0.189 ns at the slow Liberty
+corner (1.08 V, 125 C) and 0.097 ns at the fast one (1.32 V, -40 C), each with
+a 5 % derate (see the Logic bench and Logic flow documents).
 
 Layout
 ------
@@ -476,28 +468,47 @@ a continuous circuit answers (2/h) tan(w h / 2). At 6 ps that is 0.76 % above
 8 GHz, worth 0.066 dB of Type-I imbalance. The whole-calibration transient
 therefore runs at a 6 ps maximum step with its tone prewarped to
 (2/h) atan(w h / 2), 7.940 GHz, which every reactance then sees as 8 GHz.
-At the typical balance code (16) with the 50 mV tone, Type-I transients give
-these imbalances against the AC sweep of the same circuit (``signoff sim
-signoff/elliq.toml step_check --corner tt``, extracted filter and mux).
+At the balance code of each corner with the 50 mV tone, Type-I transients
+give these imbalances against the AC sweep of the same circuit (``make
+step-check`` at tt, slow and fast, extracted filter and mux, tree of commit
+7f39697 with the 8 and 10 ps steps added to the check).
 
 .. list-table::
    :header-rows: 1
 
    * - Analysis
-     - Imbalance (dB)
-     - Difference from AC (dB)
+     - tt, code 16 (dB)
+     - slow, code 23 (dB)
+     - fast, code 9 (dB)
    * - AC
-     - -0.023
-     -
+     - -0.025
+     - -0.085
+     - 0.042
+   * - Transient, 10 ps maximum step, prewarped tone
+     - -0.029
+     - -0.078
+     - 0.035
+   * - Transient, 8 ps maximum step, prewarped tone
+     - -0.029
+     - -0.078
+     - 0.034
    * - Transient, 6 ps maximum step, prewarped tone
-     - -0.027
-     - 0.004
+     - -0.029
+     - -0.078
+     - 0.034
    * - Transient, 3 ps maximum step
-     - -0.044
-     - 0.021
+     - -0.046
+     - -0.094
+     - 0.018
    * - Transient, 1.5 ps maximum step
-     - -0.031
-     - 0.008
+     - -0.033
+     - -0.082
+     - 0.030
+
+With the tone prewarped, 10 ps reads within 0.0003 dB of 6 ps at every
+corner. The whole-calibration transient at tt with a 10 ps maximum step took
+25 % fewer steps but as much CPU time, because each step then needed more
+iterations, so it stays at 6 ps.
 
 The residual imbalance after calibration is measured by a separate Type-I
 transient at the final code with a 1.5 ps step. The resolution testbench

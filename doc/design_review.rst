@@ -317,8 +317,10 @@ severity, the fix and the run that covers it.
      - The same commit took 173 CPU minutes on the clean clone and 454 on
        another machine, against a 120-minute limit on whichever runs CI.
      - serious for landing
-     - The total measured on the clean clone is held within 200 CPU minutes
-       whatever is added.
+     - The total measured on the clean clone is to stay within 200 CPU
+       minutes whatever is added. Not met: 275 CPU minutes on commit
+       0b9eb05, mostly in the locked calibration and resolution rows (see the
+       design failure note CI over its CPU budget).
      - The README's table of run times from the final clean-clone run.
    * - 32
      - A process id file was committed at the project's root.

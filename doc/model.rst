@@ -191,10 +191,9 @@ stops the bench with a non-zero exit.
 The signed imbalances are compared, so a model that ends one code away on the
 other side of the balance is not hidden by taking magnitudes.
 
-Results from ``signoff sim signoff/elliq.toml calibration --corner CORNER
---at tone=TONE --samples 0 -j 1`` on commit 6e34b56 (extracted filter and mux,
-the other blocks schematic). Each run took 10.8 to 12.1 CPU minutes. The
-100 mV tone at tt and slow was not run with the short offsets.
+Results from the clean-clone CI run of commit 0b9eb05 (extracted filter and
+mux, the other blocks schematic). The model's 4-cycle decisions take the
+7-cycle offsets.
 
 .. list-table::
    :header-rows: 1
@@ -208,26 +207,38 @@ the other blocks schematic). Each run took 10.8 to 12.1 CPU minutes. The
    * - tt, 50 mV
      - 16 (16)
      - 16
-     - -0.031 dB
-     - -0.023 dB
+     - -0.033 dB
+     - -0.025 dB
      - 0.008 dB
-   * - fast, 50 mV
-     - 8 (9)
-     - 8
-     - -0.108 dB
-     - -0.096 dB
-     - 0.012 dB
    * - slow, 50 mV
      - 23 (23)
      - 23
-     - -0.078 dB
-     - -0.081 dB
-     - 0.002 dB
+     - -0.082 dB
+     - -0.085 dB
+     - 0.003 dB
+   * - fast, 50 mV
+     - 9 (9)
+     - 9
+     - 0.030 dB
+     - 0.042 dB
+     - 0.012 dB
+   * - tt, 100 mV
+     - 16 (16)
+     - 16
+     - -0.045 dB
+     - -0.025 dB
+     - 0.019 dB
+   * - slow, 100 mV
+     - 23 (23)
+     - 23
+     - -0.061 dB
+     - -0.085 dB
+     - 0.024 dB
    * - fast, 100 mV
      - 9 (9)
      - 9
-     - 0.003 dB
-     - 0.037 dB
+     - 0.008 dB
+     - 0.042 dB
      - 0.034 dB
 
 The model's Type-II image rejection at its final code is the transistors' own
@@ -242,40 +253,54 @@ transistors. The extracted parameters were:
      - Pair level
      - Detector gain
      - Hold time constant
-     - Hold offset, I less Q, 7-cycle and 4-cycle
+     - Hold offset, I less Q
      - Comparator offset
      - Decision noise, one sigma
    * - tt, 50 mV
-     - 8.48 mV
-     - 29.4 V/V
-     - 33.9 ns
-     - 124 uV, 3400 uV
-     - -2.9 uV
-     - 733 uV (0.029 dB)
-   * - fast, 50 mV
-     - 8.93 mV
-     - 23.1 V/V
-     - 28.7 ns
-     - -762 uV, 2469 uV
-     - -1.2 uV
-     - 711 uV (0.033 dB)
+     - 7.85 mV
+     - 32.2 V/V
+     - 56.4 ns
+     - 113 uV
+     - -3.9 uV
+     - 505 uV (0.024 dB)
    * - slow, 50 mV
-     - 6.95 mV
-     - 21.5 V/V
-     - 39.3 ns
-     - 174 uV, 2748 uV
-     - -1.3 uV
-     - 579 uV (0.040 dB)
+     - 6.47 mV
+     - 17.5 V/V
+     - 70.1 ns
+     - 52 uV
+     - -2.5 uV
+     - 322 uV (0.039 dB)
+   * - fast, 50 mV
+     - 8.20 mV
+     - 39.7 V/V
+     - 47.1 ns
+     - 128 uV
+     - -4.6 uV
+     - 668 uV (0.023 dB)
+   * - tt, 100 mV
+     - 15.70 mV
+     - 24.3 V/V
+     - 52.1 ns
+     - 132 uV
+     - -11.2 uV
+     - 431 uV (0.013 dB)
+   * - slow, 100 mV
+     - 12.94 mV
+     - 27.2 V/V
+     - 63.6 ns
+     - 28 uV
+     - 15.8 uV
+     - 437 uV (0.016 dB)
    * - fast, 100 mV
-     - 17.86 mV
-     - 34.6 V/V
-     - 29.5 ns
-     - -851 uV, 3395 uV
-     - -8.5 uV
-     - 913 uV (0.014 dB)
+     - 16.40 mV
+     - 20.3 V/V
+     - 42.2 ns
+     - 79 uV
+     - -8.9 uV
+     - 448 uV (0.014 dB)
 
-Three ways of taking the hold offsets were run at fast and slow with the
-50 mV tone (the design failure notes Offset of the 4-cycle decisions missed
+While the holds were cleared to ground, three ways of taking the hold
+offsets were run at fast and slow with the 50 mV tone (the design failure notes Offset of the 4-cycle decisions missed
 by the model and Short offset read after a 7-cycle decision):
 
 .. list-table::
@@ -297,7 +322,7 @@ by the model and Short offset read after a 7-cycle decision):
 With the first of these the transistors' second decision at fast (code 8,
 -0.108 dB) read +0.61 mV toward I and the model's went the other way.
 
-The 4-cycle offset is large against the hold difference that 0.1 dB gives
+The 4-cycle offset was then large against the hold difference that 0.1 dB gives
 after 4 cycles (2.0 mV at tt, 1.8 mV at fast and 1.1 mV at slow in the model),
 so with the 50 mV tone the first four decisions lean toward I by 0.14 to 0.25
 dB. The last SAR decision and the rounding decision have 7-cycle phases and
@@ -311,8 +336,9 @@ only 11.2 mV per dB, so the model does not take its gain from such a pair.
 
 The extraction took 96 s at fast and 135 s at slow (taps 1 to 2 s, Type-II
 table 3 and 35 s, readout transient 91 and 88 s, .noise 1 and 10 s), besides
-the 9 s code sweep that the bench ran before. The two 4-cycle decisions add
-about 30 s to the readout transient. The Type-II table is taken through the
+the 9 s code sweep that the bench ran before. The two 4-cycle decisions that
+the readout then carried added about 30 s to its transient, and the
+extraction no longer runs them. The Type-II table is taken through the
 DAC, whose operating points cost about 0.3 s a code at tt and 2.3 s at the
 slow corner, where most of them fall back to a transient operating point. It
 therefore spans the 13 codes about the balance.

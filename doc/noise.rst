@@ -233,7 +233,7 @@ kohm rppd into a 1 pF cap_cmim and prints its ratio to kT/C
 Results
 -------
 
-.. list-table:: Noise testbench, 50 mV tone, commit 96060f7 (``signoff sim`` of the noise bench at each corner, extracted mux, other blocks schematic)
+.. list-table:: Noise testbench, 50 mV tone, clean-clone CI run of commit 0b9eb05 (extracted mux, other blocks schematic)
    :header-rows: 1
 
    * - Quantity
@@ -241,51 +241,54 @@ Results
      - slow
      - fast
    * - Gain to the holds per volt of pin amplitude
-     - 18.7 V/V
-     - 16.7 V/V
-     - 13.9 V/V
+     - 21.95 V/V
+     - 13.06 V/V
+     - 28.47 V/V
    * - Hold time constant
-     - 37.2 ns
-     - 43.2 ns
-     - 33.0 ns
+     - 56.4 ns
+     - 67.1 ns
+     - 47.3 ns
    * - 0.1 dB signal between the holds
-     - 1.68 mV
-     - 1.50 mV
-     - 1.25 mV
+     - 1.97 mV
+     - 1.17 mV
+     - 2.55 mV
    * - RF noise at the source, 8 GHz
-     - 6.49 nV/sqrt(Hz)
-     - 7.36 nV/sqrt(Hz)
-     - 6.61 nV/sqrt(Hz)
+     - 5.63 nV/sqrt(Hz)
+     - 6.26 nV/sqrt(Hz)
+     - 5.61 nV/sqrt(Hz)
    * - Baseband noise, I-Q difference
-     - 380 uV
-     - 326 uV
-     - 437 uV
+     - 255 uV
+     - 218 uV
+     - 303 uV
    * - Comparator noise at its input
-     - 158 uV
-     - 114 uV
-     - 184 uV
+     - 80 uV
+     - 64 uV
+     - 99 uV
    * - RF part
-     - 0.026 dB
-     - 0.028 dB
-     - 0.027 dB
-   * - Baseband part
+     - 0.021 dB
      - 0.023 dB
-     - 0.022 dB
-     - 0.035 dB
+     - 0.021 dB
+   * - Baseband part
+     - 0.013 dB
+     - 0.019 dB
+     - 0.012 dB
    * - Comparator part
-     - 0.009 dB
-     - 0.008 dB
-     - 0.015 dB
+     - 0.004 dB
+     - 0.005 dB
+     - 0.004 dB
    * - Decision noise, one sigma
-     - 0.036 dB
-     - 0.037 dB
-     - 0.047 dB
+     - 0.025 dB
+     - 0.030 dB
+     - 0.025 dB
 
-The decision noise is 0.036 to 0.047 dB, against the 0.033 dB at which 0.1 dB
-is three sigma, so the project row on it is not met. The testbench takes the
-0.1 dB signal from the first I and Q phases after its start, and that step
-also carries whatever the start leaves between the two phases. Run with no
-amplitude step, it reads the part alone (see the design failure note Readout
+The decision noise meets the 0.033 dB at which 0.1 dB is three sigma at every
+locked corner. The hot low-supply points are in Hot low-supply points below.
+
+Before the testbench took the 0.1 dB signal from the detector output, it read
+it from the holds after the first I and Q phases after its start, and that
+step also carried whatever the start left between the two phases (commit
+96060f7 gave 0.036, 0.037 and 0.047 dB at tt, slow and fast). Run with no
+amplitude step, it read that part alone (see the design failure note Readout
 and noise testbenches read right after the start):
 
 .. list-table:: Noise testbench before and after the level follower, 50 mV tone (before: tree of commit 58547c5; after: commit 96060f7; no step: the same trees with the step set to 1)

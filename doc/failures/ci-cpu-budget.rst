@@ -1,0 +1,26 @@
+CI over its CPU budget
+======================
+
+CI must stay within 200 CPU minutes on the clean clone, so that a machine 2.6
+times slower still finishes within 120 minutes. The clean-clone run of commit
+0b9eb05 took 275 CPU minutes (user and system time of ``.ci/run``, 42
+minutes on 8 cores), against 173 on commit 3ac4651.
+
+Most of the rise is in testbenches whose rows are locked or were added for
+the hot low-supply points. The calibration testbench took 18.2 CPU minutes at
+tt on the tree of commit 772f496, with the replica-biased comparator and the
+21 kohm integrating resistors, against 13.9 on the tree of commit 43802ba
+(each measured with other runs beside it), and it runs six times. The
+resolution testbench, 26 runs, and the model readout testbench, now 2.6 CPU
+minutes a run against about 1 before the level follower, grew with the same
+chain, and the hot low-supply points add four noise and four model readout
+runs.
+
+Three cuts were tried. The planted hold dummy fault moved from the model
+readout testbench, which it ran six times, to the hold offset testbench,
+which catches it in seconds. A 10 ps step for the calibration transient
+reads within 0.0003 dB of 6 ps in the step check but took as long, and
+ngspice's KLU solver ran the noise testbench's transient no faster and
+failed its .noise analysis. Neither was kept. The next step is to find which
+of the comparator's new devices costs the calibration transient its extra
+iterations.

@@ -47,15 +47,17 @@ are drawn by a gdstk script from the kit's PCells, with common-centroid
 triode instances and mirrored I and Q routes (see the Drawn core document),
 and every bench simulates their extraction.
 
-The detector has two RF stages ahead of its full-wave rectifier, so the
-rectifier works on about 50 mV a side at the lowest pair level. Each hold
-capacitor integrates the detector output through its whole phase. Before
-every decision both holds are shorted together and onto a follower copy of
-the detector output, so no decision keeps a trace of the one before, and a
-hold that connects draws almost no current from the detector output. The
-comparator takes each hold through a series capacitor whose top sits on the
-same follower during auto-zero, so its preamplifier works at the same gate
-level at both tones and never loads the detector output. It stores the
+The detector has two npn13G2 RF stages ahead of its full-wave rectifier, with
+their tails mirrored from a PTAT current so that their transconductance holds
+over temperature, and a passive copy of its input admittance loads the parked
+pair. Each hold capacitor integrates the detector output through 21 kohm over
+its whole phase. Before every decision both holds are shorted together and
+onto a follower copy of the detector output, so no decision keeps a trace of
+the one before, and a hold that connects draws almost no current from the
+detector output. The comparator takes each hold through a series capacitor
+whose top sits on the same follower during auto-zero, so its preamplifier
+never loads the detector output, and its gate and reset levels are replicas of
+its own input pairs, so its tails stay saturated at 1.08 V. It stores the
 preamplifier's offset at its output and ends in a StrongARM latch and an SR
 latch (see the Decision noise document).
 
@@ -84,44 +86,48 @@ residual with the transistors' (see the Real-number model document).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 3ac4651
-(2026-12-20), which gave the same figures to the last digit as the earlier
-clean-clone runs of commits 91dff48 and ef546c0. Its `signoff run` simulates the drawn filter and mux from
-their extraction and every other block as a schematic (transistors with
-estimated wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives
-and npn wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
-transistors with the logic in d_cosim. Model figures come from the
-real-number model, and logic figures from the RTL and the routed SAR.
+Every figure below comes from `.ci/run` on a clean clone of commit 0b9eb05
+(2026-12-21). Its `signoff run` simulates the drawn filter and mux from their
+extraction and every other block as a schematic (transistors with estimated
+wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives and npn
+wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
+transistors with the logic in d_cosim. Model figures come from the real-number
+model, and logic figures from the RTL and the routed SAR. The hot low-supply
+points are ss at 1.08 V and 85 C with the passives typical, with rppd bcs and
+cmim wcs, and with rppd wcs and cmim bcs, and sf at 1.08 V and 85 C.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| residual Type-I imbalance after calibration | at most 0.2 dB | 0.031 to 0.108 dB at the 50 mV tone, 0.003 to 0.058 dB at the 100 mV tone | tt, slow, fast |
-| Type-II image rejection, calibrated code | at least 35 dB | 40.7 to 50.1 dB at 50 mV, 44.9 to 50.1 dB at 100 mV | tt, slow, fast |
-| final code against the AC balance code | at most 1 code | 0, 0 and 1 at 50 mV, 0, 0 and 0 at 100 mV | tt, slow, fast |
-| Type-II image rejection, mismatch | at least 35 dB | 35.8 dB, worst of 20 samples | tt |
+| residual Type-I imbalance after calibration | at most 0.2 dB | 0.030 to 0.082 dB at the 50 mV tone, 0.008 to 0.061 dB at the 100 mV tone | tt, slow, fast |
+| Type-II image rejection, calibrated code | at least 35 dB | 44.8 to 50.1 dB at both tones | tt, slow, fast |
+| final code against the AC balance code | at most 1 code | 0 at every corner and tone | tt, slow, fast |
+| Type-II image rejection, mismatch | at least 35 dB | 35.9 dB, worst of 20 samples | tt |
 | done after reset release | at most 0.8 us | 0.775 us | every corner, both tones |
-| power while calibrating, analog | at most 4.5 mW | 4.33 to 4.34 mW | tt |
-| power after done, analog | at most 150 uW | 144.9 uW | tt |
-| power while calibrating, analog and routed logic (goal) | at most 4.5 mW | 4.63 mW (0.29 mW logic), not met | tt |
-| power after done, analog and routed logic (goal) | at most 150 uW | 146.7 uW (1.8 uW logic) | tt |
+| power while calibrating, analog | at most 4.5 mW | 3.30 to 3.32 mW | tt |
+| power after done, analog | at most 150 uW | 146.5 uW | tt |
+| power while calibrating, analog and routed logic (goal) | at most 4.5 mW, and 4.0 mW of the project's own | 3.45 mW (0.13 mW logic) | tt |
+| power after done, analog and routed logic (goal) | at most 150 uW | 148.3 uW (1.8 uW logic) | tt |
 | spare codes below and above balance | at least 2 | 5 below (fast, -20 C), 6 above (slow, 85 C); 2 and 2 at the crossings | every corner at -20 and 85 C, and crossed.toml |
 | 0.1 dB decisions right, with seeded noise | 2 of 2 | 2 | every corner, both tones |
 | 0.1 dB decisions right, mismatch, with seeded noise | 2 of 2 | 2 in each of 10 samples | tt, both tones |
-| decision noise, one sigma (.noise estimate) | at most 0.033 dB | 0.034, 0.037 and 0.043 dB, not met | tt, slow, fast, 50 mV |
+| decision noise, one sigma (.noise estimate) | at most 0.033 dB | 0.025, 0.030 and 0.025 dB; 0.036 to 0.037 dB at the hot low-supply points, not met | tt, slow, fast and crossed.toml, 50 mV |
+| detector conversion to the holds | at least 10 V/V and half of tt | 22.0, 13.1 and 28.5 V/V; 12.0 to 12.9 V/V at the hot low-supply points | tt, slow, fast and crossed.toml, 50 mV |
+| readout offset at the lowest pair level, 7-cycle and 4-cycle decisions | at most 0.02 dB | 0.007 to 0.009 dB and 0.008 to 0.014 dB | tt, slow, fast and the hot low-supply points |
+| hold offset on a quiet detector output, 7-cycle and 4-cycle decisions | within 400 uV | 31.6 to 210.8 uV and 46.6 to 328.1 uV | tt, slow, fast |
+| level follower phase margin, tracking error | at least 60 deg, within 30 mV | 80.7 deg, 13.1 mV at worst | tt, slow, fast, five levels, three load states |
 | common-mode change for 0.1 dB after calibration | at least 10 mV | 8.8 mV at slow, not met; 71 and 87 mV at tt and fast | every corner |
-| balance code spread over 20 mismatch samples | at most 1 code sigma | 1.58, not met | tt |
+| balance code spread over 20 mismatch samples | at most 1 code sigma | 1.57, not met | tt |
 | string resistance | at least 20 kohm | 20.6 to 25.2 kohm | every corner |
 | gate error at the end of each I phase | at most 0.25 step | 0.08 to 0.15 | every corner |
-| drawn filter, Type-II image rejection (core.toml) | at least 35 dB | 47.9 to 58.7 dB | every corner, extracted |
-| drawn mux, added imbalance (core.toml) | at most 0.2 dB | 0.001 to 0.015 dB | every corner, extracted |
+| drawn filter, Type-II image rejection (core.toml) | at least 35 dB | 47.9 to 58.5 dB | every corner, extracted |
+| drawn mux, added imbalance (core.toml) | at most 0.2 dB | 0.002 to 0.005 dB | every corner, extracted |
 | Type-I minus Type-II insertion loss (stretch) | at least 1.5 dB | -0.13 dB | tt |
 | model final code against the transistors | at most 1 code | 0 at every corner and tone | tt, slow, fast, both tones, model |
-| model residual against the transistors | at most 0.1 dB | 0.002 to 0.034 dB | tt, slow, fast, both tones, model |
-| model draws reaching 35 dB over 200 mismatch draws (stretch) | at least 95 % | 100 %, worst draw 36.4 dB | tt, model |
-| readout offset after auto-zero at the lowest pair level | at most 0.1 dB | 0.006, 0.010 and 0.044 dB | tt, slow, fast |
+| model residual against the transistors | at most 0.1 dB | 0.003 to 0.034 dB | tt, slow, fast, both tones, model |
+| model draws reaching 35 dB over 200 mismatch draws (stretch) | at least 95 % | 100 % | tt, model |
 | failures of the Verilator testbench around the model | 0 | 0 of 43 cases | RTL and model |
 | unknown outputs after reset, Icarus | 0 | 0 | RTL |
-| routed SAR: violations, worst slack at slow and fast Liberty with a 5 % derate | 0, at least 0 ns | 0, 0.202 ns and 0.120 ns | OpenROAD flow |
+| routed SAR: violations, worst slack at slow and fast Liberty with a 5 % derate | 0, at least 0 ns | 0, 0.189 ns and 0.097 ns | OpenROAD flow |
 
 The decision noise is an estimate from .noise, because ngspice devices are
 silent in a transient. The resolution testbench adds seeded noise of that
@@ -148,36 +154,40 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. On a clean clone of commit 3ac4651 it
-ended SIGNOFF PASS for core and crossed and SIGNOFF OPEN for elliq, and took
-28 minutes on 8 cores and 173 CPU minutes in all (user and system time of
-the whole run; 165 on commit 91dff48), within the 200 CPU minutes in which a
-2-core machine would finish in 120 minutes. `make test` ends by printing the
-minutes that each bench's runs took, summed over its runs, an upper bound on
-their CPU time:
+`.ci/run` calls `make setup test`. On a clean clone of commit 0b9eb05 it
+ended SIGNOFF PASS for core, SIGNOFF OPEN for crossed and elliq, and took
+42 minutes on 8 cores and 275 CPU minutes in all (user and system time
+of the whole run). That is over the 200 CPU minutes in which a machine 2.6
+times slower would finish within 120 minutes (see the design failure note CI
+over its CPU budget). `make test` ends by printing the minutes that each
+bench's runs took, summed over its runs, an upper bound on their CPU time:
 
 | Configuration | Bench | Runs | Minutes run |
 |---|---|---|---|
-| core | fault mux_stub_polarity | 6 | 1.8 |
-| core | core | 3 | 1.1 |
-| crossed | filter_ac | 5 | 4.3 |
-| crossed | tuning | 5 | 0.3 |
-| elliq | fault dac_offset_resistor | 9 | 0.5 |
-| elliq | fault hold_dummy_size | 6 | 5.0 |
-| elliq | fault sar_track_length | 2 | 0.6 |
+| core | fault mux_stub_polarity | 6 | 2.7 |
+| core | core | 3 | 1.5 |
+| crossed | filter_ac | 8 | 8.8 |
+| crossed | model_readout | 4 | 11.4 |
+| crossed | noise | 4 | 5.2 |
+| crossed | tuning | 8 | 0.6 |
+| elliq | fault dac_offset_resistor | 9 | 0.6 |
+| elliq | fault hold_dummy_size | 4 | 1.2 |
+| elliq | fault sar_track_length | 2 | 0.7 |
 | elliq | bias_op | 3 | 0.0 |
-| elliq | calibration | 6 | 75.2 |
-| elliq | dac_settling | 3 | 0.7 |
+| elliq | calibration | 6 | 100.3 |
+| elliq | dac_settling | 3 | 0.8 |
 | elliq | dac_startup | 3 | 0.1 |
-| elliq | filter_ac | 21 | 8.4 |
-| elliq | flow | 1 | 2.2 |
+| elliq | filter_ac | 21 | 11.4 |
+| elliq | flow | 1 | 2.3 |
+| elliq | hold_offset | 3 | 0.8 |
+| elliq | level_follower | 3 | 0.3 |
 | elliq | logic | 1 | 0.3 |
-| elliq | model_readout | 3 | 3.0 |
-| elliq | noise | 3 | 2.6 |
-| elliq | resolution | 26 | 63.0 |
-| elliq | tuning | 29 | 1.8 |
-| elliq | yield | 14 | 6.0 |
-| total | | 149 | 177.0 |
+| elliq | model_readout | 3 | 10.4 |
+| elliq | noise | 3 | 4.2 |
+| elliq | resolution | 26 | 102.6 |
+| elliq | tuning | 29 | 2.0 |
+| elliq | yield | 14 | 13.9 |
+| total | | 167 | 282.2 |
 
 The calibration transient runs at a 6 ps step with its tone prewarped, and
 the resolution testbench at 10 ps (see Transient step check in the datasheet).
