@@ -7,20 +7,23 @@ times slower still finishes within 120 minutes. The clean-clone run of commit
 minutes on 8 cores), against 173 on commit 3ac4651.
 
 Most of the rise is in testbenches whose rows are locked or were added for
-the hot low-supply points. The calibration testbench took 18.2 CPU minutes at
-tt on the tree of commit 772f496, with the replica-biased comparator and the
-21 kohm integrating resistors, against 13.9 on the tree of commit 43802ba
-(each measured with other runs beside it), and it runs six times. The
-resolution testbench, 26 runs, and the model readout testbench, now 2.6 CPU
-minutes a run against about 1 before the level follower, grew with the same
-chain, and the hot low-supply points add four noise and four model readout
-runs.
+the hot low-supply points. The calibration testbench runs six times, and its
+runs in this CI took 100 minutes run together. Beside two other calibrations,
+it, it took 15.8 CPU minutes at tt on the tree of commit 03a27c0, 15.2 with
+the comparator's twelve keepers taken out and 15.9 with 12 kohm integrating
+resistors, so neither costs it anything, and the same testbench took 13.9 on
+the tree of commit 43802ba and 18.2 on the tree of commit 772f496 at other
+hours. Per-run figures on this machine therefore move by a quarter with its
+load. The resolution testbench, 26 runs, and the model readout testbench, now
+about 2.6 CPU minutes a run against about 1 before the level follower, grew
+with the chain, and the hot low-supply points add four noise and four model
+readout runs.
 
 Three cuts were tried. The planted hold dummy fault moved from the model
 readout testbench, which it ran six times, to the hold offset testbench,
 which catches it in seconds. A 10 ps step for the calibration transient
 reads within 0.0003 dB of 6 ps in the step check but took as long, and
 ngspice's KLU solver ran the noise testbench's transient no faster and
-failed its .noise analysis. Neither was kept. The next step is to find which
-of the comparator's new devices costs the calibration transient its extra
-iterations.
+failed its .noise analysis. Neither was kept. The next step is a measurement of
+every testbench's CPU time alone on an idle machine, and then cuts in the
+largest, the calibration and resolution testbenches.
