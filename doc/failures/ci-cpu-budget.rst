@@ -9,7 +9,7 @@ minutes on 8 cores), against 173 on commit 3ac4651.
 Most of the rise is in testbenches whose rows are locked or were added for
 the hot low-supply points. The calibration testbench runs six times, and its
 runs in this CI took 100 minutes run together. Beside two other calibrations,
-it, it took 15.8 CPU minutes at tt on the tree of commit 03a27c0, 15.2 with
+it took 15.8 CPU minutes at tt on the tree of commit 03a27c0, 15.2 with
 the comparator's twelve keepers taken out and 15.9 with 12 kohm integrating
 resistors, so neither costs it anything, and the same testbench took 13.9 on
 the tree of commit 43802ba and 18.2 on the tree of commit 772f496 at other
