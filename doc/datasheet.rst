@@ -73,8 +73,9 @@ When done rises the filter switches to Type-II, the mux opens, the detector,
 comparator and their bias power down and the logic stops its own clock. Only
 the DAC (its reference, mirrors, replica, sink and string) stays powered.
 Falling rst_n restarts calibration. rst_n must be held low for 2 us after the
-supply is up, while the DAC starts, and for at least 100 ns to restart a
-calibration after done, while the detector and comparator power up again.
+supply is up and for 2 us to restart a calibration after done, while the DAC
+settles. With a shorter restart reset the first decision is taken before the
+tuning gate has settled and can fail to resolve 0.1 dB.
 
 .. figure:: calibration_trace.png
    :width: 70%

@@ -6,9 +6,10 @@ as a concrete case by hand or by nodal arithmetic, then the plan was changed.
 A second reading of the plan added cases 11 to 14. The first landed circuit
 was then read as netlists and measured in review runs on the schematic, which
 added cases 15 to 20, and a reading of the revised plan added cases 21 to 25.
-Review runs of the second landing added cases 26 to 33, and a reading of the
-plan's third revision cases 34 to 40. The table keeps the failing case, its
-severity, the fix and the run that covers it.
+Review runs of the second landing added cases 26 to 33, a reading of the
+plan's third revision cases 34 to 40, and a restart of the landed circuit case
+41. The table keeps the failing case, its severity, the fix and the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +403,12 @@ severity, the fix and the run that covers it.
        T^1.5, with the passives' coefficients counted. Not built yet.
      - The tuning temperature row at codes 2, 15 and 29 at both temperature
        ends. Not built yet.
+   * - 41
+     - A 100 ns restart reset leaves the tuning gate a step below its tap at
+       the first decision, which then misreads 0.1 dB.
+     - serious
+     - Restart needs rst_n low for 2 us.
+     - Datasheet, Operation. No testbench restarts.
 
 The first plan asked for a dummy switch against the leak of an off switch from
 ifp into A2. A4 carries the opposite leak, so the Type-I balance does not move

@@ -17,5 +17,6 @@ right way, so only the fast corner, whose balance lies below 16, showed it.
 
 The datasheet already asks for rst_n to be held low for 2 us at power-up, and
 the bias is on while rst_n is low. The testbench now holds rst_n low for
-100 ns, and the datasheet gives 100 ns as the shortest rst_n pulse that
-restarts a calibration after done, while the detector powers up again.
+100 ns from its reset operating point, so the detector is up before the first
+phase. A restart after done needs rst_n low for 2 us, as the datasheet asks,
+because the tuning gate settles more slowly than the detector powers up.

@@ -211,7 +211,7 @@ its reason.
 | ip, in, qp, qn | analog | quadrature ports, 0.3 V common mode |
 | ibias | input | bias current, 20 uA into the pin, which is an NMOS reference diode to vss |
 | clk | input | 100 MHz |
-| rst_n | input | low resets, release starts calibration. Held low for 2 us after the supply is up, while the DAC starts, and for at least 100 ns to restart |
+| rst_n | input | low resets, release starts calibration. Held low for 2 us after the supply is up and for 2 us to restart a calibration after done, while the DAC settles |
 | done | output | high once the final code is held and the filter is Type-II |
 | code[4:0] | output | final DAC code |
 | vdd, vss | supply | 1.2 V +/-10 %, -20 to 85 C |
