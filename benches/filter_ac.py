@@ -29,6 +29,20 @@ cmix_qn qn 0 40f
 vmixcm mixcm 0 0.3
 """
 
+# mixers at the open end of what the ports allow during calibration
+MIXERS_OPEN = """\
+* mixer ports during calibration, 100 kohm and 1 fF a pin
+rmix_ip ip mixcm 100k
+rmix_in in mixcm 100k
+rmix_qp qp mixcm 100k
+rmix_qn qn mixcm 100k
+cmix_ip ip 0 1f
+cmix_in in 0 1f
+cmix_qp qp 0 1f
+cmix_qn qn 0 1f
+vmixcm mixcm 0 0.3
+"""
+
 TONE_AC = """\
 * tone through the 100 ohm differential source
 vifcm ifcm 0 0.3
@@ -123,9 +137,9 @@ def _code_sweep_control():
     return "\n".join(lines)
 
 
-def type1_code_sweep(folder=None, name="type1_codes"):
+def type1_code_sweep(folder=None, name="type1_codes", mixers=MIXERS):
     """Type-I |I| and |Q| in dB over the codes, mux_i on, then mux_q on."""
-    body = TONE_AC + MIXERS + DAC + selects(None) + modes(type2=False)
+    body = TONE_AC + mixers + DAC + selects(None) + modes(type2=False)
     figures = spice.run(deck("Type-I code sweep", body, _code_sweep_control()), name, folder)
     idb, qdb = np.array(figures["idb"]), np.array(figures["qdb"])
     if idb.size != 2 * CODES or qdb.size != 2 * CODES:
@@ -299,8 +313,29 @@ def type1_transient_imbalance(folder, code, tone, cycles=24, settle_cycles=16, s
     return 20 * np.log10(magnitudes["i"] / magnitudes["q"])
 
 
+def open_mixers(folder):
+    """Type-II image rejection at the code nearest the Type-I balance that the loop reads
+    with the mixers at the open end, and that balance as a fractional code."""
+    imbalance = loop_imbalance(type1_code_sweep(folder, "type1_codes_open", MIXERS_OPEN))
+    balance = crossing(imbalance)
+    if balance is None:
+        raise spice.SimulationError("Type-I balance with open mixers lies outside the code range")
+    code = nearest_code(imbalance)
+    figures = {
+        "balance_open": balance,
+        "code_open": code,
+        "irr_open_db": type2_irr(code, folder, "type2_irr_open"),
+    }
+    spice.print_figures(figures)
+    return 0
+
+
 def main():
     folder = spice.workdir()
+    if sys.argv[1:] == ["open"]:
+        return open_mixers(folder)
+    if sys.argv[1:]:
+        raise ValueError(f"unknown argument {' '.join(sys.argv[1:])}")
 
     code_i, code_q, shift, pair_ratio = type1_balance(folder)
 
