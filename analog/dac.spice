@@ -1,10 +1,13 @@
 .subckt dac vdd vss gate sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15 sel_b16 sel_b17 sel_b18 sel_b19 sel_b20 sel_b21 sel_b22 sel_b23 sel_b24 sel_b25 sel_b26 sel_b27 sel_b28 sel_b29 sel_b30 sel_b31 ip in qp qn nbias
 
-* common-mode sense of the quadrature ports
-xsense_ip ip sense vss rppd w=0.5u l=9.6u ; 5 kohm, a tenth of the mixer load
-xsense_in in sense vss rppd w=0.5u l=9.6u
-xsense_qp qp sense vss rppd w=0.5u l=9.6u
-xsense_qn qn sense vss rppd w=0.5u l=9.6u
+* common-mode sense of the i ports, same load on q
+* Only the I ports take the sense's net current. In Type-I the Q ports reach the IF
+* common mode through the filter's centre resistors alone, where a few microamps
+* would move the balance by two codes once the mixers are open.
+xsense_ip ip sense vss rppd w=1u l=9.6u ; 2.5 kohm, five times the heaviest mixer load
+xsense_in in sense vss rppd w=1u l=9.6u
+xload_qp qp qload vss rppd w=1u l=9.6u
+xload_qn qn qload vss rppd w=1u l=9.6u
 xcsense sense vss cap_cmim w=26u l=26u ; 1 pf holds the replica source while the gate charges
 
 * replica of the triode

@@ -49,8 +49,9 @@ Ports
 
 During calibration the mixers stay joined to the quadrature ports with their
 LO off. Their output must then be 1 kohm differential or more and 40 fF per
-pin or less. Every testbench loads each quadrature pin with 500 ohm to 0.3 V
-and 40 fF.
+pin or less. The testbenches load each quadrature pin with 500 ohm to 0.3 V
+and 40 fF, and the filter_open testbench reads the balance with 100 kohm and
+1 fF, the open end of that range.
 
 Operation
 ---------

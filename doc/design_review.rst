@@ -7,9 +7,9 @@ A second reading of the plan added cases 11 to 14. The first landed circuit
 was then read as netlists and measured in review runs on the schematic, which
 added cases 15 to 20, and a reading of the revised plan added cases 21 to 25.
 Review runs of the second landing added cases 26 to 33, a reading of the
-plan's third revision cases 34 to 40, and a restart of the landed circuit case
-41. The table keeps the failing case, its severity, the fix and the run that
-covers it.
+plan's third revision cases 34 to 40, and review runs of the third landing
+cases 41 and 42. The table keeps the failing case, its severity, the fix and
+the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +409,12 @@ covers it.
      - serious
      - Restart needs rst_n low for 2 us.
      - Datasheet, Operation. No testbench restarts.
+   * - 42
+     - With open mixers the DAC sense's net current lifts the Q ports 10 mV
+       through the centre resistors, moving the balance two codes.
+     - serious
+     - Sense on the I ports only.
+     - Row image_rejection_open_mixers.
 
 The first plan asked for a dummy switch against the leak of an off switch from
 ifp into A2. A4 carries the opposite leak, so the Type-I balance does not move

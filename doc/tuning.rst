@@ -26,7 +26,7 @@ Ports
      - one-hot tap select, low selects
    * - dac
      - ip, in, qp, qn
-     - quadrature ports, sensed through 5 kohm each
+     - quadrature ports, I sensed and Q loaded through 2.5 kohm each
    * - dac
      - nbias
      - gate of the reference diode (the ibias pin)
@@ -49,18 +49,26 @@ Design
 Replica and sense
 ~~~~~~~~~~~~~~~~~
 
-Four rppd resistors of 5 kohm join the quadrature ports at the sense node,
-which a 1 pF cmim holds while the gate charges. Because the four ports carry
-two quadrature pairs, the sense node is a virtual ground for the signal, and
-the resistors load each port with a tenth of the mixer load. The replica is
-three 4 um by 0.13 um instances, the finger of the triode, diode-connected
-from the sense node. It carries 88 uA at typical, 7.3 uA/um, a density at
-which its overdrive follows the triode's mobility over temperature. Between
-the ss and ff corners the balance moves by 5 to 6 codes, against about 24
-codes with the two stacked diodes of the first landing. Nine NMOS units of 10 uA at
-the sense node return the replica and string current, so the net current into
-the ports is a few microamps and the sense node sits within -4.5 to +10.6 mV
-of the ports' common mode.
+Two rppd resistors of 2.5 kohm join the I ports at the sense node, which a
+1 pF cmim holds while the gate charges, and two more join the Q ports at a
+node of their own with no DC path. The sense node is a virtual ground for the
+signal, and every port sees the same 2.5 kohm, five times the heaviest mixer
+load. The replica is three 4 um by 0.13 um instances, the finger of the
+triode, diode-connected from the sense node. It carries 88 uA at typical,
+7.3 uA/um, a density at which its overdrive follows the triode's mobility over
+temperature. Between the ss and ff corners the balance moves by 5 to 6 codes,
+against about 24 codes with the two stacked diodes of the first landing. Nine
+NMOS units of 10 uA at the sense node return the replica and string current,
+so the net current into the ports is a few microamps and the sense node sits
+within -4.9 to +10.7 mV of the ports' common mode.
+
+That net current enters the I ports alone. In Type-I the I ports reach the IF
+port's common mode through the filter's branches, about 100 ohm, but the Q
+ports only through the filter's 20 kohm centre resistors, where a few
+microamps would lift the Q triodes' sources by up to 10 mV once the mixers
+are open. The Type-I balance therefore does not depend on the mixers'
+impedance, and the row image_rejection_open_mixers judges the code nearest
+the balance read with 100 kohm and 1 fF on each pin.
 
 Feeds and offset
 ~~~~~~~~~~~~~~~~

@@ -9,5 +9,5 @@ the fast one (operating point, schematic). The difference follows the two
 mirrors apart over the corners and moved the balance by several codes. The
 sink is now sized to the replica and string currents together (nine units
 against ten feed units of 8.8 uA and 3.3 uA of string), and the sense node
-stays between 4.5 mV below and 10.6 mV above the ports' common mode at the
+stays between 4.9 mV below and 10.7 mV above the ports' common mode at the
 locked and crossed corners.

@@ -62,8 +62,10 @@ preamplifier's offset at its output and ends in a StrongARM latch and an SR
 latch (see the Decision noise document).
 
 The DAC's taps stand on a replica of the triode whose source is a
-common-mode sense of the quadrature ports, so every tap follows the
-threshold once and the mixers' common mode. The replica carries many times
+common-mode sense of the I ports, so every tap follows the threshold once and
+the mixers' common mode. The Q ports carry the same load with no DC path, so
+the sense's net current cannot move the Type-I balance when the mixers are
+open. The replica carries many times
 the string current, and a matched sink returns it. The ibias pin feeds a
 reference diode in the bias cell that every mirror uses (see the Tuning DAC
 and bias document).
@@ -218,7 +220,9 @@ its reason.
 
 The mixers stay joined to the quadrature ports during calibration with their
 LO off. Their output must then be 1 kohm differential or more and 40 fF per pin
-or less. The benches load each quadrature pin with 500 ohm to 0.3 V and 40 fF.
+or less. The benches load each quadrature pin with 500 ohm to 0.3 V and 40 fF,
+and the row image_rejection_open_mixers reads the balance with 100 kohm and
+1 fF on each pin.
 
 ## Files
 
