@@ -13,17 +13,27 @@ reader) and takes a few milliseconds a run.
 Equations
 ---------
 
-The DAC sets the tuning gate to the tap of the code that the SAR drives, with
-no settling (the gate settling row holds the real gate within a quarter step
-at the end of every I phase)::
+The DAC drives the tuning gate toward the tap of the code that the SAR
+drives (gate below). The real gate (gate_start at the start of each clock
+period) relaxes toward it with one time constant, and the detector sees its
+average over the period (gate_read)::
 
     gate = taps_v[code]
+    gate_read = gate + (gate_start - gate) * (gate_tau_s / clock_period_s) * (1 - exp(-clock_period_s / gate_tau_s))
+    gate_start <- gate + (gate_start - gate) * exp(-clock_period_s / gate_tau_s)     at each clock edge
+
+The gate has settled while rst_n is low. The settling matters most in the
+rounding decision, whose Q phase starts with the step from c to c + 1, so Q
+is read partly at c and the decision leans toward c + 1 by about a hundredth
+of a dB. Where the balance lies within that of the middle of two codes, a
+model with an instant gate ends one code below the transistors (see the
+design failure note Model rounding without the gate's settling).
 
 With the mux on I, the detector sees the pair amplitude of the Type-I filter
 as the loop reads it, and likewise for Q::
 
-    pair = tone_v * 10^(i_db(gate) / 20)      mux_i high
-    pair = tone_v * 10^(q_db(gate) / 20)      mux_q high
+    pair = tone_v * 10^(i_db(gate_read) / 20)      mux_i high
+    pair = tone_v * 10^(q_db(gate_read) / 20)      mux_q high
 
 The detector is linear about the pair level of the tone at balance::
 
@@ -52,7 +62,7 @@ start from 0 V. Here n is a standard normal draw, present only when noise_on is 
 a seeded xorshift generator and Box-Muller, so a seed always gives the same
 draws. A high output means I above Q and lowers the code. After done
 the model reports the Type-I imbalance ``i_db(gate) - q_db(gate)`` and the
-Type-II image rejection ``irr_db(gate)`` at the final gate. Every table is
+Type-II image rejection ``irr_db(gate)`` at the final code's tap. Every table is
 interpolated linearly in the gate voltage and held flat beyond its ends.
 
 Ports
@@ -84,7 +94,7 @@ The parameter file is named by the plusarg ``+params=FILE`` and read at time
 zero. The model stops with ``$fatal`` when the plusarg is missing, the file
 cannot be opened, or an entry is missing, repeated, unknown, unreadable or out
 of range. Internal reals that a testbench can read hierarchically are
-``gate``, ``hold_i``, ``hold_q``, ``decision_v``, ``imbalance_db``, ``irr_db``
+``gate``, ``gate_start``, ``gate_read``, ``hold_i``, ``hold_q``, ``decision_v``, ``imbalance_db``, ``irr_db``
 and the integer ``decisions``. ``model/elliq_model_run.sv`` is the run top
 that the benches use. It releases reset at 102 ns and prints ``model_code``,
 ``model_done_us``, ``model_gate_v``, ``model_imbalance_db``, ``model_irr_db``
@@ -132,6 +142,9 @@ shared ``build/model/elliq_model`` of ``make model`` through
    * - hold_tau_s
      - time constant of each hold
      - readout transient, I hold of its first decision 40 ns into its phase against its end
+   * - gate_tau_s
+     - time constant of the tuning gate after a one-code step, 0 for a gate that follows at once
+     - transient of the DAC on the filter, mux and detector from the code nearest the balance to the next one up, without the tone. The gate's average over each of the seven clock periods after the step, weighted as a hold integrating through hold_tau_s weights them, is matched by the model's gate
    * - hold_offset_i_v, hold_offset_q_v
      - each hold at the strobe, less the ideal integral of the settled output
      - readout transient

@@ -50,6 +50,7 @@ module elliq_model (
     real detector_level_v;
     real detector_gain;
     real hold_tau_s;
+    real gate_tau_s;
     real hold_offset_i_v;
     real hold_offset_q_v;
     real comparator_offset_v;
@@ -67,6 +68,10 @@ module elliq_model (
 
     // state
     real    gate;
+    real    gate_start;
+    real    gate_read;
+    real    gate_decay;
+    real    gate_share;
     real    pair_v;
     real    detector_v;
     real    hold_i, hold_q;
@@ -101,7 +106,7 @@ module elliq_model (
         string name, missing;
         bit    seen [string];
         string required [$] = '{"tone_v", "clock_period_s", "pair_level_v", "detector_level_v",
-                                "detector_gain", "hold_tau_s", "hold_offset_i_v",
+                                "detector_gain", "hold_tau_s", "gate_tau_s", "hold_offset_i_v",
                                 "hold_offset_q_v", "comparator_offset_v", "noise_v",
                                 "noise_on", "seed", "taps_v", "gate_v", "i_db", "q_db", "irr_db"};
 
@@ -122,6 +127,7 @@ module elliq_model (
                 "detector_level_v":    detector_level_v = read_real(file, name);
                 "detector_gain":       detector_gain = read_real(file, name);
                 "hold_tau_s":          hold_tau_s = read_real(file, name);
+                "gate_tau_s":          gate_tau_s = read_real(file, name);
                 "hold_offset_i_v":     hold_offset_i_v = read_real(file, name);
                 "hold_offset_q_v":     hold_offset_q_v = read_real(file, name);
                 "comparator_offset_v": comparator_offset_v = read_real(file, name);
@@ -171,6 +177,7 @@ module elliq_model (
             if (irr_gate_v[index] <= irr_gate_v[index - 1]) fail("irr_gate_v must rise");
         if (hold_tau_s <= 0.0 || clock_period_s <= 0.0 || tone_v <= 0.0)
             fail("tone, clock period and hold time constant must be positive");
+        if (gate_tau_s < 0.0) fail("gate time constant must not be negative");
     endtask
 
     // table interpolation, linear in the gate voltage and flat beyond the ends
@@ -202,6 +209,14 @@ module elliq_model (
         string path;
         if (!$value$plusargs("params=%s", path)) fail("no +params=FILE given");
         load(path);
+        // share of a gate step left after one clock period, and its average over that period
+        gate_decay = 0.0;
+        gate_share = 0.0;
+        if (gate_tau_s > 0.0) begin
+            gate_decay = $exp(-clock_period_s / gate_tau_s);
+            gate_share = gate_tau_s / clock_period_s * (1.0 - gate_decay);
+        end
+        gate_start = taps_v[CODES / 2];
         random_state = 64'h9e3779b97f4a7c15 ^ longint'(seed);
         hold_i = 0.0;
         hold_q = 0.0;
@@ -209,18 +224,25 @@ module elliq_model (
         decisions = 0;
     end
 
-    // filter and DAC
+    // filter and DAC, settled
     always_comb begin
         gate = taps_v[code];
         imbalance_db = lookup(gate_v, points, i_db, gate) - lookup(gate_v, points, q_db, gate);
         irr_db = lookup(irr_gate_v, irr_points, irr_table_db, gate);
     end
 
+    // The gate relaxes toward the tap with one time constant, and the
+    // detector sees its average over each clock period. In reset it has settled.
+    always @(posedge clk)
+        gate_start <= rst_n ? gate + (gate_start - gate) * gate_decay : gate;
+
+    always_comb gate_read = gate + (gate_start - gate) * gate_share;
+
     // mux and detector, linear about the tone's pair level
     always_comb begin
         pair_v = 0.0;
-        if (mux_i) pair_v = tone_v * 10.0 ** (lookup(gate_v, points, i_db, gate) / 20.0);
-        if (mux_q) pair_v = tone_v * 10.0 ** (lookup(gate_v, points, q_db, gate) / 20.0);
+        if (mux_i) pair_v = tone_v * 10.0 ** (lookup(gate_v, points, i_db, gate_read) / 20.0);
+        if (mux_q) pair_v = tone_v * 10.0 ** (lookup(gate_v, points, q_db, gate_read) / 20.0);
         detector_v = detector_level_v + detector_gain * (pair_v - pair_level_v);
     end
 

@@ -76,6 +76,62 @@ def taps(folder, name="dac_taps"):
     return values
 
 
+GATE_STEP_AT_S = 20e-9
+GATE_STEP_STOP_S = 220e-9
+
+
+def gate_time_constant(folder, code, hold_tau, name="gate_step"):
+    """Time constant of the tuning gate after a step from code to code + 1, with the
+    filter and mux on it.
+
+    The gate's average over each clock period of a track phase that starts with the
+    step is read from a transient. The time constant returned gives the same error in
+    a hold that integrates that phase through hold_tau, with the model's gate, which
+    relaxes with one time constant and is averaged over each period.
+    """
+    edge = GATE_STEP_AT_S + 100e-12
+    selects = ""
+    for index in range(filter_ac.CODES):
+        if index == code:
+            selects += f"vsel{index} sel{index} 0 pwl(0 0 {GATE_STEP_AT_S:.4g} 0 {edge:.4g} {{vdd}})\n"
+        elif index == code + 1:
+            selects += f"vsel{index} sel{index} 0 pwl(0 {{vdd}} {GATE_STEP_AT_S:.4g} {{vdd}} {edge:.4g} 0)\n"
+        else:
+            selects += f"vsel{index} sel{index} 0 {{vdd}}\n"
+    body = filter_ac.TONE_AC + filter_ac.MIXERS + filter_ac.DAC + selects \
+        + filter_ac.modes(type2=False) + ".options method=trap reltol=1e-4\n"
+    control = [f"tran 0.1n {GATE_STEP_STOP_S:.4g} 0 0.5n",
+               f"meas tran gate_before find v(gate) at={GATE_STEP_AT_S:.4g}",
+               f"meas tran gate_after find v(gate) at={GATE_STEP_STOP_S:.4g}"]
+    for cycle in range(TRACK_CYCLES):
+        start = GATE_STEP_AT_S + cycle * CLOCK_S
+        control.append(f"meas tran gate_{cycle} avg v(gate) from={start:.4g} to={start + CLOCK_S:.4g}")
+    control.append("print " + " ".join(f"gate_{cycle}" for cycle in range(TRACK_CYCLES)))
+    figures = spice.run(filter_ac.deck("tuning gate step", body, "\n".join(control)), name, folder)
+    before, after = spice.one(figures, "gate_before"), spice.one(figures, "gate_after")
+    if after - before < 1e-4:
+        raise spice.SimulationError(f"{name}: the gate did not step up")
+    errors = np.array([(after - spice.one(figures, f"gate_{cycle}")) / (after - before)
+                       for cycle in range(TRACK_CYCLES)])
+
+    # hold weight of each period, and the model's error for a time constant
+    share = 1 - math.exp(-CLOCK_S / hold_tau)
+    weights = share * (1 - share) ** np.arange(TRACK_CYCLES - 1, -1, -1)
+    target = float(weights @ errors)
+
+    def model_error(tau):
+        decay = math.exp(-CLOCK_S / tau)
+        return float(weights @ (tau / CLOCK_S * (1 - decay) * decay ** np.arange(TRACK_CYCLES)))
+
+    low, high = 1e-12, 10 * CLOCK_S
+    if not model_error(low) < target < model_error(high):
+        raise spice.SimulationError(f"{name}: no gate time constant gives a hold error of {target:.4f}")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if model_error(middle) < target else (low, middle)
+    return math.sqrt(low * high)
+
+
 def schedule(decisions):
     """Control intervals, amplitude tables and strobe times of decisions near balance.
 
@@ -265,6 +321,7 @@ def parameters(folder, tone, sweep):
     codes = range(max(0, nearest - IRR_CODES), min(filter_ac.CODES - 1, nearest + IRR_CODES) + 1)
     irr = filter_ac.type2_irr_codes(codes, folder)
     read = readout(folder, tone, pair_v, short=False)
+    gate_tau = gate_time_constant(folder, min(nearest, filter_ac.CODES - 2), read["hold_tau_s"])
     noise_v, estimate = decision_noise(folder, tone, pair_v, read)
     params = {
         "tone_v": tone,
@@ -273,6 +330,7 @@ def parameters(folder, tone, sweep):
         "detector_level_v": read["detector_level_v"],
         "detector_gain": read["detector_gain"],
         "hold_tau_s": read["hold_tau_s"],
+        "gate_tau_s": gate_tau,
         "hold_offset_i_v": read["hold_offset_i_v"],
         "hold_offset_q_v": read["hold_offset_q_v"],
         "comparator_offset_v": read["comparator_offset_v"],

@@ -20,6 +20,7 @@ FIELDS = {
     "detector_level_v": "detector output at pair_level_v",
     "detector_gain": "detector output per volt of pair amplitude",
     "hold_tau_s": "time constant of each hold integrating the detector output",
+    "gate_tau_s": "time constant of the tuning gate after a one-code step, 0 for a gate that follows at once",
     "hold_offset_i_v": "hold_i at the end of its phase, less the integral of the settled output",
     "hold_offset_q_v": "the same for hold_q",
     "comparator_offset_v": "added to hold_i - hold_q at the strobe",
@@ -57,6 +58,8 @@ def check(params):
     for name in ("tone_v", "clock_period_s", "hold_tau_s"):
         if float(params[name]) <= 0:
             raise ParameterError(f"{name} must be positive")
+    if float(params["gate_tau_s"]) < 0:
+        raise ParameterError("gate_tau_s must not be negative")
     if len(params["taps_v"]) != CODES:
         raise ParameterError(f"taps_v needs {CODES} values")
     grids = {"i_db": "gate_v", "q_db": "gate_v",
@@ -147,6 +150,7 @@ def synthetic(balance_code, tone=0.05, step_db=0.15, noise_v=0.0, noise_on=0, se
         "detector_level_v": 0.4,
         "detector_gain": 25.0,
         "hold_tau_s": 34e-9,
+        "gate_tau_s": 0.0,
         "hold_offset_i_v": 0.0,
         "hold_offset_q_v": 0.0,
         "comparator_offset_v": comparator_offset_v,

@@ -109,6 +109,15 @@ def test_noise_draws_repeat_with_their_seed(program, tmp_path):
     assert len(codes) > 1
 
 
+@pytest.mark.parametrize("balance, tau, code", [(15.45, 0.0, 15), (15.45, 20e-9, 16), (15.3, 30e-9, 15),
+                                                 (15.55, 0.0, 16)])
+def test_gate_settling_leans_rounding_up(program, tmp_path, balance, tau, code):
+    # the rounding decision reads Q while the gate still climbs from c to c + 1
+    values = params.synthetic(balance)
+    values["gate_tau_s"] = tau
+    assert model_run(program, tmp_path, values)["model_code"] == code
+
+
 def test_missing_file_fails(program, tmp_path):
     with pytest.raises(run.ModelError):
         run.run(program, tmp_path / "absent.params")
@@ -117,7 +126,7 @@ def test_missing_file_fails(program, tmp_path):
 
 
 @pytest.mark.parametrize("cut", ["truncated", "bad_value", "missing_table", "missing_offset", "unsorted",
-                                 "irr_grid"])
+                                 "irr_grid", "negative_gate_tau"])
 def test_garbled_file_fails(program, tmp_path, cut):
     path = params.write(tmp_path / "good.params", params.synthetic(15.0))
     text = path.read_text()
@@ -127,6 +136,8 @@ def test_garbled_file_fails(program, tmp_path, cut):
         text = text.replace("hold_tau_s 3.4", "hold_tau_s x3.4")
     elif cut == "irr_grid":
         text += "irr_gate_v 3 0.90 0.95 1.00\n"
+    elif cut == "negative_gate_tau":
+        text = text.replace("gate_tau_s 0.000000000e+00", "gate_tau_s -1.000000000e-09")
     elif cut == "missing_offset":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("hold_offset_q_v"))
     elif cut == "missing_table":
