@@ -135,6 +135,7 @@ def compare_model(folder, tone, codes, code, imbalance):
         "model_pair_mv": values["pair_level_v"] * 1e3,
         "model_detector_gain": values["detector_gain"],
         "model_hold_tau_ns": values["hold_tau_s"] * 1e9,
+        "model_gate_tau_ns": values["gate_tau_s"] * 1e9,
         "model_hold_offset_uv": (values["hold_offset_i_v"] - values["hold_offset_q_v"]) * 1e6,
         "model_comparator_offset_uv": values["comparator_offset_v"] * 1e6,
         "model_noise_uv": values["noise_v"] * 1e6,

@@ -198,7 +198,7 @@ stops the bench with a non-zero exit.
      - Type-I imbalance at the final code, of the model (AC table) and of the transistors (transient)
    * - model_imbalance_error_db
      - \|model_imbalance_db - imbalance_signed_db\|, limit 0.1 dB
-   * - model_pair_mv, model_detector_gain, model_hold_tau_ns, model_hold_offset_uv, model_comparator_offset_uv, model_noise_uv, model_noise_db
+   * - model_pair_mv, model_detector_gain, model_hold_tau_ns, model_gate_tau_ns, model_hold_offset_uv, model_comparator_offset_uv, model_noise_uv, model_noise_db
      - the extracted parameters, each hold offset as hold_i less hold_q
 
 The signed imbalances are compared, so a model that ends one code away on the
