@@ -9,7 +9,7 @@ calibration. The filter and the mux are drawn, and every figure below is
 simulated with their extracted layout and the other blocks as schematics
 (transistors with estimated wire loads), unless it says that it comes from the
 model or the routed logic. Unless a figure names another run, it comes from
-``.ci/run`` on a clean clone of commit 0b9eb05 (``signoff run
+``.ci/run`` on a clean clone of commit 067340b (``signoff run
 signoff/elliq.toml``) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives
 and npn wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
@@ -104,23 +104,28 @@ The whole calibration runs on transistors with the logic in d_cosim, with the
    * - Final code (50 / 100 mV tone)
      -
      - 16 / 16
-     - 23 / 23
+     - 24 / 24
      - 9 / 9
    * - Code nearest the AC balance
      -
      - 16
-     - 23
+     - 24
      - 9
    * - Residual Type-I imbalance (dB, 50 / 100 mV)
      - 0.2 max
-     - 0.033 / 0.045
-     - 0.082 / 0.061
-     - 0.030 / 0.008
+     - 0.030 / 0.044
+     - 0.085 / 0.104
+     - 0.037 / 0.011
    * - Type-II image rejection, calibrated code (dB, 50 / 100 mV)
      - 35 min
-     - 50.1 / 50.1
-     - 44.8 / 44.8
-     - 46.5 / 46.5
+     - 50.5 / 50.5
+     - 46.3 / 46.3
+     - 45.7 / 45.7
+   * - Type-II image rejection at the code nearest the balance read with 100 kohm and 1 fF a quadrature pin (dB, AC)
+     - 35 min
+     - 50.5
+     - 46.3
+     - 45.7
    * - Done after reset release (us)
      - 0.8 max
      - 0.775
@@ -180,10 +185,10 @@ seeds.
      - 2 in every sample
    * - Balance code over 20 samples, one sigma
      - 1 code max
-     - 1.57 codes, not met
+     - 1.58 codes, not met
    * - Model draws reaching 35 dB, 200 draws (model, stretch)
      - 95 % min
-     - 100 %, worst draw 36.4 dB
+     - 100 %, worst draw 42.9 dB
 
 The code spread is set by the DAC replica's offset, which the loop follows,
 so it costs no image rejection. A replica large enough for 1 code sigma would
@@ -282,10 +287,10 @@ balance code and moves one condition at a time (extracted core, -20 and
      - Allowed change for 0.1 dB
    * - filter common mode
      - 0.057 dB per 5 mV (slow, -20 C)
-     - 8.8 mV (10 mV required, not met)
+     - 8.7 mV (10 mV required, not met)
    * - vdd
-     - 0.053 dB per 5 mV (slow, -20 C)
-     - 9.4 mV
+     - 0.054 dB per 5 mV (slow, -20 C)
+     - 9.3 mV
    * - temperature
      - 0.058 dB per 10 K (tt and fast, 85 C)
      - 17 K
@@ -398,34 +403,37 @@ runs there with its noise off.
      - Model: code, imbalance
      - Imbalance error (0.1 dB max)
    * - tt, 50 mV
-     - 16, -0.033 dB
-     - 16, -0.025 dB
-     - 0.008 dB
+     - 16, -0.030 dB
+     - 16, -0.021 dB
+     - 0.009 dB
    * - tt, 100 mV
-     - 16, -0.045 dB
-     - 16, -0.025 dB
-     - 0.019 dB
+     - 16, -0.044 dB
+     - 16, -0.021 dB
+     - 0.023 dB
    * - slow, 50 mV
-     - 23, -0.082 dB
-     - 23, -0.085 dB
-     - 0.003 dB
+     - 24, +0.085 dB
+     - 24, +0.083 dB
+     - 0.002 dB
    * - slow, 100 mV
-     - 23, -0.061 dB
-     - 23, -0.085 dB
-     - 0.024 dB
+     - 24, +0.104 dB
+     - 24, +0.083 dB
+     - 0.021 dB
    * - fast, 50 mV
-     - 9, +0.030 dB
-     - 9, +0.042 dB
-     - 0.012 dB
+     - 9, +0.037 dB
+     - 9, +0.051 dB
+     - 0.013 dB
    * - fast, 100 mV
-     - 9, +0.008 dB
-     - 9, +0.042 dB
-     - 0.034 dB
+     - 9, +0.011 dB
+     - 9, +0.051 dB
+     - 0.040 dB
 
-The model ends on the transistors' code at every corner and tone. Its 4-cycle
+The model ends on the transistors' code at every corner and tone. Its gate
+settles after each code step with the time constant of the real gate (8.0,
+11.1 and 5.2 ns), without which it ends one code low at the slow corner,
+where the balance lies 0.02 codes from the middle of 23 and 24. Its 4-cycle
 decisions take the 7-cycle offsets, since the holds cleared onto the level
 follower leave both within 0.02 dB. Over 200 mismatch draws at tt with noise
-on (yield testbench), every draw reaches 35 dB, the worst 42.6 dB and the median 47.7 dB.
+on (yield testbench), every draw reaches 35 dB, the worst 42.9 dB and the median 47.9 dB.
 
 Logic
 -----

@@ -204,9 +204,10 @@ stops the bench with a non-zero exit.
 The signed imbalances are compared, so a model that ends one code away on the
 other side of the balance is not hidden by taking magnitudes.
 
-Results from the clean-clone CI run of commit 0b9eb05 (extracted filter and
+Results from the clean-clone CI run of commit 067340b (extracted filter and
 mux, the other blocks schematic). The model's 4-cycle decisions take the
-7-cycle offsets.
+7-cycle offsets, and its gate time constant is 8.0, 11.1 and 5.2 ns at tt,
+slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -220,44 +221,45 @@ mux, the other blocks schematic). The model's 4-cycle decisions take the
    * - tt, 50 mV
      - 16 (16)
      - 16
-     - -0.033 dB
-     - -0.025 dB
-     - 0.008 dB
+     - -0.030 dB
+     - -0.021 dB
+     - 0.009 dB
    * - slow, 50 mV
-     - 23 (23)
-     - 23
-     - -0.082 dB
-     - -0.085 dB
-     - 0.003 dB
+     - 24 (24)
+     - 24
+     - 0.085 dB
+     - 0.083 dB
+     - 0.002 dB
    * - fast, 50 mV
      - 9 (9)
      - 9
-     - 0.030 dB
-     - 0.042 dB
-     - 0.012 dB
+     - 0.037 dB
+     - 0.051 dB
+     - 0.013 dB
    * - tt, 100 mV
      - 16 (16)
      - 16
-     - -0.045 dB
-     - -0.025 dB
-     - 0.019 dB
+     - -0.044 dB
+     - -0.021 dB
+     - 0.023 dB
    * - slow, 100 mV
-     - 23 (23)
-     - 23
-     - -0.061 dB
-     - -0.085 dB
-     - 0.024 dB
+     - 24 (24)
+     - 24
+     - 0.104 dB
+     - 0.083 dB
+     - 0.021 dB
    * - fast, 100 mV
      - 9 (9)
      - 9
-     - 0.008 dB
-     - 0.042 dB
-     - 0.034 dB
+     - 0.011 dB
+     - 0.051 dB
+     - 0.040 dB
 
 The model's Type-II image rejection at its final code is the transistors' own
 in every run, because the two share the code and the model reads the AC table
 through the DAC. Done rises at 0.773 us in the model and 0.775 us on
-transistors. The extracted parameters were:
+transistors. The extracted parameters of the clean-clone CI run of commit
+0b9eb05, before the gate time constant, were:
 
 .. list-table::
    :header-rows: 1

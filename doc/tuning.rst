@@ -60,7 +60,8 @@ temperature. Between the ss and ff corners the balance moves by 5 to 6 codes,
 against about 24 codes with the two stacked diodes of the first landing. Nine
 NMOS units of 10 uA at the sense node return the replica and string current,
 so the net current into the ports is a few microamps and the sense node sits
-within -4.9 to +10.7 mV of the ports' common mode.
+within -4.9 to +10.7 mV of the ports' common mode at the locked and crossed
+corners (tuning testbench, clean-clone CI run of commit 067340b).
 
 That net current enters the I ports alone. In Type-I the I ports reach the IF
 port's common mode through the filter's branches, about 100 ohm, but the Q
@@ -68,7 +69,9 @@ ports only through the filter's 20 kohm centre resistors, where a few
 microamps would lift the Q triodes' sources by up to 10 mV once the mixers
 are open. The Type-I balance therefore does not depend on the mixers'
 impedance, and the row image_rejection_open_mixers judges the code nearest
-the balance read with 100 kohm and 1 fF on each pin.
+the balance read with 100 kohm and 1 fF on each pin. It reads 45.7 to
+50.5 dB at the locked corners and 44.1 to 54.9 dB at the crossings and hot
+low-supply points (same run, extracted filter and mux).
 
 Feeds and offset
 ~~~~~~~~~~~~~~~~

@@ -4,7 +4,9 @@ CI over its CPU budget
 CI must stay within 200 CPU minutes on the clean clone, so that a machine 2.6
 times slower still finishes within 120 minutes. The clean-clone run of commit
 0b9eb05 took 275 CPU minutes (user and system time of ``.ci/run``, 42
-minutes on 8 cores), against 173 on commit 3ac4651.
+minutes on 8 cores), against 173 on commit 3ac4651. The run of commit
+067340b, with the open-mixer testbench at eleven corners and the model's
+gate step added, took 268 CPU minutes and 41 minutes on 8 cores.
 
 Most of the rise is in testbenches whose rows are locked or were added for
 the hot low-supply points. The calibration testbench runs six times, and its

@@ -27,3 +27,17 @@ corner lies between 8.57 and 8.62 codes for every mixer load from 500 ohm and
 first try, doubled the sense node's offset and moved every balance code at
 the fast corner down by 4.6 codes. Cutting the centre resistors would load
 the IF port in use and was not kept.
+
+The DAC settling testbench takes its reference taps from an operating point
+with no tap selected, where the triodes are nearly off. Since the I ports
+carry the whole sense current through those triodes, that reference sits
+0.24 mV above the taps with a code selected at tt, so the row gate_settling
+reads 0.22 and 0.23 steps at tt and slow against 0.15 and 0.11 before, while
+the gate at the end of each phase moved by under 0.05 mV (testbench runs of
+both trees). The row still holds against 0.25 steps. A reference taken with
+the start code selected would remove the difference and is not built yet.
+The move of the slow balance from 23.49 to 23.52 codes also turned the
+model's rounding decision, which the gate's settling in the model now
+follows (see the design failure note Model rounding without the gate's
+settling).
+

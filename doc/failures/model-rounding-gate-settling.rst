@@ -18,11 +18,15 @@ The model's gate now relaxes toward each tap with a time constant that a
 short transient of the DAC on the filter, mux and detector gives at each
 corner, from the code nearest the balance to the next one up. The time
 constant is the one whose hold-weighted error over a 7-cycle phase equals that
-of the real gate. It is 8.0 ns at tt, 11.1 ns at slow and 5.2 ns at fast, and
-with it the model ends on the transistors' code in all six calibrations of
-that run, and on 23 with the slow corner's parameters from before the sense
-moved, as the transistors did there. A model gate that settles in 11.5 to
-14 ns would agree in all three slow cases, and one of 10.6 ns, from a step at
-23 rather than at the balance code 24, would not. The agreement at a balance
-this close to the middle of two codes therefore rests on a few hundredths of
-a code.
+of the real gate. In the clean-clone CI run of commit 067340b it is 8.0 ns
+at tt, 11.1 ns at slow and 5.2 ns at fast, and the model ends on the
+transistors' code in all six calibrations, with 0.021 dB or less of
+imbalance error at the slow corner. With the slow corner's parameters from
+before the sense moved, the model ends on 23, as the transistors did there.
+
+A model gate that settles in 11.5 to 14 ns would agree in all three slow
+cases, and one of 10.6 ns, from a step at 23 rather than at the balance code
+24, would not. The agreement at a balance this close to the middle of two
+codes therefore rests on a few hundredths of a code, and a later change that
+moves a locked corner's balance near the middle of two codes can turn it
+again.

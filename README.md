@@ -88,8 +88,8 @@ residual with the transistors' (see the Real-number model document).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 0b9eb05
-(2026-12-21). Its `signoff run` simulates the drawn filter and mux from their
+Every figure below comes from `.ci/run` on a clean clone of commit 067340b
+(2026-12-22). Its `signoff run` simulates the drawn filter and mux from their
 extraction and every other block as a schematic (transistors with estimated
 wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives and npn
 wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
@@ -100,8 +100,9 @@ cmim wcs, and with rppd wcs and cmim bcs, and sf at 1.08 V and 85 C.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| residual Type-I imbalance after calibration | at most 0.2 dB | 0.030 to 0.082 dB at the 50 mV tone, 0.008 to 0.061 dB at the 100 mV tone | tt, slow, fast |
-| Type-II image rejection, calibrated code | at least 35 dB | 44.8 to 50.1 dB at both tones | tt, slow, fast |
+| residual Type-I imbalance after calibration | at most 0.2 dB | 0.030 to 0.085 dB at the 50 mV tone, 0.011 to 0.104 dB at the 100 mV tone | tt, slow, fast |
+| Type-II image rejection, calibrated code | at least 35 dB | 45.7 to 50.5 dB at both tones | tt, slow, fast |
+| Type-II image rejection at the code nearest the balance read with 100 kohm and 1 fF on each quadrature pin (AC) | at least 35 dB | 45.7 to 50.5 dB; 44.1 to 54.9 dB at the crossings and hot low-supply points | tt, slow, fast and crossed.toml |
 | final code against the AC balance code | at most 1 code | 0 at every corner and tone | tt, slow, fast |
 | Type-II image rejection, mismatch | at least 35 dB | 35.9 dB, worst of 20 samples | tt |
 | done after reset release | at most 0.8 us | 0.775 us | every corner, both tones |
@@ -117,15 +118,15 @@ cmim wcs, and with rppd wcs and cmim bcs, and sf at 1.08 V and 85 C.
 | readout offset at the lowest pair level, 7-cycle and 4-cycle decisions | at most 0.02 dB | 0.007 to 0.009 dB and 0.008 to 0.014 dB | tt, slow, fast and the hot low-supply points |
 | hold offset on a quiet detector output, 7-cycle and 4-cycle decisions | within 400 uV | 31.6 to 210.8 uV and 46.6 to 328.1 uV | tt, slow, fast |
 | level follower phase margin, tracking error | at least 60 deg, within 30 mV | 80.7 deg, 13.1 mV at worst | tt, slow, fast, five levels, three load states |
-| common-mode change for 0.1 dB after calibration | at least 10 mV | 8.8 mV at slow, not met; 71 and 87 mV at tt and fast | every corner |
-| balance code spread over 20 mismatch samples | at most 1 code sigma | 1.57, not met | tt |
+| common-mode change for 0.1 dB after calibration | at least 10 mV | 8.7 mV at slow, not met; 71 and 86 mV at tt and fast | every corner |
+| balance code spread over 20 mismatch samples | at most 1 code sigma | 1.58, not met | tt |
 | string resistance | at least 20 kohm | 20.6 to 25.2 kohm | every corner |
-| gate error at the end of each I phase | at most 0.25 step | 0.08 to 0.15 | every corner |
+| gate error at the end of each I phase | at most 0.25 step | 0.07 to 0.23 | every corner |
 | drawn filter, Type-II image rejection (core.toml) | at least 35 dB | 47.9 to 58.5 dB | every corner, extracted |
 | drawn mux, added imbalance (core.toml) | at most 0.2 dB | 0.002 to 0.005 dB | every corner, extracted |
 | Type-I minus Type-II insertion loss (stretch) | at least 1.5 dB | -0.13 dB | tt |
 | model final code against the transistors | at most 1 code | 0 at every corner and tone | tt, slow, fast, both tones, model |
-| model residual against the transistors | at most 0.1 dB | 0.003 to 0.034 dB | tt, slow, fast, both tones, model |
+| model residual against the transistors | at most 0.1 dB | 0.002 to 0.040 dB | tt, slow, fast, both tones, model |
 | model draws reaching 35 dB over 200 mismatch draws (stretch) | at least 95 % | 100 % | tt, model |
 | failures of the Verilator testbench around the model | 0 | 0 of 43 cases | RTL and model |
 | unknown outputs after reset, Icarus | 0 | 0 | RTL |
@@ -156,9 +157,9 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. On a clean clone of commit 0b9eb05 it
+`.ci/run` calls `make setup test`. On a clean clone of commit 067340b it
 ended SIGNOFF PASS for core, SIGNOFF OPEN for crossed and elliq, and took
-42 minutes on 8 cores and 275 CPU minutes in all (user and system time
+41 minutes on 8 cores and 268 CPU minutes in all (user and system time
 of the whole run). That is over the 200 CPU minutes in which a machine 2.6
 times slower would finish within 120 minutes (see the design failure note CI
 over its CPU budget). `make test` ends by printing the minutes that each
@@ -166,30 +167,32 @@ bench's runs took, summed over its runs, an upper bound on their CPU time:
 
 | Configuration | Bench | Runs | Minutes run |
 |---|---|---|---|
-| core | fault mux_stub_polarity | 6 | 2.7 |
-| core | core | 3 | 1.5 |
-| crossed | filter_ac | 8 | 8.8 |
-| crossed | model_readout | 4 | 11.4 |
+| core | fault mux_stub_polarity | 6 | 2.5 |
+| core | core | 3 | 1.8 |
+| crossed | filter_ac | 8 | 7.7 |
+| crossed | filter_open | 8 | 2.7 |
+| crossed | model_readout | 4 | 12.0 |
 | crossed | noise | 4 | 5.2 |
 | crossed | tuning | 8 | 0.6 |
 | elliq | fault dac_offset_resistor | 9 | 0.6 |
-| elliq | fault hold_dummy_size | 4 | 1.2 |
+| elliq | fault hold_dummy_size | 4 | 1.1 |
 | elliq | fault sar_track_length | 2 | 0.7 |
 | elliq | bias_op | 3 | 0.0 |
-| elliq | calibration | 6 | 100.3 |
+| elliq | calibration | 6 | 94.9 |
 | elliq | dac_settling | 3 | 0.8 |
 | elliq | dac_startup | 3 | 0.1 |
 | elliq | filter_ac | 21 | 11.4 |
-| elliq | flow | 1 | 2.3 |
-| elliq | hold_offset | 3 | 0.8 |
+| elliq | filter_open | 3 | 0.9 |
+| elliq | flow | 1 | 2.2 |
+| elliq | hold_offset | 3 | 0.7 |
 | elliq | level_follower | 3 | 0.3 |
-| elliq | logic | 1 | 0.3 |
-| elliq | model_readout | 3 | 10.4 |
-| elliq | noise | 3 | 4.2 |
-| elliq | resolution | 26 | 102.6 |
-| elliq | tuning | 29 | 2.0 |
-| elliq | yield | 14 | 13.9 |
-| total | | 167 | 282.2 |
+| elliq | logic | 1 | 0.4 |
+| elliq | model_readout | 3 | 11.8 |
+| elliq | noise | 3 | 3.9 |
+| elliq | resolution | 26 | 95.6 |
+| elliq | tuning | 29 | 2.3 |
+| elliq | yield | 14 | 14.8 |
+| total | | 178 | 274.7 |
 
 The calibration transient runs at a 6 ps step with its tone prewarped, and
 the resolution testbench at 10 ps (see Transient step check in the datasheet).
