@@ -82,7 +82,7 @@ tuning gate has settled and can fail to resolve 0.1 dB.
    :width: 70%
 
    Calibration at tt with the 50 mV tone (calibration transient of the
-   clean-clone CI run of commit 0b9eb05, extracted filter and mux, drawn by
+   clean-clone CI run of commit 067340b, extracted filter and mux, drawn by
    ``make plots``). The search goes 16, 24, 20, 18, 17 and 16, and the
    rounding decision tracks Q at 17 and keeps 16. Each hold is cleared, then
    integrates the detector output through its phase.
@@ -155,7 +155,7 @@ model).
 
 The figure below gives the Type-I imbalance and the Type-II image rejection
 against the code from AC sweeps of the filter through the DAC and the mux
-(curves testbench, ``make plots`` on commit 0b9eb05, extracted filter and
+(curves testbench, ``make plots`` on commit 067340b, extracted filter and
 mux). The image rejection stays above 35 dB within about one code of the
 balance, so the loop must find the balance code or its neighbour.
 
@@ -208,10 +208,10 @@ points. The sweep of all 64 crossings is in the Tuning DAC and bias document.
 
 The whole calibration was run once with the 50 mV tone at three crossings
 that bound the tuning range and at the four hot low-supply points
-(``make calibrate-crossed``, tree of commit 27889c1, extracted filter and mux,
-the other blocks schematic). Every run ends within one code of the AC balance
-code, with 0.2 dB or less of residual and 35 dB or more of image rejection,
-and the model's code agrees with the transistors' in each.
+(``make calibrate-crossed`` on a clean clone of commit 067340b, extracted
+filter and mux, the other blocks schematic). Every run ends on the AC
+balance code, with 0.2 dB or less of residual and 35 dB or more of image
+rejection, and the model's code agrees with the transistors' in each.
 
 .. list-table::
    :header-rows: 1
@@ -225,45 +225,45 @@ and the model's code agrees with the transistors' in each.
    * - ff, 1.32 V, -20 C, rppd wcs, cmim bcs
      - 3
      - 3
-     - 0.038
-     - 55.8
-     - 3.19
+     - 0.040
+     - 54.9
+     - 3.24
    * - ss, 1.08 V, 85 C, rppd bcs, cmim wcs
      - 28
      - 28
-     - 0.073
-     - 44.0
-     - 3.23
+     - 0.070
+     - 44.1
+     - 3.29
    * - ss, 1.08 V, -20 C, rppd, cmim and hbt bcs
      - 17
-     - 16
-     - 0.076
-     - 46.0
-     - 2.66
+     - 17
+     - 0.069
+     - 46.7
+     - 2.68
    * - ss, 1.08 V, 85 C
      - 21
      - 21
-     - 0.046
-     - 47.1
-     - 3.03
+     - 0.043
+     - 47.3
+     - 3.08
    * - ss, 1.08 V, 85 C, rppd wcs, cmim bcs
      - 14
      - 14
-     - 0.064
-     - 52.1
-     - 2.86
+     - 0.067
+     - 51.3
+     - 2.90
    * - sf, 1.08 V, 85 C
      - 20
      - 20
-     - 0.038
-     - 53.7
-     - 3.07
+     - 0.043
+     - 52.5
+     - 3.12
    * - sf, 1.08 V, 85 C, rppd bcs, cmim wcs
      - 27
      - 27
-     - 0.020
-     - 48.0
-     - 3.28
+     - 0.016
+     - 47.9
+     - 3.33
 
 Done rises 0.775 us after reset release at every point. The transient is
 noiseless, so these runs show the loop's offsets and conversion at each

@@ -138,9 +138,10 @@ size to its transient, so its decisions are judged with noise. It drives the
 50 mV tone at the lowest pair level near balance (0.155 of the tone) and the
 100 mV tone at the highest (0.20). The whole calibration, run once with the
 50 mV tone at three crossings that bound the tuning range and at the four hot
-low-supply points (ss and sf at 1.08 V and 85 C), ends within one code of the
-AC balance code everywhere, with 0.020 to 0.076 dB of residual and 44.0 to
-55.8 dB of image rejection (see the datasheet, Crossed corners).
+low-supply points (ss and sf at 1.08 V and 85 C), ends on the AC balance
+code everywhere, with 0.016 to 0.070 dB of residual and 44.1 to 54.9 dB of
+image rejection (`make calibrate-crossed` on a clean clone of commit 067340b;
+see the datasheet, Crossed corners).
 
 Rows that are not met, and parts that are not built, stand in
 signoff/pending with their reasons.
