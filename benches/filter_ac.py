@@ -16,32 +16,21 @@ CODES = 32
 BIAS_A = 20e-6
 RESIDUAL_DB = 0.25
 
-MIXERS = """\
-* mixer ports during calibration, 1 kohm differential and 40 fF a pin
-rmix_ip ip mixcm 500
-rmix_in in mixcm 500
-rmix_qp qp mixcm 500
-rmix_qn qn mixcm 500
-cmix_ip ip 0 40f
-cmix_in in 0 40f
-cmix_qp qp 0 40f
-cmix_qn qn 0 40f
-vmixcm mixcm 0 0.3
-"""
+PINS = ("ip", "in", "qp", "qn")
 
-# mixers at the open end of what the ports allow during calibration
-MIXERS_OPEN = """\
-* mixer ports during calibration, 100 kohm and 1 fF a pin
-rmix_ip ip mixcm 100k
-rmix_in in mixcm 100k
-rmix_qp qp mixcm 100k
-rmix_qn qn mixcm 100k
-cmix_ip ip 0 1f
-cmix_in in 0 1f
-cmix_qp qp 0 1f
-cmix_qn qn 0 1f
-vmixcm mixcm 0 0.3
-"""
+
+def mixer_loads(resistance, capacitance, label):
+    """Every quadrature pin to the mixers' 0.3 V common mode and to ground."""
+    return (f"* mixer ports during calibration, {label}\n"
+            + "".join(f"rmix_{pin} {pin} mixcm {resistance}\n" for pin in PINS)
+            + "".join(f"cmix_{pin} {pin} 0 {capacitance}\n" for pin in PINS)
+            + "vmixcm mixcm 0 0.3\n")
+
+
+MIXERS = mixer_loads("500", "40f", "1 kohm differential and 40 fF a pin")
+
+# the open end of what the ports allow during calibration
+MIXERS_OPEN = mixer_loads("100k", "1f", "100 kohm and 1 fF a pin")
 
 TONE_AC = """\
 * tone through the 100 ohm differential source
