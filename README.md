@@ -89,7 +89,7 @@ residual with the transistors' (see the Real-number model document).
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone of commit 067340b
-(2026-12-22). Its `signoff run` simulates the drawn filter and mux from their
+(2026-12-22), and the run of commit ddc1796 repeated every one of them. Its `signoff run` simulates the drawn filter and mux from their
 extraction and every other block as a schematic (transistors with estimated
 wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives and npn
 wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
@@ -161,7 +161,9 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 `.ci/run` calls `make setup test`. On a clean clone of commit 067340b it
 ended SIGNOFF PASS for core, SIGNOFF OPEN for crossed and elliq, and took
 41 minutes on 8 cores and 268 CPU minutes in all (user and system time
-of the whole run). That is over the 200 CPU minutes in which a machine 2.6
+of the whole run). The run of commit ddc1796 gave the same verdicts and took
+44 minutes and 288 CPU minutes on the same machine under other load. Both are
+over the 200 CPU minutes in which a machine 2.6
 times slower would finish within 120 minutes (see the design failure note CI
 over its CPU budget). `make test` ends by printing the minutes that each
 bench's runs took, summed over its runs, an upper bound on their CPU time:
