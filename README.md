@@ -162,7 +162,7 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 ended SIGNOFF PASS for core, SIGNOFF OPEN for crossed and elliq, and took
 41 minutes on 8 cores and 268 CPU minutes in all (user and system time
 of the whole run). The run of commit ddc1796 gave the same verdicts and took
-44 minutes and 288 CPU minutes on the same machine under other load. Both are
+44 minutes and 288 CPU minutes on the same machine. Both are
 over the 200 CPU minutes in which a machine 2.6
 times slower would finish within 120 minutes (see the design failure note CI
 over its CPU budget). `make test` ends by printing the minutes that each
