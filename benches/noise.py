@@ -33,7 +33,7 @@ def source_amplitude(tone, ratio=PAIR_RATIO):
     return ratio * tone / pin_level()
 
 
-SOURCES = """\
+SUPPLIES = """\
 vsupply vdd 0 {{vdd}}
 vcm cm 0 0.3
 
@@ -47,6 +47,9 @@ ren en_drive en 100
 venb en_b_drive 0 0
 renb en_b_drive en_b 100
 
+"""
+
+LOADS = """\
 * filter outputs as thevenin sources with the mixer loads
 {pairs}
 rsip src_ip ip {rf}
@@ -66,6 +69,8 @@ cmin in 0 {cm}
 cmqp qp 0 {cm}
 cmqn qn 0 {cm}
 """
+
+SOURCES = SUPPLIES + LOADS
 
 # The tone comes from behavioural sources, which are silent and carry no ac,
 # so vin alone is the input of the noise analysis.

@@ -38,10 +38,10 @@ vnoise_i noise_i 0 dc 0 trrandom(2 {noise_step} {noise_delay} {sigma} 0)
 vnoise_q noise_q 0 dc 0 trrandom(2 {noise_step} {noise_delay} {sigma} 0)
 
 * filter outputs as thevenin sources
-bip src_ip 0 v = 0.3 + {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
-bin src_in 0 v = 0.3 - {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
-bqp src_qp 0 v = 0.3 + {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
-bqn src_qn 0 v = 0.3 - {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
+bip src_ip 0 v = {common_mode} + {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
+bin src_in 0 v = {common_mode} - {half}*v(gain_i)*(1 + v(noise_i))*sin(2*3.14159265*{tone_hz}*time)
+bqp src_qp 0 v = {common_mode} + {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
+bqn src_qn 0 v = {common_mode} - {half}*v(gain_q)*(1 + v(noise_q))*cos(2*3.14159265*{tone_hz}*time)
 """
 
 TRANSIENT = """\
@@ -167,7 +167,7 @@ def main():
                      f"meas tran latchn_{index} find v(xcomp.latch_n) at={rise - 0.1e-9:.4g}"]
     pairs = PAIRS.format(
         gain_i=table(gain_i, stop), gain_q=table(gain_q, stop),
-        half=source / 2, tone_hz=noise.TONE_HZ,
+        common_mode=0.3, half=source / 2, tone_hz=noise.TONE_HZ,
         noise_step=NOISE_STEP_S, noise_delay=0.37 * NOISE_STEP_S, sigma=sigma)
     sources = noise.SOURCES.format(pairs=pairs, rf=noise.R_FILTER, cf=noise.C_FILTER,
                                    rm=noise.R_MIXER, cm=noise.C_MIXER)
