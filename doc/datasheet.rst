@@ -57,6 +57,9 @@ Operation
 ---------
 
 While rst_n is low the filter is Type-I, the code is 16 and the bias is on.
+The holds are cleared onto the follower of the detector output, the mux
+passes I and the comparator is auto-zeroed, so the first decision starts
+from the detector's own level after a power-up or a long stay in done.
 The bench drives the IF port with an 8 GHz tone through 100 ohm differential.
 After rst_n is released and synchronised, the SAR makes five decisions, MSB
 first, then one rounding decision, and done rises with the final code on the

@@ -415,6 +415,12 @@ the run that covers it.
      - serious
      - Sense on the I ports only.
      - Row image_rejection_open_mixers.
+   * - 43
+     - After a power-up the floating holds start 0.3 V below the detector
+       output, and the first decision misreads 0.1 dB.
+     - moderate
+     - Reset is the first clear, with the mux on I.
+     - Row power_up_resolution at tt.
 
 The first plan asked for a dummy switch against the leak of an off switch from
 ifp into A2. A4 carries the opposite leak, so the Type-I balance does not move

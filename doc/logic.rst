@@ -35,8 +35,8 @@ comparator then decides every step of the search.
 Every run is checked edge by edge from the release of rst_n against the
 sequence of the architecture:
 
-- code 16 and every control low while rst_n is low and through the two
-  synchroniser cycles;
+- code 16, clear, mux_i and az high and every other control low while
+  rst_n is low and through the two synchroniser cycles;
 - in each decision, the clear cycles (1, 3, 2, 1, 1, 1), then I and Q
   tracked for 4 cycles each in the first four decisions and 7 in the last
   two, then one compare cycle with the latch strobe at its falling edge;

@@ -44,7 +44,7 @@ module elliq_sar (
     logic [2:0]        count, count_next;
     logic [2:0]        decision;
     logic              up;
-    logic              idle, compare;
+    logic              compare;
     logic              to_clear, to_track_i, to_track_q, to_compare;
     logic [4:0]        code_next, code_up, code_down;
     logic [GROUPS-1:0] touched;
@@ -89,8 +89,9 @@ module elliq_sar (
 
     // clock gates
     // Every gate but the first opens only on the cycles where its registers
-    // change. In reset they open wherever a register is not at its reset
-    // value, because a two-state simulator makes no reset edge at time zero.
+    // change. In reset the phase and step gates stay open and a select gate
+    // opens where its taps are not at their reset value, because a two-state
+    // simulator makes no reset edge at time zero.
     sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(clk), .GATE(!done));
     sg13g2_lgcp_1 phase_gate (.GCLK(phase_clk), .CLK(gclk), .GATE(phase_load));
     sg13g2_lgcp_1 step_gate (.GCLK(step_clk), .CLK(gclk), .GATE(step_load));
@@ -108,16 +109,17 @@ module elliq_sar (
     assign reset_n = reset_sync[1];
 
     // phase decode
-    // The switch drives are the phase state, all low in reset. Clear, track I,
-    // track Q and compare follow each other, and a phase ends at count 0.
-    assign idle       = !mux_i && !mux_q;
+    // The switch drives are the phase state. Clear, track I, track Q and compare
+    // follow each other, and a phase ends at count 0. Reset is a clear phase that
+    // lasts one cycle past the synchroniser, so whatever the state before it the
+    // holds sit on the detector's level and the mux passes I when I is tracked.
     assign compare    = mux_q && !samp_q;
-    assign to_clear   = idle || (compare && decision != ROUNDING);
+    assign to_clear   = compare && decision != ROUNDING;
     assign to_track_i = clear;
     assign to_track_q = samp_i;
     assign to_compare = samp_q;
 
-    assign phase_load = count == 3'd0;
+    assign phase_load = !reset_n || count == 3'd0;
     assign step_load  = !reset_n || (phase_load && (compare || (samp_i && decision == ROUNDING)));
 
     // cycles left in the phase
@@ -125,7 +127,7 @@ module elliq_sar (
         count_next = count - 3'd1;
         if (phase_load) begin
             if (to_clear)
-                count_next = settle_length(idle ? decision : decision + 3'd1);
+                count_next = settle_length(decision + 3'd1);
             else if (to_track_i || to_track_q)
                 count_next = track_length(decision) - 3'd1;
             else
@@ -134,18 +136,18 @@ module elliq_sar (
     end
 
     always_ff @(posedge gclk or negedge reset_n)
-        if (!reset_n) count <= 3'd0;
+        if (!reset_n) count <= 3'd1;
         else          count <= count_next;
 
     // switch drives
     always_ff @(posedge phase_clk or negedge reset_n) begin
         if (!reset_n) begin
-            clear   <= 1'b0;
-            mux_i   <= 1'b0;
+            clear   <= 1'b1;
+            mux_i   <= 1'b1;
             samp_i  <= 1'b0;
             mux_q   <= 1'b0;
             samp_q  <= 1'b0;
-            az      <= 1'b0;
+            az      <= 1'b1;
         end else begin
             clear   <= to_clear;
             mux_i   <= to_clear || to_track_i;

@@ -59,11 +59,13 @@ module tb_elliq_model;
                            dut.sar.sel_b));
     endtask
 
-    task automatic expect_idle(input string where);
+    // reset is a clear phase: holds cleared, I passed, comparator zeroing
+    task automatic expect_reset(input string where);
         expect_pairs(where);
-        if (code !== START_CODE[4:0] || done !== 1'b0 || dut.sar.mux_i !== 1'b0
-            || dut.sar.mux_q !== 1'b0 || dut.sar.samp_i !== 1'b0 || dut.sar.samp_q !== 1'b0
-            || dut.sar.az !== 1'b0 || dut.sar.latch !== 1'b0 || dut.sar.en !== 1'b1)
+        if (code !== START_CODE[4:0] || done !== 1'b0 || dut.sar.clear !== 1'b1
+            || dut.sar.mux_i !== 1'b1 || dut.sar.mux_q !== 1'b0 || dut.sar.samp_i !== 1'b0
+            || dut.sar.samp_q !== 1'b0 || dut.sar.az !== 1'b1 || dut.sar.latch !== 1'b0
+            || dut.sar.en !== 1'b1)
             fail($sformatf("%s: code %0d done %b, control not at reset", where, code, done));
     endtask
 
@@ -88,13 +90,13 @@ module tb_elliq_model;
     task automatic reset_for(input int cycles, input logic asynchronous);
         rst_n = 1'b0;
         #1ns;
-        if (asynchronous) expect_idle("reset asserted");
+        if (asynchronous) expect_reset("reset asserted");
         repeat (cycles) begin
             @(posedge clk);
             #1ns;
-            if (asynchronous) expect_idle("reset held");
+            if (asynchronous) expect_reset("reset held");
         end
-        expect_idle("end of reset");
+        expect_reset("end of reset");
     endtask
 
     // one search checked edge by edge, cut short at edge abort_at
@@ -116,7 +118,7 @@ module tb_elliq_model;
             @(posedge clk);
             #1ns;
             edges++;
-            expect_idle("synchroniser");
+            expect_reset("synchroniser");
         end
 
         trial = START_CODE;

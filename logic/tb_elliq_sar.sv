@@ -107,9 +107,10 @@ module tb_elliq_sar;
                            want_az, want_latch, want_done));
     endtask
 
+    // reset is a clear phase: holds cleared, I passed, comparator zeroing
     task automatic expect_reset(input string where);
-        expect_state(where, 16, 0, 0, 0, 0, 0, 0, 0);
-        if (clear !== 1'b0) fail($sformatf("%s: clear %b", where, clear));
+        expect_state(where, 16, 1, 0, 0, 0, 1, 0, 0);
+        if (clear !== 1'b1) fail($sformatf("%s: clear %b", where, clear));
         if (en !== 1'b1 || type2 !== 1'b0) fail($sformatf("%s: en %b type2 %b", where, en, type2));
     endtask
 

@@ -1,0 +1,41 @@
+First decision after a power-up
+===============================
+
+After a supply ramp from 0 V on every node and rst_n held low for 2 us, the
+first decision of a calibration read Q 0.1 dB above I as I above Q at tt with
+the 50 mV tone. In the power_up testbench (bias, mux, detector, holds and
+comparator with the SAR in d_cosim, seeded decision noise, tree of commit
+1c17717 with the testbench added) the holds were 2.31 mV apart toward I at the
+strobe, and 5.04 mV apart in the other order, where the decision was right.
+A restart after a long stay in done gave the same sign (review run, whole
+circuit from the done state at code 24). The first decision is always made at
+code 16, and a wrong one sends the search into the wrong half.
+
+The holds and the mux outputs floated while rst_n was low and after done. A
+power-up left the holds near 0.15 V and the mux outputs and the dummy inputs
+near 1 V, while the detector output sat near 0.5 V. The single clear cycle
+after the release could not bring two 2 pF holds up to the level follower
+through 0.35 V, so the holds began the I phase far below the detector output
+and loaded it through their integrating resistors. In the testbench they
+ended the reset 179 mV below it. The output dipped at the start of each phase
+and recovered, and the I phase (after the clear) and the Q phase (after the I
+phase) did not recover alike. The calibration and resolution testbenches
+start from an operating point, where the holds already sit at the detector's
+level, so neither showed it.
+
+Reset is now the first clear phase. While rst_n is low the SAR holds clear,
+mux_i and az high, so the holds sit on the follower, the detector inputs on
+the I ports and the Q ports on the dummy whatever the state before the reset,
+and the clear lasts one cycle past the synchroniser as before. Done still
+rises on the 78th edge. In the same testbench the holds end the reset 5.2 and
+5.6 mV below the detector output, the follower's own offset, and both first
+decisions are right: -0.37 mV with Q above I and +2.33 mV with I above Q. The
+same two runs without the seeded noise read -1.34 and +1.37 mV, so the first
+decision carries no offset of its own. The noise of those seeds moved both by
+about +1 mV.
+
+A reset that parks Q on the detector, so that the mux turns to I at the clear
+as in every later decision, was also built and read -0.38 and +2.34 mV with
+the same seeds. It was not kept, because it adds a state to the phase decode
+for no gain. The restart from done was not run again, because its reset now
+drives the same nodes to the same levels as the power-up's.

@@ -72,6 +72,8 @@ and bias document).
 
 The SAR makes five decisions and one rounding decision. Each decision
 clears the holds with its new code applied, tracks I, then Q, and compares.
+Reset is the first clear, so the holds sit on the follower and the mux
+passes I however long the block was off or done before it.
 The jumps of 8 and 4 codes get two and one more clear cycles, so the gate
 has settled before I is tracked. Done rises 78 clock edges after the release
 of rst_n. The logic stops its own clock at done. Behind that gate only a
