@@ -112,10 +112,10 @@ of eight tap selects only where a step can move the code into or out of it.
      - ``count`` (3)
      - 78
    * - ``phase_clk``
-     - ``phase_gate`` on ``gclk``, open where ``count`` is 0
+     - ``phase_gate`` on ``gclk``, open where ``count`` is 0 and in reset
      - ``clear``, ``mux_i``, ``samp_i``, ``mux_q``, ``samp_q``, ``az``,
        ``latch_rise`` (falling edge), ``latch_fall``
-     - 27
+     - 26
    * - ``step_clk``
      - ``step_gate`` on ``gclk``, open at the end of a compare cycle, where
        the rounding decision moves Q up, and in reset
@@ -165,8 +165,8 @@ Results
 -------
 
 Every figure comes from the routed layout with the OpenRCX parasitics of the
-flow, in one run of ``signoff sim signoff/elliq.toml flow`` on commit 84238b3
-(the flow's own steps took 2.0 CPU minutes of it).
+flow, in one run of ``signoff sim signoff/elliq.toml flow`` on the tree of
+commit 9d2bae5 (1.8 minutes in all).
 
 .. list-table::
    :header-rows: 1
@@ -181,24 +181,24 @@ flow, in one run of ``signoff sim signoff/elliq.toml flow`` on commit 84238b3
      -
    * - ``flow.slack_slow_ns``
      - at least 0
-     - 0.189 ns
+     - 0.177 ns
      - setup, a tap select register to its ``sel_b`` output through the
        step tree and a select gate
    * - ``flow.slack_fast_ns``
      - at least 0
-     - 0.097 ns
-     - hold, a bit of the cycle count to itself
+     - 0.096 ns
+     - hold, the switch drive ``mux_q`` to ``done``
    * - ``flow.power_cal_uw``
      - stretch
-     - 130.3 uW
+     - 122.8 uW
      -
    * - ``flow.power_done_uw``
      - stretch
      - 1.8 uW
      -
 
-The block holds 430 cells, 55 of them registers and 7 clock gates, on
-7038 um2 at 47 % utilisation.
+The block holds 423 cells, 55 of them registers and 7 clock gates, on
+6604 um2 at 47 % utilisation.
 
 Power and activity
 ------------------
@@ -231,32 +231,33 @@ transition density and duty from it. OpenSTA propagates the rest.
      - Clock gates and tree
      - Total
    * - calibrating
-     - 66.9 uW
-     - 40.4 uW
-     - 23.0 uW
-     - 130.3 uW
+     - 66.2 uW
+     - 33.2 uW
+     - 23.4 uW
+     - 122.8 uW
    * - after done
      - 0.1 uW
      - 0.1 uW
      - 1.6 uW
      - 1.8 uW
 
-While calibrating, a register clocked on every cycle costs 6 to 9 uW, almost
-all of it the clock pin's internal power, and the three bits of the count
-take 22.2 uW. A register on ``phase_clk`` costs 2.3 to 2.8 uW, one on
-``step_clk`` about 1 uW and a tap select 0.2 to 0.8 uW. Of the 18.2 uW of the
-seven clock gates, ``clock_gate`` takes 7.1 uW, because it drives ``gclk``
-without a buffer, and ``phase_gate`` 4.9 uW. The buffers that placement,
-repair and hold fixing add take about 17 uW of the combinational figure, the
-largest of them on the bits of the next code, which fan out to the 32 tap
-select decoders. After done only the first clock gate's clock pin and
-leakage remain.
+By instance (``report_power -instances`` added by hand to a session of
+``flow/power.tcl`` on the same run's files), a register clocked on every cycle
+costs 6 to 9 uW while calibrating, almost all of it the clock pin's internal
+power, and the three bits of the count take 22.8 uW. A register on
+``phase_clk`` costs 2.3 to 2.7 uW, one on ``step_clk`` about 1 uW and a tap
+select 0.2 to 0.7 uW. Of the 18.3 uW of the seven clock gates, ``clock_gate``
+takes 7.1 uW, because it drives ``gclk`` without a buffer, and ``phase_gate``
+4.9 uW. The buffers that placement, repair and hold fixing add take about
+14 uW of the combinational figure. After done only the first clock gate's
+clock pin and leakage remain.
 
 The select clocks are bits of a vector, which ``read_vcd`` does not reach,
 so OpenSTA estimates them from their gates' enables. It gives them 16 rising
 edges in all where the testbench has 12. With the select clocks set from the
-VCD instead, the same routed block reads 126.7 uW while calibrating, so the
-bench's figure is the higher of the two.
+VCD instead, the routed block of commit 84238b3 read 126.7 uW while
+calibrating against the bench's 130.3 uW, so the bench's figure is the
+higher of the two.
 
 Note that OpenSTA adds a pin's unconditional internal power group to its
 state-dependent ones. The kit's registers carry both on ``CLK``, ``D`` and
@@ -323,6 +324,10 @@ was 1.8 uW in every trial.
      - the code a register, ``latch_fall`` on ``phase_clk``
      - 130.3 uW
      - 0.189 ns, 0.097 ns
+   * - commit 9d2bae5
+     - reset as the first clear phase, no idle state
+     - 122.8 uW
+     - 0.177 ns, 0.096 ns
 
 The tree on ``gclk`` took 18.3 uW with five loads (see the design failure
 note Buffers on the free-running gated clock), and the encoded code missed
