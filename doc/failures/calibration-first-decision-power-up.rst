@@ -32,7 +32,11 @@ rises on the 78th edge. In the same testbench the holds end the reset 5.2 and
 decisions are right: -0.37 mV with Q above I and +2.33 mV with I above Q. The
 same two runs without the seeded noise read -1.34 and +1.37 mV, so the first
 decision carries no offset of its own. The noise of those seeds moved both by
-about +1 mV.
+about +1 mV. The row stands at tt alone, because each order is a 2.1 us
+transient at a 10 ps step. One run of the testbench at slow and fast on the
+tree of commit 9d2bae5 also read 2 of 2, with -0.10 and +1.46 mV at slow and
+-0.39 and +3.25 mV at fast, the holds 4.2 to 4.7 mV below the detector
+output at the end of the reset.
 
 A reset that parks Q on the detector, so that the mux turns to I at the clear
 as in every later decision, was also built and read -0.38 and +2.34 mV with
