@@ -96,7 +96,7 @@ def test_reset_test_on_the_sar(tmp_path):
 
 def test_reset_test_counts_an_unreset_flop(tmp_path, monkeypatch):
     source = (ROOT / "logic/elliq_sar.sv").read_text()
-    line = "            az      <= 1'b0;\n"
+    line = "            az      <= 1'b1;\n"
     assert source.count(line) == 1
     copy = tmp_path / "elliq_sar.sv"
     copy.write_text(source.replace(line, ""))

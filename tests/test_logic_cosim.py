@@ -73,15 +73,23 @@ def test_state_after_done(figures):
     assert figures["en_reset"] == pytest.approx(1.2)
 
 
+def test_reset_is_a_clear_phase(figures):
+    # holds cleared, I passed and the comparator zeroing, at power-up and after done
+    for name in ("clear_in_reset", "mux_i_in_reset", "az_in_reset",
+                 "clear_reset", "mux_i_reset", "az_reset"):
+        assert figures[name] == pytest.approx(1.2), name
+    for name in ("clear_b_in_reset", "az_b_in_reset"):
+        assert figures[name] == pytest.approx(0, abs=1e-3), name
+
+
 def test_first_decision_sequence(figures):
+    # the clear of reset lasts through the synchroniser and one more cycle
     start = first_edge_after(RELEASE) + 2
-    assert rising_edge(start) < figures["az_first"] < rising_edge(start) + EDGE_SLACK
-    for name in ("mux_i_first", "az_b_first", "clear_first", "clear_b_first"):
-        assert rising_edge(start) < figures[name] < rising_edge(start) + EDGE_SLACK, name
-    for name in ("samp_i_first", "samp_i_b_first", "clear_first_fall"):
+    for name in ("samp_i_first", "samp_i_b_first", "clear_first_fall", "clear_b_first_rise"):
         assert rising_edge(start + 1) < figures[name] < rising_edge(start + 1) + EDGE_SLACK, name
-    for name in ("samp_q_first", "mux_q_first", "samp_q_b_first"):
+    for name in ("samp_q_first", "mux_q_first", "samp_q_b_first", "mux_i_first_fall"):
         assert rising_edge(start + 5) < figures[name] < rising_edge(start + 5) + EDGE_SLACK, name
+    assert rising_edge(start + 9) < figures["az_first_fall"] < rising_edge(start + 9) + EDGE_SLACK
 
     # latch rises at the falling edge inside the compare cycle, falls at the next rising edge
     falling = rising_edge(start + 9) + PERIOD / 2

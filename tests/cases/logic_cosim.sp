@@ -77,19 +77,25 @@ meas tran en_reset find v(en) at=820n
 meas tran en_done find v(en) at=805n
 meas tran type2_done find v(type2) at=805n
 meas tran type2_b_done find v(type2_b) at=805n
-meas tran az_first when v(az)=0.6 rise=1
-meas tran clear_first when v(clear)=0.6 rise=1
+meas tran clear_in_reset find v(clear) at=20n
+meas tran clear_b_in_reset find v(clear_b) at=20n
+meas tran mux_i_in_reset find v(mux_i) at=20n
+meas tran az_in_reset find v(az) at=20n
+meas tran az_b_in_reset find v(az_b) at=20n
+meas tran clear_reset find v(clear) at=820n
+meas tran mux_i_reset find v(mux_i) at=820n
+meas tran az_reset find v(az) at=820n
 meas tran clear_first_fall when v(clear)=0.6 fall=1
-meas tran clear_b_first when v(clear_b)=0.6 fall=1
+meas tran clear_b_first_rise when v(clear_b)=0.6 rise=1 td=30n
+meas tran az_first_fall when v(az)=0.6 fall=1
 meas tran latch_first when v(latch)=0.6 rise=1
 meas tran latch_first_fall when v(latch)=0.6 fall=1
 meas tran samp_q_first when v(samp_q)=0.6 rise=1
 meas tran latch_sixth when v(latch)=0.6 rise=6
 meas tran latch_b_first when v(latch_b)=0.6 fall=1
-meas tran mux_i_first when v(mux_i)=0.6 rise=1
+meas tran mux_i_first_fall when v(mux_i)=0.6 fall=1
 meas tran samp_i_first when v(samp_i)=0.6 rise=1
 meas tran samp_i_b_first when v(samp_i_b)=0.6 fall=1
-meas tran az_b_first when v(az_b)=0.6 fall=1
 meas tran mux_q_first when v(mux_q)=0.6 rise=1
 meas tran samp_q_b_first when v(samp_q_b)=0.6 fall=1
 meas tran en_b_done find v(en_b) at=805n
