@@ -9,7 +9,7 @@ calibration. The filter and the mux are drawn, and every figure below is
 simulated with their extracted layout and the other blocks as schematics
 (transistors with estimated wire loads), unless it says that it comes from the
 model or the routed logic. Unless a figure names another run, it comes from
-``.ci/run`` on a clean clone of commit 067340b (``signoff run
+``.ci/run`` on a clean clone of commit cce846a (``signoff run
 signoff/elliq.toml``) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives
 and npn wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
@@ -85,10 +85,13 @@ tuning gate has settled and can fail to resolve 0.1 dB.
    :width: 70%
 
    Calibration at tt with the 50 mV tone (calibration transient of the
-   clean-clone CI run of commit 067340b, extracted filter and mux, drawn by
+   clean-clone CI run of commit cce846a, extracted filter and mux, drawn by
    ``make plots``). The search goes 16, 24, 20, 18, 17 and 16, and the
    rounding decision tracks Q at 17 and keeps 16. Each hold is cleared, then
-   integrates the detector output through its phase.
+   integrates the detector output through its phase. The testbench releases
+   rst_n after 100 ns rather than the 2 us asked above, so the level
+   follower, with both holds on it, is still slewing up (348 mV at 50 ns,
+   465 mV when the first I phase starts) through the first decisions.
 
 Performance
 -----------
@@ -139,6 +142,11 @@ The whole calibration runs on transistors with the logic in d_cosim, with the
      - 2
      - 2
      - 2
+   * - First 0.1 dB decision right after a 100 ns supply ramp from 0 V and 2 us of reset, seeded noise (of 2 orders, 50 mV)
+     - 2 min
+     - 2
+     - 2 (tree of commit 9d2bae5)
+     - 2 (tree of commit 9d2bae5)
    * - Spare codes below / above balance (worst of -20 and 85 C)
      - 2 min
      - 15 / 13
@@ -158,7 +166,7 @@ model).
 
 The figure below gives the Type-I imbalance and the Type-II image rejection
 against the code from AC sweeps of the filter through the DAC and the mux
-(curves testbench, ``make plots`` on commit 067340b, extracted filter and
+(curves testbench, ``make plots`` on commit cce846a, extracted filter and
 mux). The image rejection stays above 35 dB within about one code of the
 balance, so the loop must find the balance code or its neighbour.
 
@@ -369,8 +377,8 @@ Power
      - Limit
    * - calibrating
      - 3.32 mW
-     - 0.13 mW
-     - 3.45 mW
+     - 0.12 mW
+     - 3.44 mW
      - 4.5 mW, and 4.0 mW of the project's own
    * - after done
      - 146.5 uW
@@ -445,9 +453,9 @@ The SAR is checked by a Verilator testbench around the model (43 cases over
 the whole code range, the comparator held high and low, rounding at 31, reset
 in mid-search and no register change after done: 0 failures) and by an Icarus
 reset test (0 unknown outputs). It is placed and routed by the stock OpenROAD
-flow on sg13g2_stdcell: 430 cells, 55 of them registers and 7 clock gates, on
-7038 um2, with no violation and a worst slack of 0.189 ns at the slow Liberty
-corner (1.08 V, 125 C) and 0.097 ns at the fast one (1.32 V, -40 C), each with
+flow on sg13g2_stdcell: 423 cells, 55 of them registers and 7 clock gates, on
+6604 um2, with no violation and a worst slack of 0.177 ns at the slow Liberty
+corner (1.08 V, 125 C) and 0.096 ns at the fast one (1.32 V, -40 C), each with
 a 5 % derate (see the Logic bench and Logic flow documents).
 
 Layout

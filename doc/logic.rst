@@ -149,7 +149,8 @@ through gates that open only where they change (see the Logic flow
 document). The figures come from RTL simulation of the SAR and the
 real-number model, not from a schematic or a layout. The clean-clone
 sign-off run of commit 91dff48, whose SAR ran the cycle count and the switch
-drives on every cycle, gave the same three figures.
+drives on every cycle, and that of commit cce846a, whose reset is the first
+clear phase, gave the same three figures.
 
 .. list-table::
    :header-rows: 1

@@ -204,7 +204,7 @@ stops the bench with a non-zero exit.
 The signed imbalances are compared, so a model that ends one code away on the
 other side of the balance is not hidden by taking magnitudes.
 
-Results from the clean-clone CI run of commit 067340b (extracted filter and
+Results from the clean-clone CI run of commit cce846a (extracted filter and
 mux, the other blocks schematic). The model's 4-cycle decisions take the
 7-cycle offsets, and its gate time constant is 8.0, 11.1 and 5.2 ns at tt,
 slow and fast.

@@ -6,7 +6,16 @@ times slower still finishes within 120 minutes. The clean-clone run of commit
 0b9eb05 took 275 CPU minutes (user and system time of ``.ci/run``, 42
 minutes on 8 cores), against 173 on commit 3ac4651. The run of commit
 067340b, with the open-mixer testbench at eleven corners and the model's
-gate step added, took 268 CPU minutes and 41 minutes on 8 cores.
+gate step added, took 268 CPU minutes and 41 minutes on 8 cores. The run of
+commit cce846a, with the power-up testbench added (two 2.1 us transients at
+tt in one run, 15.2 minutes), took 324 CPU minutes and 55 minutes. Its six
+calibrations took 121 minutes run together against 95 in the run of
+067340b, although the transient differs only in the holds cleared during
+its 100 ns reset, and one calibration at tt took 14.5 CPU minutes beside two
+other runs on the same tree. The power-up testbench starts after the
+resolution runs, because signoff takes the testbenches in the order of their
+rows, and runs its two orders one after the other, so it ran alone for the
+last ten minutes.
 
 Most of the rise is in testbenches whose rows are locked or were added for
 the hot low-supply points. The calibration testbench runs six times, and its

@@ -90,8 +90,8 @@ residual with the transistors' (see the Real-number model document).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 067340b
-(2026-12-22), and the run of commit ddc1796 repeated every one of them. Its `signoff run` simulates the drawn filter and mux from their
+Every figure below comes from `.ci/run` on a clean clone of commit cce846a
+(2026-12-22). Its `signoff run` simulates the drawn filter and mux from their
 extraction and every other block as a schematic (transistors with estimated
 wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives and npn
 wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
@@ -110,11 +110,12 @@ cmim wcs, and with rppd wcs and cmim bcs, and sf at 1.08 V and 85 C.
 | done after reset release | at most 0.8 us | 0.775 us | every corner, both tones |
 | power while calibrating, analog | at most 4.5 mW | 3.30 to 3.32 mW | tt |
 | power after done, analog | at most 150 uW | 146.5 uW | tt |
-| power while calibrating, analog and routed logic (goal) | at most 4.5 mW, and 4.0 mW of the project's own | 3.45 mW (0.13 mW logic) | tt |
+| power while calibrating, analog and routed logic (goal) | at most 4.5 mW, and 4.0 mW of the project's own | 3.44 mW (0.12 mW logic) | tt |
 | power after done, analog and routed logic (goal) | at most 150 uW | 148.3 uW (1.8 uW logic) | tt |
 | spare codes below and above balance | at least 2 | 5 below (fast, -20 C), 6 above (slow, 85 C); 2 and 2 at the crossings | every corner at -20 and 85 C, and crossed.toml |
 | 0.1 dB decisions right, with seeded noise | 2 of 2 | 2 | every corner, both tones |
 | 0.1 dB decisions right, mismatch, with seeded noise | 2 of 2 | 2 in each of 10 samples | tt, both tones |
+| first 0.1 dB decision right after a 100 ns supply ramp from 0 V on every node and 2 us of reset, both orders, with seeded noise | 2 of 2 | 2 | tt, 50 mV |
 | decision noise, one sigma (.noise estimate) | at most 0.033 dB | 0.025, 0.030 and 0.025 dB; 0.036 to 0.037 dB at the hot low-supply points, not met | tt, slow, fast and crossed.toml, 50 mV |
 | detector conversion to the holds | at least 10 V/V and half of tt | 22.0, 13.1 and 28.5 V/V; 12.0 to 12.9 V/V at the hot low-supply points | tt, slow, fast and crossed.toml, 50 mV |
 | readout offset at the lowest pair level, 7-cycle and 4-cycle decisions | at most 0.02 dB | 0.007 to 0.009 dB and 0.008 to 0.014 dB | tt, slow, fast and the hot low-supply points |
@@ -132,7 +133,7 @@ cmim wcs, and with rppd wcs and cmim bcs, and sf at 1.08 V and 85 C.
 | model draws reaching 35 dB over 200 mismatch draws (stretch) | at least 95 % | 100 % | tt, model |
 | failures of the Verilator testbench around the model | 0 | 0 of 43 cases | RTL and model |
 | unknown outputs after reset, Icarus | 0 | 0 | RTL |
-| routed SAR: violations, worst slack at slow and fast Liberty with a 5 % derate | 0, at least 0 ns | 0, 0.189 ns and 0.097 ns | OpenROAD flow |
+| routed SAR: violations, worst slack at slow and fast Liberty with a 5 % derate | 0, at least 0 ns | 0, 0.177 ns and 0.096 ns | OpenROAD flow |
 
 The decision noise is an estimate from .noise, because ngspice devices are
 silent in a transient. The resolution testbench adds seeded noise of that
@@ -160,44 +161,43 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. On a clean clone of commit 067340b it
+`.ci/run` calls `make setup test`. On a clean clone of commit cce846a it
 ended SIGNOFF PASS for core, SIGNOFF OPEN for crossed and elliq, and took
-41 minutes on 8 cores and 268 CPU minutes in all (user and system time
-of the whole run). The run of commit ddc1796 gave the same verdicts and took
-44 minutes and 288 CPU minutes on the same machine. Both are
-over the 200 CPU minutes in which a machine 2.6
-times slower would finish within 120 minutes (see the design failure note CI
-over its CPU budget). `make test` ends by printing the minutes that each
-bench's runs took, summed over its runs, an upper bound on their CPU time:
+55 minutes on 8 cores and 324 CPU minutes in all (user and system time of
+the whole run), over the 200 CPU minutes in which a machine 2.6 times slower
+would finish within 120 minutes (see the design failure note CI over its CPU
+budget). `make test` ends by printing the minutes that each bench's runs
+took, summed over its runs, an upper bound on their CPU time:
 
 | Configuration | Bench | Runs | Minutes run |
 |---|---|---|---|
-| core | fault mux_stub_polarity | 6 | 2.5 |
-| core | core | 3 | 1.8 |
-| crossed | filter_ac | 8 | 7.7 |
-| crossed | filter_open | 8 | 2.7 |
-| crossed | model_readout | 4 | 12.0 |
-| crossed | noise | 4 | 5.2 |
-| crossed | tuning | 8 | 0.6 |
+| core | fault mux_stub_polarity | 6 | 3.4 |
+| core | core | 3 | 1.7 |
+| crossed | filter_ac | 8 | 10.7 |
+| crossed | filter_open | 8 | 3.7 |
+| crossed | model_readout | 4 | 12.4 |
+| crossed | noise | 4 | 5.1 |
+| crossed | tuning | 8 | 0.7 |
 | elliq | fault dac_offset_resistor | 9 | 0.6 |
-| elliq | fault hold_dummy_size | 4 | 1.1 |
+| elliq | fault hold_dummy_size | 4 | 1.2 |
 | elliq | fault sar_track_length | 2 | 0.7 |
 | elliq | bias_op | 3 | 0.0 |
-| elliq | calibration | 6 | 94.9 |
-| elliq | dac_settling | 3 | 0.8 |
+| elliq | calibration | 6 | 121.2 |
+| elliq | dac_settling | 3 | 0.7 |
 | elliq | dac_startup | 3 | 0.1 |
-| elliq | filter_ac | 21 | 11.4 |
-| elliq | filter_open | 3 | 0.9 |
-| elliq | flow | 1 | 2.2 |
+| elliq | filter_ac | 21 | 14.9 |
+| elliq | filter_open | 3 | 0.8 |
+| elliq | flow | 1 | 1.8 |
 | elliq | hold_offset | 3 | 0.7 |
 | elliq | level_follower | 3 | 0.3 |
-| elliq | logic | 1 | 0.4 |
-| elliq | model_readout | 3 | 11.8 |
-| elliq | noise | 3 | 3.9 |
-| elliq | resolution | 26 | 95.6 |
-| elliq | tuning | 29 | 2.3 |
-| elliq | yield | 14 | 14.8 |
-| total | | 178 | 274.7 |
+| elliq | logic | 1 | 0.3 |
+| elliq | model_readout | 3 | 10.0 |
+| elliq | noise | 3 | 3.4 |
+| elliq | power_up | 1 | 15.2 |
+| elliq | resolution | 26 | 106.2 |
+| elliq | tuning | 29 | 2.0 |
+| elliq | yield | 14 | 13.5 |
+| total | | 179 | 331.2 |
 
 The calibration transient runs at a 6 ps step with its tone prewarped, and
 the resolution testbench at 10 ps (see Transient step check in the datasheet).
