@@ -219,7 +219,7 @@ points. The sweep of all 64 crossings is in the Tuning DAC and bias document.
 
 The whole calibration was run once with the 50 mV tone at three crossings
 that bound the tuning range and at the four hot low-supply points
-(``make calibrate-crossed`` on a clean clone of commit 067340b, extracted
+(``make calibrate-crossed`` on a clean clone of commit cce846a, extracted
 filter and mux, the other blocks schematic). Every run ends on the AC
 balance code, with 0.2 dB or less of residual and 35 dB or more of image
 rejection, and the model's code agrees with the transistors' in each.
@@ -250,7 +250,7 @@ rejection, and the model's code agrees with the transistors' in each.
      - 17
      - 0.069
      - 46.7
-     - 2.68
+     - 2.69
    * - ss, 1.08 V, 85 C
      - 21
      - 21
@@ -274,7 +274,7 @@ rejection, and the model's code agrees with the transistors' in each.
      - 27
      - 0.016
      - 47.9
-     - 3.33
+     - 3.34
 
 Done rises 0.775 us after reset release at every point. The transient is
 noiseless, so these runs show the loop's offsets and conversion at each

@@ -13,15 +13,16 @@ code 16, and a wrong one sends the search into the wrong half.
 
 The holds and the mux outputs floated while rst_n was low and after done. A
 power-up left the holds near 0.15 V and the mux outputs and the dummy inputs
-near 1 V, while the detector output sat near 0.5 V. The single clear cycle
-after the release could not bring two 2 pF holds up to the level follower
-through 0.35 V, so the holds began the I phase far below the detector output
-and loaded it through their integrating resistors. In the testbench they
-ended the reset 179 mV below it. The output dipped at the start of each phase
-and recovered, and the I phase (after the clear) and the Q phase (after the I
-phase) did not recover alike. The calibration and resolution testbenches
-start from an operating point, where the holds already sit at the detector's
-level, so neither showed it.
+near 1 V, while the detector output sat near 0.5 V (review run). The single
+clear cycle after the release could not bring two 2 pF holds up to the level
+follower through 0.35 V, so the holds began the I phase far below the detector
+output and loaded it through their integrating resistors. In the testbench
+they ended the reset 179 mV below it. The output dipped at the start of each
+phase and recovered, and the I phase (after the clear) and the Q phase (after
+the I phase) did not recover alike. No testbench made a power-up. The
+calibration testbench starts from an operating point with the detector off and
+releases rst_n after 100 ns, and the resolution testbench clears the holds
+from an operating point of the running detector.
 
 Reset is now the first clear phase. While rst_n is low the SAR holds clear,
 mux_i and az high, so the holds sit on the follower, the detector inputs on
@@ -41,5 +42,5 @@ output at the end of the reset.
 A reset that parks Q on the detector, so that the mux turns to I at the clear
 as in every later decision, was also built and read -0.38 and +2.34 mV with
 the same seeds. It was not kept, because it adds a state to the phase decode
-for no gain. The restart from done was not run again, because its reset now
-drives the same nodes to the same levels as the power-up's.
+for no gain. The restart from done was not run with the new reset, which
+drives the same nodes to the same levels as after a power-up.

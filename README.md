@@ -143,7 +143,7 @@ size to its transient, so its decisions are judged with noise. It drives the
 50 mV tone at three crossings that bound the tuning range and at the four hot
 low-supply points (ss and sf at 1.08 V and 85 C), ends on the AC balance
 code everywhere, with 0.016 to 0.070 dB of residual and 44.1 to 54.9 dB of
-image rejection (`make calibrate-crossed` on a clean clone of commit 067340b;
+image rejection (`make calibrate-crossed` on a clean clone of commit cce846a;
 see the datasheet, Crossed corners).
 
 Rows that are not met, and parts that are not built, stand in
