@@ -17,8 +17,10 @@ TONE_LEAD_S = 200e-9
 STOP_S = RESET_S + 130e-9
 STEP_S = resolution.STEP_S
 
-# Q above I first, then I above Q, each from its own power-up
-ORDERS = (("q_above", 1.0, noise.SMALL_STEP), ("i_above", noise.SMALL_STEP, 1.0))
+# Each order is a run of its own, from its own power-up, chosen by the run's i_above
+# (0: Q above I, 1: I above Q): name, I and Q gains.  The noise sequence follows the
+# run's seed, which the header sets with .option seed, so both orders draw the same one.
+ORDERS = {0: ("q_above", 1.0, noise.SMALL_STEP), 1: ("i_above", noise.SMALL_STEP, 1.0)}
 
 # logic input and the net that drives it, in the order of the top cell
 INPUTS = {"cmp": "cmp_out", "rst_n": "rst_n", "clk": "clk"}
@@ -64,7 +66,6 @@ TRANSIENT = """\
 
 .options method=trap reltol=1e-4
 .control
-set rndseed={seed}
 save v(cmp_out) v(hold_i) v(hold_q) v(latch) v(level) v(det_out) v(vdd)
 tran {step} {stop} 0 {step} uic
 meas tran supply find v(vdd) at={stop}
@@ -90,7 +91,7 @@ def logic_block():
                         outputs=" ".join(OUTPUTS), reset=f"{RESET_S:.6g}", reset_edge=f"{RESET_S + 100e-12:.6g}")
 
 
-def first_decision(folder, name, gain_i, gain_q, source, sigma, vdd, seed):
+def first_decision(folder, name, gain_i, gain_q, source, sigma, vdd):
     """One power-up from every node at 0 and the first decision of the SAR after the reset."""
     tone_on = RESET_S - TONE_LEAD_S
     pairs = resolution.PAIRS.format(
@@ -105,7 +106,7 @@ def first_decision(folder, name, gain_i, gain_q, source, sigma, vdd, seed):
         header=spice.header(), netlist=spice.netlist(),
         sources=SUPPLIES.format(ramp=RAMP_S) + loads, logic=logic_block(),
         chain=noise.CHAIN,
-        seed=seed, step=STEP_S, stop=STOP_S, half_supply=vdd / 2, reset=RESET_S)
+        step=STEP_S, stop=STOP_S, half_supply=vdd / 2, reset=RESET_S)
     run = spice.run(deck, f"power_up_{name}", folder, timeout=60 * 60)
     supply = spice.one(run, "supply")
     return {
@@ -130,18 +131,15 @@ def main():
     density = estimate["rf_nv"] * 1e-9 * estimate["total_relative"] / estimate["rf_relative"]
     sigma = math.sqrt(2) * density / source / math.sqrt(2 * resolution.NOISE_STEP_S)
 
-    figures = {}
-    correct = 0
-    for index, (name, gain_i, gain_q) in enumerate(ORDERS):
-        result = first_decision(folder, name, gain_i, gain_q, source, sigma, vdd, 2000 + index)
-        # the comparator output is high where I is above Q
-        right = result["high"] == (gain_i > gain_q)
-        correct += int(right)
-        figures[f"{name}_right"] = int(right)
-        figures[f"{name}_hold_uv"] = result["hold_uv"]
-        figures[f"{name}_reset_offset_mv"] = result["reset_offset_mv"]
-    figures["correct"] = correct
-    figures["amplitude_sigma"] = sigma
+    name, gain_i, gain_q = ORDERS[int(float(os.environ["SIGNOFF_I_ABOVE"]))]
+    result = first_decision(folder, name, gain_i, gain_q, source, sigma, vdd)
+    # the comparator output is high where I is above Q
+    figures = {
+        "right": int(result["high"] == (gain_i > gain_q)),
+        "hold_uv": result["hold_uv"],
+        "reset_offset_mv": result["reset_offset_mv"],
+        "amplitude_sigma": sigma,
+    }
     spice.print_figures(figures)
     return 0
 

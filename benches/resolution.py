@@ -60,7 +60,6 @@ TRANSIENT = """\
 
 .options method=trap reltol=1e-4
 .control
-set rndseed={seed}
 save v(cmp_out) v(hold_i) v(hold_q) v(xcomp.latch_p) v(xcomp.latch_n) v(vdd)
 tran {step} {stop} 0 {step}
 {measures}
@@ -141,7 +140,6 @@ def main():
     folder = spice.workdir()
     tone = float(os.environ["SIGNOFF_TONE"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     # a one-time step check reruns this bench at a shorter step
     step = float(os.environ.get("RESOLUTION_STEP", STEP_S))
 
@@ -173,7 +171,7 @@ def main():
                                    rm=noise.R_MIXER, cm=noise.C_MIXER)
     deck = TRANSIENT.format(
         header=spice.header(), netlist=spice.netlist(), sources=sources,
-        controls=controls(levels), chain=noise.CHAIN, seed=1000 + 7919 * seed, step=step, stop=stop,
+        controls=controls(levels), chain=noise.CHAIN, step=step, stop=stop,
         measures="\n".join(measures))
     run = spice.run(deck, "resolution", folder, timeout=30 * 60)
     log = (folder / "resolution.log").read_text().lower()

@@ -675,9 +675,12 @@ detector output is largest and compresses most.
 The whole decision noise of the estimate is referred to the source as the
 in-phase noise of each pair's amplitude, which is the part an envelope
 detector sees. Each pair's amplitude carries its own ``trrandom`` Gaussian
-sequence, held for 1 ns, whose density is the estimate's. The seed is set
-with ``rndseed`` from the run's sample seed, so a mismatch sample also draws
-its own noise and every run repeats. The run starts with the holds cleared,
+sequence, held for 1 ns, whose density is the estimate's. The sequence
+follows the run's seed, which signoff writes into the deck's header as
+``.option seed`` (1 at each corner, the sample's number for a mismatch
+sample), so a mismatch sample also draws its own noise and every run
+repeats. An ``rndseed`` set in the control block, after the netlist is read,
+leaves the sequence as it is. The run starts with the holds cleared,
 the comparator in auto-zero and a node set on the output latch, so its
 operating point converges without the transient fallback, which the bench
 treats as a failure.

@@ -32,8 +32,8 @@ rises on the 78th edge. In the same testbench the holds end the reset 5.2 and
 5.6 mV below the detector output, the follower's own offset, and both first
 decisions are right: -0.37 mV with Q above I and +2.33 mV with I above Q. The
 same two runs without the seeded noise read -1.34 and +1.37 mV, so the first
-decision carries no offset of its own. The noise of those seeds moved both by
-about +1 mV. The row stands at tt alone, because each order is a 2.1 us
+decision carries no offset of its own. The noise of the run's seed, the same
+sequence in both orders, moved both by about +1 mV. The row stands at tt alone, because each order is a 2.1 us
 transient at a 10 ps step. One run of the testbench at slow and fast on the
 tree of commit 9d2bae5 also read 2 of 2, with -0.10 and +1.46 mV at slow and
 -0.39 and +3.25 mV at fast, the holds 4.2 to 4.7 mV below the detector
@@ -41,6 +41,13 @@ output at the end of the reset.
 
 A reset that parks Q on the detector, so that the mux turns to I at the clear
 as in every later decision, was also built and read -0.38 and +2.34 mV with
-the same seeds. It was not kept, because it adds a state to the phase decode
-for no gain. The restart from done was not run with the new reset, which
-drives the same nodes to the same levels as after a power-up.
+the same seed. It was not kept, because it adds a state to the phase decode
+for no gain.
+
+A restart was run once with the new reset, on the tree of commit 0a3074a in
+a copy of the testbench that was not kept: supply, bias and common mode up
+from the start, the holds set to 0.15 and 0.90 V and the mux outputs and
+dummy inputs to 0.96 V, then rst_n low 2 us. Both first decisions were right,
+-0.371 mV with Q above I and +2.332 mV with I above Q, the same to the
+microvolt as after the power-up, with the holds 5.2 to 5.5 mV below the
+detector output at the end of the reset.

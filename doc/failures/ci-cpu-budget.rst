@@ -17,6 +17,17 @@ resolution runs, because signoff takes the testbenches in the order of their
 rows, and runs its two orders one after the other, so it ran alone for the
 last ten minutes.
 
+The clean-clone run of commit 0a3074a, on the same tree as commit cce846a
+but on a slower machine, failed. Its testbench runs took 623 minutes against
+331, between 1.8 and 2.7 times as long each, and the whole run took 593 CPU
+minutes and 107 minutes on 8 cores. Four of the six calibrations, the
+power-up testbench and the yield testbench passed their time-outs of 40, 30
+and 15 minutes, and the model readout at the crossings took 7.9 of its 10
+minutes. The time-outs had been set at 1.5 to 2 times the runs of the faster
+machine. They are now about 2.5 times the longest run of the slower one, and
+the power-up testbench runs each order as a run of its own, so that its two
+orders run side by side at the end of the sign-off.
+
 Most of the rise is in testbenches whose rows are locked or were added for
 the hot low-supply points. The calibration testbench runs six times, and its
 runs in this CI took 100 minutes run together. Beside two other calibrations,

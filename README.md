@@ -115,7 +115,7 @@ cmim wcs, and with rppd wcs and cmim bcs, and sf at 1.08 V and 85 C.
 | spare codes below and above balance | at least 2 | 5 below (fast, -20 C), 6 above (slow, 85 C); 2 and 2 at the crossings | every corner at -20 and 85 C, and crossed.toml |
 | 0.1 dB decisions right, with seeded noise | 2 of 2 | 2 | every corner, both tones |
 | 0.1 dB decisions right, mismatch, with seeded noise | 2 of 2 | 2 in each of 10 samples | tt, both tones |
-| first 0.1 dB decision right after a 100 ns supply ramp from 0 V on every node and 2 us of reset, both orders, with seeded noise | 2 of 2 | 2 | tt, 50 mV |
+| first 0.1 dB decision right after a 100 ns supply ramp from 0 V on every node and 2 us of reset, with seeded noise, one run for each order | right in each | right in both | tt, 50 mV |
 | decision noise, one sigma (.noise estimate) | at most 0.033 dB | 0.025, 0.030 and 0.025 dB; 0.036 to 0.037 dB at the hot low-supply points, not met | tt, slow, fast and crossed.toml, 50 mV |
 | detector conversion to the holds | at least 10 V/V and half of tt | 22.0, 13.1 and 28.5 V/V; 12.0 to 12.9 V/V at the hot low-supply points | tt, slow, fast and crossed.toml, 50 mV |
 | readout offset at the lowest pair level, 7-cycle and 4-cycle decisions | at most 0.02 dB | 0.007 to 0.009 dB and 0.008 to 0.014 dB | tt, slow, fast and the hot low-supply points |
