@@ -26,7 +26,12 @@ and 15 minutes, and the model readout at the crossings took 7.9 of its 10
 minutes. The time-outs had been set at 1.5 to 2 times the runs of the faster
 machine. They are now about 2.5 times the longest run of the slower one, and
 the power-up testbench runs each order as a run of its own, so that its two
-orders run side by side at the end of the sign-off.
+orders run side by side at the end of the sign-off. The clean-clone run of
+commit 24636fb on the slower machine then passed with 656 CPU minutes and 96
+minutes on 8 cores, the six calibrations taking 225 minutes together, the 26
+resolution runs 237 and the two power-up runs 37. A machine 2.6 times slower
+than the faster one, about 1.3 times slower than this one, would take about
+125 minutes, so the 120-minute bound is not met on every machine either.
 
 Most of the rise is in testbenches whose rows are locked or were added for
 the hot low-supply points. The calibration testbench runs six times, and its

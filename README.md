@@ -161,43 +161,45 @@ IHP SG13G2 PDK under `PDK_ROOT`):
 | `make setup calibrate` | installs the packages, builds the logic and the layout, and runs one whole calibration on transistors at the typical corner, printing its figures |
 | `make setup test` | installs the packages, builds everything from source, runs the logic testbench and the tests, runs `signoff run` on every configuration in signoff/, prints each bench's run time and signoff/pending |
 
-`.ci/run` calls `make setup test`. On a clean clone of commit cce846a it
+`.ci/run` calls `make setup test`. On a clean clone of commit 24636fb it
 ended SIGNOFF PASS for core, SIGNOFF OPEN for crossed and elliq, and took
-55 minutes on 8 cores and 324 CPU minutes in all (user and system time of
-the whole run), over the 200 CPU minutes in which a machine 2.6 times slower
-would finish within 120 minutes (see the design failure note CI over its CPU
-budget). `make test` ends by printing the minutes that each bench's runs
-took, summed over its runs, an upper bound on their CPU time:
+96 minutes on 8 cores and 656 CPU minutes in all (user and system time of
+the whole run) on a machine about twice as slow as the one that ran commit
+cce846a in 55 minutes and 324 CPU minutes. Both are over the 200 CPU minutes
+in which a machine 2.6 times slower than the faster would finish within 120
+minutes (see the design failure note CI over its CPU budget). `make test`
+ends by printing the minutes that each bench's runs took, summed over its
+runs, an upper bound on their CPU time; on the run of commit 24636fb:
 
 | Configuration | Bench | Runs | Minutes run |
 |---|---|---|---|
-| core | fault mux_stub_polarity | 6 | 3.4 |
-| core | core | 3 | 1.7 |
-| crossed | filter_ac | 8 | 10.7 |
-| crossed | filter_open | 8 | 3.7 |
-| crossed | model_readout | 4 | 12.4 |
-| crossed | noise | 4 | 5.1 |
-| crossed | tuning | 8 | 0.7 |
-| elliq | fault dac_offset_resistor | 9 | 0.6 |
-| elliq | fault hold_dummy_size | 4 | 1.2 |
-| elliq | fault sar_track_length | 2 | 0.7 |
+| core | fault mux_stub_polarity | 6 | 4.3 |
+| core | core | 3 | 2.8 |
+| crossed | filter_ac | 8 | 17.0 |
+| crossed | filter_open | 8 | 6.4 |
+| crossed | model_readout | 4 | 26.4 |
+| crossed | noise | 4 | 10.6 |
+| crossed | tuning | 8 | 1.0 |
+| elliq | fault dac_offset_resistor | 9 | 1.1 |
+| elliq | fault hold_dummy_size | 4 | 2.3 |
+| elliq | fault sar_track_length | 2 | 1.2 |
 | elliq | bias_op | 3 | 0.0 |
-| elliq | calibration | 6 | 121.2 |
-| elliq | dac_settling | 3 | 0.7 |
+| elliq | calibration | 6 | 225.1 |
+| elliq | dac_settling | 3 | 1.3 |
 | elliq | dac_startup | 3 | 0.1 |
-| elliq | filter_ac | 21 | 14.9 |
-| elliq | filter_open | 3 | 0.8 |
-| elliq | flow | 1 | 1.8 |
-| elliq | hold_offset | 3 | 0.7 |
-| elliq | level_follower | 3 | 0.3 |
-| elliq | logic | 1 | 0.3 |
-| elliq | model_readout | 3 | 10.0 |
-| elliq | noise | 3 | 3.4 |
-| elliq | power_up | 1 | 15.2 |
-| elliq | resolution | 26 | 106.2 |
-| elliq | tuning | 29 | 2.0 |
-| elliq | yield | 14 | 13.5 |
-| total | | 179 | 331.2 |
+| elliq | filter_ac | 21 | 25.5 |
+| elliq | filter_open | 3 | 1.5 |
+| elliq | flow | 1 | 4.4 |
+| elliq | hold_offset | 3 | 1.3 |
+| elliq | level_follower | 3 | 0.5 |
+| elliq | logic | 1 | 0.7 |
+| elliq | model_readout | 3 | 21.7 |
+| elliq | noise | 3 | 8.4 |
+| elliq | power_up | 2 | 37.4 |
+| elliq | resolution | 26 | 236.7 |
+| elliq | tuning | 29 | 4.5 |
+| elliq | yield | 14 | 29.4 |
+| total | | 180 | 671.5 |
 
 The calibration transient runs at a 6 ps step with its tone prewarped, and
 the resolution testbench at 10 ps (see Transient step check in the datasheet).
