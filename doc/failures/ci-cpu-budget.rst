@@ -24,7 +24,7 @@ minutes and 107 minutes on 8 cores. Four of the six calibrations, the
 power-up testbench and the yield testbench passed their time-outs of 40, 30
 and 15 minutes, and the model readout at the crossings took 7.9 of its 10
 minutes. The time-outs had been set at 1.5 to 2 times the runs of the faster
-machine. They are now about 2.5 times the longest run of the slower one, and
+machine. They are now at least 2.4 times the longest run of the slower one, and
 the power-up testbench runs each order as a run of its own, so that its two
 orders run side by side at the end of the sign-off. The clean-clone run of
 commit 24636fb on the slower machine then passed with 656 CPU minutes and 96

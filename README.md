@@ -91,9 +91,12 @@ residual with the transistors' (see the Real-number model document).
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone of commit cce846a
-(2026-12-22). Its `signoff run` simulates the drawn filter and mux from their
-extraction and every other block as a schematic (transistors with estimated
-wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives and npn
+(2026-12-22), except the first decision after a supply ramp, which comes from
+the clean-clone run of commit 24636fb, where that testbench first ran each
+order as a run of its own. The elliq rows of the run of commit 24636fb,
+compared as ranges with the table, gave the same figures. Each `signoff
+run` simulates the drawn filter and mux from their extraction and every
+other block as a schematic (transistors with estimated wire loads), at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives and npn
 wcs) and fast (ff, 1.32 V, 85 C, bcs). The whole calibration runs on
 transistors with the logic in d_cosim. Model figures come from the real-number
 model, and logic figures from the RTL and the routed SAR. The hot low-supply
